@@ -1,0 +1,164 @@
+"""Figures of the whole-cell benches, from the records that each deck writes in its run folder.
+
+    python3 -m hlw.post BENCH [FOLDER]
+
+FOLDER defaults to $SIGNOFF_DIR, else the current folder. Each bench prints `name = number` lines;
+a missing or garbled record, or a figure that can't be formed, ends with an error and exit 1.
+"""
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from hlw import linearity, loopgain, spectrum, wrdata
+
+VIN_NOM = 0.14          # V, the fixture's fixed return node of the input source
+SINE_F0 = 1e6           # Hz, the sine bench's input frequency
+SINE_PEAK = 5e-6        # A, the sine bench's input amplitude
+SINE_CODES = (32, 128, 200, 255)
+SINE_PERIODS = 4        # whole periods analysed at the end of each record
+AMP_CODES = (32, 128, 255)
+THD_CODE = 200
+STAB_CODES = (1, 128, 255)
+FUNC_CODES = (0, 1, 32, 128, 255)
+
+
+def out(name, value):
+    if not np.isfinite(value):
+        raise ValueError(f"figure {name} is not a number")
+    print(f"{name} = {value:.6g}")
+
+
+def dc(d):
+    r = wrdata.read(d / "dc.dat")
+    codes = np.rint(r["v-sweep"]).astype(int)
+    if not np.array_equal(codes, np.arange(linearity.CODES)):
+        raise ValueError("dc record does not hold codes 0 .. 255 in order")
+    for k, v in linearity.summary(r["iout"]).items():
+        out(k, v)
+    # the sum of both outputs must be the input current; printed, judged by no row
+    out("sum_err_pct", 100 * float(np.max(np.abs((r["iout"] + r["ioutb"]) / r["iin"] - 1))))
+
+
+def ratio(d):
+    r = wrdata.read(d / "ratio.dat")
+    iin, iout = r["iin"], r["iout"]
+    if iin.size < 9 or iin.min() > 2.01e-7 or iin.max() < 1.99e-5:
+        raise ValueError("ratio record does not span 0.2 to 20 uA with 4 points a decade")
+    ref = np.nonzero(np.isclose(iin, 1e-5, rtol=1e-6))[0]
+    if ref.size != 1:
+        raise ValueError("ratio record has no single point at 10 uA")
+    g = iout / iin
+    out("ratio_var_pct", 100 * float((g.max() - g.min()) / g[ref[0]]))
+    out("vin_err_mv", 1e3 * float(np.max(np.abs(r["viin"] - VIN_NOM))))
+    out("vg_lo", float(r["vg"][np.argmin(iin)]))
+    out("vg_hi", float(r["vg"][np.argmax(iin)]))
+
+
+def sine(d):
+    amp_err = {}
+    for code in SINE_CODES:
+        r = wrdata.read(d / f"sine_{code}.dat")
+        h = spectrum.harmonics(r["time"], r["iout"], SINE_F0, SINE_PERIODS)
+        amp_err[code] = abs(256 * h["amps"][0] / SINE_PEAK - code)
+        out(f"amp_err_c{code}", amp_err[code])
+        if code == THD_CODE:
+            out("thd_dbc", spectrum.thd_dbc(h["amps"]))
+    out("amp_err_lsb", max(amp_err[c] for c in AMP_CODES))
+
+
+def ac(d):
+    r = wrdata.read(d / "ac.dat")
+    f = r["frequency"]
+    mag = np.hypot(r["hr"], r["hi"])
+    ref = mag[0]
+    if not ref > 0:
+        raise ValueError("no response at the lowest frequency")
+    below = np.nonzero(mag < ref / np.sqrt(2))[0]
+    if below.size == 0:
+        raise ValueError("response never falls 3 dB over the sweep")
+    k = below[0]
+    if k == 0:
+        raise ValueError("response is 3 dB down at the first point")
+    lf, lm = np.log10(f[k - 1:k + 1]), np.log10(mag[k - 1:k + 1] / ref)
+    x = (np.log10(1 / np.sqrt(2)) - lm[0]) / (lm[1] - lm[0])
+    out("bw_mhz", 10 ** (lf[0] + x * (lf[1] - lf[0])) / 1e6)
+    out("gain_lf", float(ref))
+
+
+def _pm(d, loop):
+    v = wrdata.read(d / f"stab_v_{loop}.dat")
+    i = wrdata.read(d / f"stab_i_{loop}.dat")
+    if not np.array_equal(v["frequency"], i["frequency"]):
+        raise ValueError(f"loop {loop}: the two runs have different frequencies")
+    t = loopgain.loop_gain(v["v1r"] + 1j * v["v1i"], i["i2r"] + 1j * i["i2i"])
+    pm, ugf = loopgain.phase_margin(v["frequency"], t)
+    out(f"pm_{loop}", pm)
+    out(f"ugf_{loop}_hz", ugf)
+    return pm
+
+
+def stab(d):
+    conv = [_pm(d, f"conv{side}_c{code}") for side in "ab" for code in STAB_CODES]
+    out("pm_conv_deg", min(conv))
+    out("pm_reg_deg", _pm(d, "reg"))
+
+
+def idd(d):
+    r = wrdata.read(d / "idd.dat")
+    t, i = r["time"], r["idd"]
+    if t[-1] - t[0] < 1e-6:
+        raise ValueError("idd record is shorter than 1 us")
+    w = t >= t[-1] - 1e-6
+    out("idd_ua", 1e6 * float(np.trapezoid(i[w], t[w]) / (t[w][-1] - t[w][0])))
+
+
+def func(d):
+    r = wrdata.read(d / "func.dat")
+    t, code, iout, iin, vn = r["time"], r["code"], r["iout"], r["iin"], r["viin"]
+    steps = np.nonzero(np.abs(np.diff(code)) > 0.5)[0]
+    if steps.size == 0:
+        raise ValueError("func record holds no code step")
+    # plateaus: from each step (and the start) to the next; the last 2 us of each are averaged
+    edges = [0] + list(steps + 1) + [t.size]
+    seen, err = [], []
+    for a, b in zip(edges[:-1], edges[1:]):
+        c = int(round(code[a]))
+        w = (t >= t[b - 1] - 2e-6) & (t <= t[b - 1])
+        w[:a] = False
+        if t[b - 1] - t[a] < 4e-6:
+            continue  # the intermediate codes of a multi-bit edge
+        iavg = float(np.mean(iout[w]))
+        seen.append(c)
+        err.append(abs(256 * iavg / float(np.mean(iin[w])) - c))
+        out(f"err_c{c}", err[-1])
+    if sorted(set(seen)) != sorted(FUNC_CODES):
+        raise ValueError(f"func record holds plateaus at codes {seen}, not {FUNC_CODES}")
+    out("weight_err_lsb", max(err))
+    # start-up: the last time before the first code step that the input node is 1 mV or more
+    # from where it settles
+    first = steps[0]
+    settled = vn[first]
+    off = np.nonzero(np.abs(vn[:first + 1] - settled) >= 1e-3)[0]
+    out("t_start_us", 1e6 * float(t[off[-1]] if off.size else t[0]))
+
+
+BENCHES = {"dc": dc, "ratio": ratio, "sine": sine, "ac": ac, "stab": stab, "idd": idd, "func": func}
+
+
+def main(argv):
+    if len(argv) not in (2, 3) or argv[1] not in BENCHES:
+        print(f"usage: python3 -m hlw.post {{{'|'.join(BENCHES)}}} [FOLDER]", file=sys.stderr)
+        return 2
+    folder = Path(argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        BENCHES[argv[1]](folder)
+    except (OSError, ValueError, KeyError) as exc:
+        print(f"error: {argv[1]}: {exc}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,42 @@
+"""Coherent DFT of a periodic transient record: harmonic amplitudes, THD, gain.
+
+The record y(t) is resampled uniformly over the last `periods` whole periods of f0 (no window,
+since the span is an integer number of periods) and the DFT bins at m·periods give the peak
+amplitude of harmonic m:
+
+    A_m = (2/N) · |Σ_n y_n · exp(-j·2π·m·periods·n/N)|
+
+    THD = 20·log10( sqrt(Σ_{m=2..5} A_m²) / A_1 )   in dBc
+"""
+import numpy as np
+
+
+def harmonics(t, y, f0, periods, n_harm=5, points_per_period=256):
+    t = np.asarray(t, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if t.ndim != 1 or t.size != y.size or t.size < 4:
+        raise ValueError("time and signal must be equal 1-D records of at least 4 points")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(y))):
+        raise ValueError("record holds NaN or infinity")
+    if np.any(np.diff(t) <= 0):
+        raise ValueError("time must increase")
+    if f0 <= 0 or periods < 1 or int(periods) != periods:
+        raise ValueError("need f0 > 0 and a whole number of periods")
+    span = periods / f0
+    t1 = t[-1]
+    t0 = t1 - span
+    if t0 < t[0] - 1e-15:
+        raise ValueError(f"record is shorter than {periods} periods of {f0} Hz")
+    n = int(periods * points_per_period)
+    ts = t0 + np.arange(n) * (span / n)
+    ys = np.interp(ts, t, y)
+    spec = np.fft.rfft(ys) / n
+    amps = np.array([2.0 * abs(spec[m * int(periods)]) for m in range(1, n_harm + 1)])
+    return {"dc": float(spec[0].real), "amps": amps}
+
+
+def thd_dbc(amps):
+    a = np.asarray(amps, dtype=float)
+    if a.size < 2 or not np.all(np.isfinite(a)) or not a[0] > 0:
+        raise ValueError("need a positive fundamental and at least one harmonic")
+    return float(20.0 * np.log10(np.sqrt(np.sum(a[1:] ** 2)) / a[0]))

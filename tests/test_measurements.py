@@ -1,0 +1,162 @@
+"""Known-answer tests of the project's measurements (linearity, spectrum, loop gain, posts)."""
+import numpy as np
+import pytest
+from scipy.optimize import brentq
+
+from hlw import linearity, loopgain, post, spectrum, wrdata
+
+
+# ---- linearity ---------------------------------------------------------------------------
+
+def test_ideal_ramp_is_linear():
+    i = 1e-6 + 39e-9 * np.arange(256)
+    assert linearity.summary(i) == pytest.approx({"inl_lsb": 0, "dnl_lsb": 0, "inl_mid_lsb": 0}, abs=1e-9)
+
+
+@pytest.mark.parametrize("delta", [0.5, -0.3])
+def test_msb_step_gives_known_dnl_and_inl(delta):
+    k = np.arange(256)
+    i = (k + delta * (k >= 128)) * 1e-8
+    step = (255 + delta) / 255                      # the end-point LSB, in units of the ramp step
+    d = linearity.dnl(i)
+    assert d[127] == pytest.approx((1 + delta) / step - 1, abs=1e-12)
+    assert linearity.inl(i)[128] == pytest.approx((128 + delta) / step - 128, abs=1e-12)
+    assert np.sign(d[127]) == np.sign(delta)
+
+
+def test_worst_takes_the_largest_magnitude_in_either_order():
+    assert linearity.worst([0.2, -0.9]) == 0.9
+    assert linearity.worst([-0.9, 0.2]) == 0.9
+    assert linearity.worst([0.9, -0.2]) == 0.9
+
+
+@pytest.mark.parametrize("bad", [np.arange(255.0), np.r_[np.arange(255.0), np.nan], np.arange(256.0)[::-1]])
+def test_linearity_refuses_short_nan_or_reversed(bad):
+    with pytest.raises(ValueError):
+        linearity.summary(bad)
+
+
+# ---- spectrum ----------------------------------------------------------------------------
+
+def _record(f0=1e6, periods=6, n=3000):
+    rng = np.random.default_rng(7)
+    t = np.sort(rng.uniform(0, periods / f0, n))
+    t[0], t[-1] = 0.0, periods / f0
+    w = 2 * np.pi * f0 * t
+    y = 1e-5 + 5e-6 * np.sin(w) + 5e-8 * np.sin(2 * w + 0.3) + 1e-8 * np.cos(3 * w)
+    return t, y
+
+
+def test_harmonics_and_thd_known_answer():
+    t, y = _record(n=20000)
+    h = spectrum.harmonics(t, y, 1e6, 4)
+    assert h["amps"][0] == pytest.approx(5e-6, rel=1e-3)
+    assert h["amps"][1] == pytest.approx(5e-8, rel=2e-2)
+    assert h["amps"][2] == pytest.approx(1e-8, rel=5e-2)
+    assert h["dc"] == pytest.approx(1e-5, rel=1e-3)
+    expect = 20 * np.log10(np.hypot(5e-8, 1e-8) / 5e-6)
+    assert spectrum.thd_dbc(h["amps"]) == pytest.approx(expect, abs=0.2)
+
+
+def test_harmonics_refuse_short_or_garbled_records():
+    t, y = _record(periods=3)
+    with pytest.raises(ValueError):
+        spectrum.harmonics(t, y, 1e6, 4)
+    with pytest.raises(ValueError):
+        spectrum.harmonics(t[::-1], y, 1e6, 2)
+    y[5] = np.nan
+    with pytest.raises(ValueError):
+        spectrum.harmonics(t, y, 1e6, 2)
+    with pytest.raises(ValueError):
+        spectrum.thd_dbc([0.0, 1e-3])
+
+
+# ---- loop gain ---------------------------------------------------------------------------
+
+def _probe_runs(ya, yb, g):
+    """Probe records of a unilateral loop: A side admittance ya and transconductance g from v(B),
+    B side admittance yb. Returns (V1, I2) as the bench measures them, and the true loop gain."""
+    dsum = ya + yb + g
+    v1 = -(yb + g) / dsum           # v(A) with the probe voltage source at 1
+    i2 = yb / dsum                  # current A -> B with the probe current source at 1
+    return v1, i2, g / (ya + yb)
+
+
+def test_loop_gain_recovers_a_known_loop():
+    f = np.logspace(2, 9, 300)
+    s = 2j * np.pi * f
+    ya = 1e-6 + s * 1e-12
+    yb = 2e-6 + s * 3e-13
+    g = 1e-3 / (1 + s / (2 * np.pi * 2e6))
+    v1, i2, t_true = _probe_runs(ya, yb, g)
+    np.testing.assert_allclose(loopgain.loop_gain(v1, i2), t_true, rtol=1e-9)
+
+
+def test_phase_margin_of_a_two_pole_loop():
+    a0, p1, p2 = 1000.0, 1e3, 1e6
+    f = np.logspace(1, 9, 4000)
+    t = a0 / ((1 + 1j * f / p1) * (1 + 1j * f / p2))
+    fc = brentq(lambda x: abs(a0 / ((1 + 1j * x / p1) * (1 + 1j * x / p2))) - 1, 1e3, 1e8)
+    pm_true = 180 - np.degrees(np.arctan(fc / p1) + np.arctan(fc / p2))
+    pm, ugf = loopgain.phase_margin(f, t)
+    assert pm == pytest.approx(pm_true, abs=0.3)
+    assert ugf == pytest.approx(fc, rel=1e-2)
+    # a third pole near crossover takes margin away, never adds it
+    t3 = t / (1 + 1j * f / fc)
+    assert loopgain.phase_margin(f, t3)[0] < pm_true - 10
+
+
+def test_phase_margin_refuses_loops_it_cannot_judge():
+    f = np.logspace(1, 9, 100)
+    with pytest.raises(ValueError):
+        loopgain.phase_margin(f, 0.5 / (1 + 1j * f / 1e3))       # never above 1
+    with pytest.raises(ValueError):
+        loopgain.phase_margin(f, 1e9 / (1 + 1j * f / 1e9) + 0j)  # never below 1
+    with pytest.raises(ValueError):
+        loopgain.phase_margin(f, -100 / (1 + 1j * f / 1e3))      # positive feedback
+    with pytest.raises(ValueError):
+        loopgain.loop_gain([np.nan], [1.0])
+
+
+# ---- records and posts -------------------------------------------------------------------
+
+def _write(path, cols):
+    names = list(cols)
+    rows = np.column_stack([cols[n] for n in names])
+    with open(path, "w") as fh:
+        fh.write(" ".join(names) + "\n")
+        for r in rows:
+            fh.write(" ".join(f"{x:.10e}" for x in r) + "\n")
+
+
+def test_dc_post_known_answer(tmp_path, capsys):
+    k = np.arange(256.0)
+    iin = np.full(256, 1e-5)
+    iout = iin * k / 256 + 1e-9 * (k >= 128)
+    _write(tmp_path / "dc.dat", {"v-sweep": k, "iout": iout, "ioutb": iin - iout, "iin": iin})
+    assert post.main(["post", "dc", str(tmp_path)]) == 0
+    got = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if line)
+    step = 1e-5 / 256
+    lsb = (255 * step + 1e-9) / 255
+    assert float(got["dnl_lsb"]) == pytest.approx((step + 1e-9) / lsb - 1, rel=1e-4)
+    assert float(got["inl_mid_lsb"]) > 0
+
+
+def test_posts_fail_on_missing_or_garbled_records(tmp_path):
+    assert post.main(["post", "dc", str(tmp_path)]) == 1
+    (tmp_path / "dc.dat").write_text("v-sweep iout\n0 1e-6 7\n")
+    assert post.main(["post", "dc", str(tmp_path)]) == 1
+    (tmp_path / "ac.dat").write_text("frequency hr hi\n1e3 nan 0\n")
+    assert post.main(["post", "ac", str(tmp_path)]) == 1
+    assert post.main(["post", "nosuchbench", str(tmp_path)]) == 2
+    with pytest.raises(ValueError):
+        wrdata.read(tmp_path / "ac.dat")
+
+
+def test_ac_post_finds_a_known_pole(tmp_path, capsys):
+    f = np.logspace(3, 9, 400)
+    h = 0.996 / (1 + 1j * f / 7e6)
+    _write(tmp_path / "ac.dat", {"frequency": f, "hr": h.real, "hi": h.imag})
+    assert post.main(["post", "ac", str(tmp_path)]) == 0
+    got = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if line)
+    assert float(got["bw_mhz"]) == pytest.approx(7.0, rel=1e-2)
