@@ -8,8 +8,8 @@
 .subckt hlw_driver b s sb vg vdd vss
 XP1 bn b vdd vdd sg13_lv_pmos w=0.5u l=0.13u   $ vdd inverter for bn: minimum-size, one gate load
 XN1 bn b vss vss sg13_lv_nmos w=0.3u l=0.13u   $ vdd inverter for bn
-XP2 s bn vg vg sg13_lv_pmos w=2u l=0.13u       $ s pull-up to vg, well at vg (no body effect): gate at 0 gives |Vgs| = vg; wide so it still wins at vg = 0.25 V
-XN2 s bn vss vss sg13_lv_nmos w=0.3u l=1u      $ s pull-down: long, so its off leakage at 85 C stays far below the pull-up's on current
-XP3 sb b vg vg sg13_lv_pmos w=2u l=0.13u       $ sb pull-up to vg, well at vg, as XP2
-XN3 sb b vss vss sg13_lv_nmos w=0.3u l=1u      $ sb pull-down, as XN2
+XP2 s bn vg vg sg13_lv_pmos w=8u l=0.13u       $ s pull-up to vg, well at vg (no body effect): gate at 0 gives only |Vgs| = vg, so it is wide: at vg = 0.25 V, 85 C, fast, 2u left s 0.27 mV below vg, 8u leaves < 0.1 mV
+XN2 s bn vss vss sg13_lv_nmos w=0.15u l=4u     $ s pull-down: narrow and long, so its off leakage at 85 C stays far below the pull-up's subthreshold on current
+XP3 sb b vg vg sg13_lv_pmos w=8u l=0.13u       $ sb pull-up to vg, well at vg, as XP2
+XN3 sb b vss vss sg13_lv_nmos w=0.15u l=4u     $ sb pull-down, as XN2
 .ends hlw_driver
