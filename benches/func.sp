@@ -17,8 +17,8 @@ set wr_vecnames
 tran 10n 148u 0 20n uic
 let iout = -i(vlo)
 let code = v(ncode)
-let iin = 0*iout + @isrc[dc]
 let viin = v(iin)
+let iin = 0*iout + @isrc[dc]
 wrdata func.dat code iout iin viin
 .endc
 .end

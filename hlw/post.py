@@ -117,14 +117,14 @@ def idd(d):
 def func(d):
     r = wrdata.read(d / "func.dat")
     t, code, iout, iin, vn = r["time"], r["code"], r["iout"], r["iin"], r["viin"]
-    steps = np.nonzero(np.abs(np.diff(code)) > 0.5)[0]
+    steps = np.nonzero(np.abs(np.diff(code)) > 1e-3)[0]
     if steps.size == 0:
         raise ValueError("func record holds no code step")
     # plateaus: from each step (and the start) to the next; the last 2 us of each are averaged
     edges = [0] + list(steps + 1) + [t.size]
     seen, err = [], []
     for a, b in zip(edges[:-1], edges[1:]):
-        c = int(round(code[a]))
+        c = int(round(code[b - 1]))
         w = (t >= t[b - 1] - 2e-6) & (t <= t[b - 1])
         w[:a] = False
         if t[b - 1] - t[a] < 4e-6:
