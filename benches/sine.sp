@@ -16,7 +16,7 @@ foreach c 32 128 200 255
   alter vcode dc = $c
   tran 1n 6u 0 1n
   let iout = -i(vlo)
-  wrdata sine_$c.dat iout
+  wrdata sine_{$c}.dat iout
 end
 .endc
 .end

@@ -27,26 +27,26 @@ foreach c 1 128 255
   ac dec 20 10 1e10
   let v1r = real(v(gaa))
   let v1i = imag(v(gaa))
-  wrdata stab_v_conva_c$c.dat v1r v1i
+  wrdata stab_v_conva_c{$c}.dat v1r v1i
   alter vpa ac = 0
   alter ipa ac = 1
   ac dec 20 10 1e10
   let i2r = real(-i(vpa))
   let i2i = imag(-i(vpa))
-  wrdata stab_i_conva_c$c.dat i2r i2i
+  wrdata stab_i_conva_c{$c}.dat i2r i2i
   alter ipa ac = 0
   * conveyor B
   alter vpb ac = 1
   ac dec 20 10 1e10
   let v1r = real(v(gab))
   let v1i = imag(v(gab))
-  wrdata stab_v_convb_c$c.dat v1r v1i
+  wrdata stab_v_convb_c{$c}.dat v1r v1i
   alter vpb ac = 0
   alter ipb ac = 1
   ac dec 20 10 1e10
   let i2r = real(-i(vpb))
   let i2i = imag(-i(vpb))
-  wrdata stab_i_convb_c$c.dat i2r i2i
+  wrdata stab_i_convb_c{$c}.dat i2r i2i
   alter ipb ac = 0
 end
 * regulator, code 128
