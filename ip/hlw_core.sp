@@ -1,7 +1,8 @@
 * hlw_core: the weight cell's blocks, wired; every feedback loop's break point is a pair of ports
 * so that the stability bench can put its probe there. hlw_cell ties each pair into one net.
 *   gaa/gca: conveyor A's amplifier output / cascode gate; gab/gcb: conveyor B's.
-*   vgr/vgl: the regulator's output / the ladder's gates and the drivers' vg rail.
+*   vgr/vgl: the regulator's output / the ladder's gates, the drivers' vg rail and the regulator's
+*   own vg sense (replica and clamp), so that every loop through vg is in the break.
 * Pins: iin (the ladder's input node n0), iout/ioutb (outputs), iref (10 uA in), b7..b0, vdd, vss.
 .subckt hlw_core iin iout ioutb iref b7 b6 b5 b4 b3 b2 b1 b0 vdd vss gaa gca gab gcb vgr vgl
 xlad iin xo xb vgl s7 s6 s5 s4 s3 s2 s1 s0 sb7 sb6 sb5 sb4 sb3 sb2 sb1 sb0 vss hlw_ladder
@@ -15,8 +16,8 @@ xd1 b1 s1 sb1 vgl vdd vss hlw_driver
 xd0 b0 s0 sb0 vgl vdd vss hlw_driver
 xca xo iout vx ita gaa gca vdd vss hlw_conveyor
 xcb xb ioutb vx itb gab gcb vdd vss hlw_conveyor
-xreg iin vgr vx vin ita itb ibv ibr vdd vss hlw_regulator
-xbias iref ibv ibr ita itb vdd vss hlw_bias
+xreg iin vgr vgl vx vin ita itb tm ta ick vdd vss hlw_regulator
+xbias iref vx vin tm ta ick ita itb vdd vss hlw_bias
 * estimated wire loads (not drawn yet): the lines run along the ladder (~150 um of Metal2 each),
 * n0 and vg reach every unit
 cwxo xo vss 50f   $ estimated wire load

@@ -1,0 +1,115 @@
+* regulator_margin: input node regulator and bias with the real ladder and bit drivers
+*
+* Block bench (not the whole cell): hlw_regulator + hlw_bias + hlw_ladder + 8 hlw_driver, with
+* the bench fixture's input source (ideal Iin || 10 MOhm || 0.5 pF to vin_nom), iref and bits.
+* Stand-ins of the bench only: the lines xo and xb are held at v(vx) by ideal VCVS (in place of
+* the conveyors, which hold them there in the cell), and each conveyor's itail pin is a kit NMOS
+* diode. One run is one point: .param iin and code (the fixture's bits, 128 or 255).
+* Prints at that point (name = value):
+*   vg, vn0_err_mv (v(n0) - vin_nom, mV), vin_v, vx_v, vr_v (replica source), iline_err_pct
+*   (line currents against Iin), track_ratio (itra / Iin), itra_ua, itrb_ua, ifa_ua, ifb_ua;
+*   pm_reg_deg, ugf_hz and t_dc_db of the regulator loop, broken at vg between the regulator's
+*   output and everything vg drives (its own vgs sense pin, the ladder, the drivers), by
+*   Middlebrook's double injection (a voltage run, then a current run, at one operating point);
+*   idd_reg_ua, idd_bias_ua, idd_drv_ua: vdd current of each block; clamp_node (v(ick): at vdd
+*   while the clamp is idle) and vdd_minus_vg.
+* Run from the project's root: ngspice -b benches/regulator_margin.sp (the kit's models through
+* its .spiceinit); ngspice -D iinv=2e-7 -D codev=255 -b ... sets another point.
+.param iin=10u code=128 vdd=1.2 vin_nom=0.14 iamp=0 fsig=1meg
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include ip/hlw_ladder.sp
+.include ip/hlw_driver.sp
+.include ip/hlw_regulator.sp
+.include ip/hlw_bias.sp
+.include benches/fixture.sp
+
+* supply and code (the fixture takes them from the bench); supply ammeters, one a block
+vdd vdd 0 {vdd}
+vcode ncode 0 dc {code}
+vmr vdd vddr 0
+vmb vdd vddb 0
+vmd vdd vddd 0
+
+* blocks: the cell's iin pin is the ladder's n0
+XB iref vx vin tm ta ick ifa ifb vddb 0 hlw_bias
+XR iin vga vgl vx vin itra itrb tm ta ick vddr 0 hlw_regulator
+XL iin xo xb vgl s7 s6 s5 s4 s3 s2 s1 s0 sb7 sb6 sb5 sb4 sb3 sb2 sb1 sb0 0 hlw_ladder
+XD7 b7 s7 sb7 vgl vddd 0 hlw_driver
+XD6 b6 s6 sb6 vgl vddd 0 hlw_driver
+XD5 b5 s5 sb5 vgl vddd 0 hlw_driver
+XD4 b4 s4 sb4 vgl vddd 0 hlw_driver
+XD3 b3 s3 sb3 vgl vddd 0 hlw_driver
+XD2 b2 s2 sb2 vgl vddd 0 hlw_driver
+XD1 b1 s1 sb1 vgl vddd 0 hlw_driver
+XD0 b0 s0 sb0 vgl vddd 0 hlw_driver
+cwg vgl 0 50f   $ estimated wire load of the vg net
+cwn iin 0 20f   $ estimated wire load of the n0 net
+
+* stand-in for the conveyors: lines held at v(vx) (ideal, bench only), currents read apart
+exo xo 0 vx 0 1
+exb xb 0 vx 0 1
+* stand-in for the conveyors' itail pins: kit NMOS diodes, with ammeters
+vta itra ta_d 0
+vtb itrb tb_d 0
+vfa ifa ta_d 0
+vfb ifb tb_d 0
+XTA ta_d ta_d 0 0 sg13_lv_nmos w=4u l=2u
+XTB tb_d tb_d 0 0 sg13_lv_nmos w=4u l=2u
+
+* loop break at vg (A = the regulator's output, B = what vg drives): probe voltage source
+* (+ at B) and probe current source into A; the control block runs one, then the other
+vt vgl vga dc 0 ac 1
+it 0 vga dc 0 ac 0
+
+.option method=gear reltol=1e-4
+.control
+set num_threads=1
+if $?iinv
+  alterparam iin = $iinv
+  reset
+end
+if $?codev
+  alterparam code = $codev
+  reset
+end
+op
+let iinv_a = @isrc[dc]
+let vg = v(vga)
+let vn0_err_mv = (v(iin) - v(vnom))*1e3
+let vin_v = v(vin)
+let vx_v = v(vx)
+let vr_v = v(xr.vr)
+let iline_err_pct = 100*(-i(exo) - i(exb) - iinv_a)/iinv_a
+let itra_ua = i(vta)*1e6
+let itrb_ua = i(vtb)*1e6
+let ifa_ua = i(vfa)*1e6
+let ifb_ua = i(vfb)*1e6
+let track_ratio = i(vta)/iinv_a
+let idd_reg_ua = i(vmr)*1e6
+let idd_bias_ua = i(vmb)*1e6
+let idd_drv_ua = i(vmd)*1e6
+let vdd_minus_vg = v(vdd) - v(vga)
+let clamp_node = v(ick)
+print iinv_a vg vn0_err_mv vin_v vx_v vr_v iline_err_pct
+print itra_ua itrb_ua ifa_ua ifb_ua track_ratio
+print idd_reg_ua idd_bias_ua idd_drv_ua vdd_minus_vg clamp_node
+* Middlebrook double injection
+ac dec 20 1 100meg
+alter vt acmag = 0
+alter it acmag = 1
+ac dec 20 1 100meg
+let v1 = ac1.v(vga)
+let i2 = -i(vt)
+let tv = -v1/(v1 + 1)
+let ti = (1 - i2)/i2
+let tl = (tv*ti - 1)/(tv + ti + 2)
+let tmag = mag(tl)
+let tph = 180 + 180/pi*cph(tl)
+let t_dc_db = db(tl[0])
+print t_dc_db
+meas ac ugf_hz when tmag=1 fall=1
+meas ac pm_reg_deg find tph at=ugf_hz
+.endc
+.end
