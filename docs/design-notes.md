@@ -1,0 +1,272 @@
+# Design notes
+
+What was designed, the numbers behind each choice, and every design failure met, with its cause
+and fix. All figures are schematic simulations (nothing is drawn or extracted yet); each names the
+run that made it. The whole-cell figures at the end are from `signoff run
+signoff/hacladderweight.toml` (report in build/signoff/hacladderweight/report.json of that run).
+
+## Stored charge and the vg drive (design review R1)
+
+Run: `python3 -m hlw.ladder_study docs/runs/ladder_study.txt` (the ladder alone, typical, ideal
+stand-ins for the regulator and the conveyors; W = L units of 4 to 11 um, dV 0.1 to 0.3 V, codes
+32, 128 and 255, vg held by a grounded 10 nF or driven from a 1 uS transconductor with no grounded
+capacitor). What it shows:
+
+- With vg held, the bandwidth at code 255 falls with unit area and with dV: 17.8 MHz at 4u/4u and
+  dV 0.1 V, 3.8 MHz at 8u/8u and dV 0.2 V, 2.1 MHz at 11u/11u and dV 0.2 V; the 1 MHz amplitude
+  error at code 255 goes from 0.06 to 11 to 30 LSB. Stored charge grows as WL·dV, as the review
+  says.
+- The high-impedance drive helps most at code 255 and large units (8u/8u, dV 0.2 V: 3.8 to
+  10.6 MHz, amplitude error 11 to 0.6 LSB) and little or nothing at codes 32 and 128, where
+  charge moves between the lines (8u/8u: 1.05 and 1.93 LSB).
+- The points that meet the 1 MHz amplitude row at all three codes (4u/4u to 6u/6u at dV 0.1 V,
+  vg held) fail the mismatch budget (see the next section), and dV 0.1 V makes the line-offset
+  INL about 1.4 LSB.
+
+At the chosen unit (6.4u/12.8u, dV 0.2 V) the mismatch model's ladder-only runs give 2.47 MHz
+with vg held and 5.98 MHz with the high-impedance drive (code 255, typical): only the
+high-impedance drive can meet the 5 MHz bandwidth row, so the regulator drives vg from a
+high-impedance output with no grounded capacitor, and the ladder's gate capacitance is its
+loop's dominant pole. Neither drive meets the 1 MHz amplitude row at this unit.
+
+## Mismatch model and the ladder's operating point
+
+What was run: `python3 -m hlw.mismatch_bench` standalone (own header: kit `mos_tt|ss|ff_mismatch`,
+`.option seed=1`, the corner's `.temp`; seed 2 at typical as well; `mos_tt` without mismatch to
+check that it fails), `python3 -m hlw.mismatch` (the operating-point study, fixed seed 1), the tests
+in tests/test_mismatch.py, and ladder-only ngspice AC runs (ideal sources at the ladder's pins:
+lines held at 0.34 V, n0 fed by 10 uA with 10 MOhm || 0.5 pF to 0.14 V, code 255, gate either
+held by a source or fed through 1 MH with no grounded capacitor). Not run: any whole-cell bench,
+and the `dc` mismatch run that the prediction is to be compared with.
+
+### Fit (standalone, typical, seed 1, 200 units a point, 8u/8u)
+UICM unit (source at 0.14 V, drain 0.01 to 0.3 V above): VT 0.195 V, n 1.175, ISQ 184.8 nA,
+rms 4.0 %; slow_cold 0.264 V / 1.185 / 169.9 nA (4.2 %); fast_hot 0.129 V / 1.132 / 179.5 nA
+(2.8 %). Eq. 3.3: Noi/N*^2 = 154 %^2*um^2 (slow_cold 250, fast_hot 115), B = 0.55 %*um; rms error
+6.7 % over the 7 points, against 1.9 % for a fitted Pelgrom law (AVT 3.91 mV*um, Abeta 0.66 %*um)
+and 5.6 % for Pelgrom with the kit's own 3.9 mV*um and 0.5 %*um. The kit draws delvto and a
+mobility factor, which is Pelgrom's form; Eq. 3.3 reads about 7 % high in saturated strong
+inversion (if = 150), as the thesis's Appendix B finds. The effective inversion capacitance from
+the unit's gate-to-channel capacitance is 12.0 fF/um^2 (0.78 Cox). The ladder's prediction at
+the present ip/hlw_ladder.sp (8u/8u, dV 0.2 V): sigma of INL at 128 = 0.190 LSB at typical
+(0.189 with seed 2; Pelgrom law 0.193; line offset alone 0.008), sigma of DNL into 128 = 0.318.
+
+### Linear ladder: checks with known answers
+Uniform unit sigma su gives sigma(INL@128) = 57.0 su and sigma(DNL@128) = 104.1 su; a line offset
+gives its INL peak at code 85 of 227.5 e; a 1 % error in the MSB leg's V unit gives DNL 0.6375 LSB
+at the step into 128. These three agree with the design review's hand figures (56, 104, 227).
+
+### Stored charge: model against ngspice (ladder alone, typical, code 255, 10 uA)
+| unit, vg | model f_3dB | ngspice f_3dB | model / ngspice |H(1 MHz)| |
+|---|---|---|---|
+| 8u/8u, held | 3.39 MHz | 3.59 MHz | 0.948 / 0.954 |
+| 4u/4u, held | 10.5 MHz | 10.3 MHz | 0.995 / 0.995 |
+| 8u/8u, high impedance | 5.68 MHz | 6.55 MHz | 0.984 / 0.988 |
+| 4u/4u, high impedance | 13.2 MHz | 11.7 MHz | 0.997 / 0.997 |
+| 6.4u/12.8u, held | 2.29 MHz | 2.47 MHz | 0.907 / 0.919 |
+| 6.4u/12.8u, high impedance | 5.10 MHz (slow_cold 4.63) | 5.98 MHz (slow_cold 5.84) | 0.976 / 0.980 |
+
+### Operating point (recommended)
+Unit W = 6.4u, L = 12.8u (WL 81.9 um^2, W/L 0.5), dV = 0.2 V, vin = 0.14 V (vx = 0.34 V), no 2x2
+groups, vg from a high-impedance output, sigma(delta) <= 0.3 mV. From the model (90th percentile
+of the worst of 30 samples, sigma(delta) 0.3 mV included):
+
+| corner, Iin | INL p90 | DNL p90 | vg |
+|---|---|---|---|
+| typ, 10 uA | 0.62 | 0.55 | 0.718 V |
+| slow_cold, 10 uA | 0.57 | 0.72 | 0.705 V |
+| fast_hot, 10 uA | 0.71 | 0.48 | 0.741 V |
+| typ / slow_cold / fast_hot, 20 uA | 0.76 / 0.67 / 0.83 | 0.43 / 0.50 / 0.41 | 0.953 / 0.864 / 1.066 V |
+| typ / slow_cold / fast_hot, 0.2 uA | 1.76 / 2.20 / 1.51 | 2.85 / 3.55 / 2.44 | 0.346 / 0.421 / 0.273 V |
+
+vg at 20 uA slow_cold is 0.864 V (limit 0.88) and at 0.2 uA fast_hot 0.273 V (limit 0.25). T at
+code 255 with high-impedance vg: f_eq 5.7 MHz (typ), 5.0 (slow_cold), 6.6 (fast_hot); code 32
+2.4 to 3.0 MHz, code 128 3.9 to 4.1 MHz. The first cut (8u/8u) gives DNL p90 1.24 LSB at
+slow_cold 10 uA and vg 0.241 V at 0.2 uA fast_hot.
+
+No point closes every row together. A scan of W/L 0.25 to 4, WL 9 to 256 um^2, dV 0.1 to 0.3 V
+and 0, 1 or 2 grouped sections gives these results. Points with INL <= 0.7 and DNL <= 0.72 at
+slow_cold (10 and 20 uA) reach at most 4.4 MHz of high-impedance bandwidth in the model. Points
+with a 15 MHz pole or with a 1 MHz amplitude within 1 LSB at codes 32, 128 and 255 have DNL p90
+of 1.7 LSB or more. The recommended point gives up:
+- T's 15 MHz equivalent pole at code 255. The ladder-only ngspice runs give 5.98 MHz typ and
+  5.84 MHz slow_cold. The bandwidth row (5 MHz) keeps only about 17 % for the conveyors' X nodes.
+- The 1 MHz amplitude row: the model gives 6.5 LSB at code 255, 4.2 at 128 and 2.6 at 32; the
+  ngspice |H(1 MHz)| of 0.980 is about 5 LSB at code 255. It needs more than a static point.
+- The INL target of 0.7 LSB at fast_hot 10 uA (0.71) and at 20 uA (0.76 and 0.83 at typ and
+  fast_hot). The specification's 1 LSB holds. The line offset dominates there (triode at high
+  levels), so sigma(delta) below 0.3 mV buys it back.
+- Linearity at 0.2 uA. The ladder is in weak inversion, sigma(ID)/ID is about
+  13 %*um/sqrt(WL), and DNL <= 0.72 LSB would need about 24 times the area (about 2000 um^2 a
+  unit, far over the 0.01 mm^2 ladder budget) and 24 times the stored charge.
+
+### Design failures met (cause, fix)
+- **Kit models not loaded.** ngspice reported "Unknown model type psp103va". Cause: a copied
+  kit .spiceinit expands `$PDK`, which pointed at another kit in the environment. Fix: run with
+  PDK=ihp-sg13g2 and an own .spiceinit (osdi lines with whole paths) via SPICE_USERINIT_DIR.
+- **UICM fit with one n over source potentials 0.10 to 0.35 V.** Errors reached -56 % in weak
+  inversion at 0.35 V, because slope and body effect are not one n. Fix: fit the unit as the
+  ladder sees it, source at vin and drain 0.01 to 0.3 V above (rms 2.8 to 4.2 %).
+- **Probe signs.** The bench's first run read negative currents: a 0 V probe in series counts
+  the drain current positive, a supply source counts it negative. Fix: a sign for each kind of
+  source.
+- **Stored charge 1.2 to 1.3 times too slow with Cox = 15.4 fF/um^2.** Cause: the kit's
+  gate-to-channel capacitance is 0.75 to 0.81 of Cox*WL*q/(1+q) (inversion layer and gate
+  depletion in series). Fix: the bench measures it at its corner (12.0 fF/um^2 at typical).
+- **The high-impedance gate as a flat depletion share (n-1)/n.** This gave 11 to 23 MHz against
+  6.5 and 11.7 MHz in ngspice. Cause: the floating gate shifts every level, the lines' too, so
+  charge moves between the lines; the loss is code-dependent (code 32 gains little). Fix: a
+  gate charge-conservation row in the level-domain network; now within 13 %, reading low.
+- **High-impedance gate fed through 1 GOhm.** Gate leakage pulled vg down and n0 to -0.15 V.
+  Fix: a 1 MH feed (open at AC, short at DC).
+- **Grouped ladder singular.** The inner nodes of an off 2x2 switch group connect to nothing.
+  Fix: pin nodes that nothing conducts to.
+- **dV = 0.1 V for bandwidth.** INL p90 rose to 1.35 to 1.5 LSB because the line offset
+  dominates (share*delta/dV). dV = 0.15 V still puts typ and fast_hot deep in triode (INL 1.01
+  at fast_hot 10 uA). Fix: dV = 0.2 V with a narrower unit (W/L 0.5), which raises the levels
+  for matching.
+- **2x2 groups in the top section.** They cut DNL (0.33 to 0.23 sigma at WL 64) but halve the
+  bandwidth, since they store four times the charge where the ladder's potential swings most.
+  Fix: none used at the recommended point.
+
+## Conveyor (first cut)
+
+Each failure on the way to the first cut: its cause and its fix. Figures are from ngspice runs of
+`benches/conveyor_margin.sp` (one conveyor on line xb of the real ladder) and of run-folder decks.
+
+- **Bench vg servo found a non-physical operating point** (slow_cold, Iin 20 uA: vg = 10 kV, x at
+  1.7 V, conveyor off). Cause: an ideal VCVS of gain 1e4 as the vg servo, no limit. Fix: the servo
+  is a tanh-limited source (0 to 1.6 V, gain 800) plus .nodeset; a bench fixture only.
+- **Folding sinks in triode, DC loop gain 34 to 45 dB.** Cause: the NMOS cascode gate bias (one
+  diode) sat at 0.19 V. Fix: a two-diode stack (0.41 V), later replaced by boosters (below).
+- **DC loop gain stuck at 68 to 72 dB with any cascode length.** Cause: sg13_lv NMOS in weak
+  inversion has an intrinsic gain gm/gds of only 20 to 50, even at L = 10 um, and a 4- or 6-unit
+  stack has an Early voltage of about 8 V (13 MOhm at 0.6 uA), so the NMOS side of the folded
+  cascode limits the output resistance; PMOS cascodes are 10x better. Fix: each NMOS cascode is
+  regulated by a one-transistor booster (XNA1/XNA2), which also holds both folding nodes at the
+  same potential. DC loop gain now 78 to 114 dB.
+- **Bleeder and its cancellation 2.2 % apart (1.5 nA on Iout at Iin 0.2 uA).** Cause: the bleeder
+  stack's drain at x (0.34 V) and the cancel stack's drain at the PMOS diode (0.6 to 0.8 V).
+  Fix 1: a cascode on each; with their gates on a separate diode bias the stacks sat in triode at
+  fast_hot and still differed by 1 %. Fix 2 (kept): both cascodes gated by vx and carrying the
+  same current, so both stacks see the same drain potential; residual 0.1 nA at 0.2 uA (typical),
+  0.2 nA at fast_hot.
+- **Gate tunnelling current as an error.** An 8-unit strong-inversion PMOS cancel stack (320 um^2
+  of gate at Vsg ~0.6 V) drew 0.67 nA from the diode node, a 0.64 nA systematic Iout error at
+  Iin 0.2 uA. Fix: 4 units of 4u x 10u in moderate inversion. Note also that the 640 um^2 input
+  PMOS draws 40 to 100 pA of gate current from x and from vx.
+- **Offset 0.53 mV sigma between two conveyors** (30-sample kit mismatch run, first sizing).
+  Cause: the PMOS mirror (2u x 4u, carrying 0.4x the input current) and 4-unit sinks (800 um^2)
+  contributed as much as the input pair. Fix: the cascode branch carries 1/6 of the input current
+  (mirror 6u x 6u), the sinks are 6-unit stacks of 20u x 10u (1200 um^2, gm/I ~16 /V against
+  ~27 /V at the input), input 80u x 8u. Now 0.26 to 0.27 mV (kit mismatch, 30 samples, typ,
+  slow_cold and fast_hot, Iin 10 uA); the bench's Pelgrom estimate gives 0.25 to 0.27 mV.
+- **Phase margin fell to 57 to 60 deg at fast_hot** after the larger input pair (more capacitance
+  on x) and mirror (lower mirror pole). Fix: 4.5 pF -> 7.6 pF at ga; now >= 65 deg.
+- **Phase margin at line current Iin/256 and Iin = 0.2 uA.** Cause: 0.78 nA gives the cascode
+  25 nS, an x pole near 5 kHz, while the tail (1 uA + Iin/4) keeps the amplifier fast. Fix: the
+  conductance floor, a bleeder of 65 / 180 / 280 nA (Iin 0.2 / 10 / 20 uA) through the cascode,
+  returned into out by a matched PMOS source (cancel error 0.3 nA sigma at 0.2 uA, 0.6 nA at
+  10 uA, from the kit's mismatch models).
+
+Open (not fixed in the first cut):
+
+- **The line is not held above the loop crossover (60 to 330 kHz).** |T| at 1 MHz is 0.14 (Iin
+  10 uA, full line). Seen from the ladder, the conveyor input is 1/gm in parallel with an
+  inductance 1/(gm*wc); with the ladder's ~6 pF at the line this resonates near 1 to 1.5 MHz.
+  With the real ladder and vg held still by 1 uF, the Iin-to-Iout -3 dB frequency at Iin 10 uA
+  and full line is 1.2 MHz (typical; 1.0 fast_hot, 1.6 slow_cold), against 3.5 MHz with the line
+  held by an ideal source (0.9 against 2.8 MHz at code 128). The conveyor's own line-to-out
+  transfer is 68 MHz (full line) and 36 MHz (Iin/2), at most 1 % peaking; at Iin/256 it is
+  0.9 MHz with 16 % peaking. The design review's X-node budget (>= 15 MHz with zeta >= 0.6)
+  is not met. Cause: the crossover is bounded by the x pole at code 1, set by the bleeder floor,
+  and the floor is bounded by the cancel error at Iin 0.2 uA, where the 1 uA floor of the tail
+  keeps the bleeder large relative to the line. A faster loop needs either a floor of the order
+  of the line current at full scale (cancel error then ~0.4 % of it) or a loop whose crossover
+  follows the line current (proportional-plus-integral gain with a current-buffer zero). Not
+  tried yet.
+- **Slow recovery from a railed loop.** When x starts far below vx the folded cascode can raise
+  ga only with twice the cascode-branch current, so start-up from zero takes ~20 us at Iin 10 uA
+  and 40 to 90 us at 0.2 uA (typical to slow_cold) in a run with an ideal line sink. A slew helper
+  was not added.
+
+## Regulator and bias (first cut)
+
+Every figure below is a schematic simulation: benches/regulator_margin.sp, or a study deck made
+from it. The ladder is the 6.4u/12.8u one; the lines are held at v(vx) by ideal sources. Nothing
+was drawn or extracted.
+
+### What failed on the way (cause, fix)
+
+1. **Error amplifier gain too low (loop gain 27 dB, n0 moved 12 mV from 0.2 to 20 uA).**
+   Cause: the kit's long lv NMOS has a low output resistance, about 8 MOhm at 0.5 uA even at
+   L = 8 um (Early voltage near 4 V; 16 MOhm for two in series), so the mirror pull-down limited
+   the gain. PMOS is about 15x better. Fix: both NMOS mirrors cascoded, with each cascode gate
+   0.25 uA x 175 kOhm (rhigh) above its diode's gate. The pull-down keeps its gain down to
+   vg = 0.25 V.
+2. **Gate tunnelling current of the ladder loads vg.** Cause: 2.2 nm oxide. A ladder unit leaks
+   0.6 nA at 0.6 V and 2.7 nA at 0.8 V (27 C). vg supplies 13.5 nA at 20 uA typical and 106 nA at
+   fast_hot. That is about 0.2 uS of load at 85 C, which caps the DC loop gain at fast_hot
+   20 uA (12 dB, n0 23 mV below vin). The same current leaves the lines: the line current is
+   0.55 % below Iin at fast_hot 20 uA (0.33 % at 10 uA). That is a ladder figure for the
+   flatness budget. Also: larger-area sense devices on vg added gate current that the OTA had to
+   supply, so the vg sensor is small (12.5 um^2). Not fixed. A slow integrating path beside the
+   OTA would restore the DC gain, but it needs about 3 to 12 pF of MIM.
+3. **Wide single-finger devices.** A PMOS with W = 40 um and ng = 1 carries about 30x less than
+   4 x 10 um at VSG = 0.2 V. An NMOS with W = 16 um and ng = 1 carries 2.6x what W = 8 um does in
+   weak inversion. Fix: fingers of 10 um or less; ratios made only from repeated identical units.
+4. **10 uA to 2 uA NMOS mirror off by 5 %, then off by a vdd-dependent amount.** Cause: the
+   output's Vds (the PMOS diode at vdd - VSG, 0.39 to 0.73 V) differs from the diode's. At
+   L = 16 the error still ran from -1.3 to +2.7 % over the corners, and it happened to offset
+   part of the resistor corner. Fix: self-cascode NMOS (W/L 8u/2u over 2u/16u). The string
+   currents now stay within -0.15 to +1.0 % over vdd 1.08 to 1.32 V and the corners.
+5. **vin cannot be held within 8 mV over the corners with iref x a kit resistor.** Cause: the
+   rppd sheet corner is +/-10 %. With drift, vin = 0.1524 V at slow_cold and 0.1283 V at
+   fast_hot, and 0.1249 to 0.1566 V at the crossings. Every kit resistor moves the same way at
+   wcs/bcs (rppd +/-10 %, rhigh +/-25 %, rsil +/-14 %), and a resistor network fed by an ideal
+   current scales with them. Ratios of types that cancel the sheet corner do not cancel
+   temperature (rhigh -2300 ppm/K, rsil +3100 ppm/K, rppd +170 ppm/K). rsil at 7 Ohm/sq is far
+   too low for tens of kOhm. Not fixed: it needs a voltage reference that does not depend on
+   the resistors' absolute value, or the limit revisited. Consequence: the line current at
+   0.2 uA is off by (v(n0) - vin_nom)/10 MOhm, +0.63 % at slow_cold and -0.79 % at fast_hot
+   (up to 0.84 % at the crossings).
+6. **Amplifier offset sigma 3.6 mV (20-sample fixed-seed mismatch run).** Cause: the NMOS
+   loads ran at a higher gm/I than the input pair, so their VT spread was amplified. Fix: the
+   input pair is in weak inversion (8u/4u at 0.25 uA); the loads are long (1u/16u, strong
+   inversion). The offset sigma is now 1.6 mV at 10 uA and 1.1 mV at 0.2 uA (20 samples).
+   Larger loads (2u/32u) pushed the diode-node pole to about 300 kHz and cut the phase margin
+   at 0.2 uA to 52 deg, so they were not kept.
+7. **Input pair out of saturation at fast_hot 20 uA (n0 - vin = -88 mV).** Cause: with the
+   clamp active, n0 goes near 0 V. The weak-inversion pair's VSG at ff/85 C then left its drain
+   only 20 mV above the loads. Fix: the input pair's bulk goes to vdd. The body effect gives
+   about 0.1 V more VSG, and n0 - vin is -23 mV there.
+8. **The replica-source loop.** With a 5-transistor OTA, the output could not reach the sink's
+   gate: 0.06 V for 50 nA at ff/85 C with a 2u/1u sink. Loop gain fell to 3 dB at fast_hot
+   0.2 uA, and the phase margin was 54 deg at typical 0.2 uA. Fix: a current-mirror OTA (output
+   0.1 V to vdd - 0.2 V), a long 1u/4u sink, a 0.25 uA tail and 3 pF of MIM. Its phase margin is
+   at least 69 deg at 0.2 uA (every corner and crossing). At 20 uA hot, its loop gain falls
+   below 1 (the sink is in triode). There vr sits 13 to 17 mV above vin, and the tracking ratio
+   is still 0.22 to 0.30.
+9. **A loop break at the regulator's output pin missed the clamp loop.** Cause: the clamp
+   sensed vg inside the regulator. With the clamp acting, T at the pin read 0 dB and had no
+   margin. Fix: a vg-sense pin vgs (the replica and the clamp sensor hang on it). The cell ties
+   it to vg, and the bench breaks the loop between vg and (vgs, ladder, drivers).
+10. **A PMOS clamp sense (vg against vdd) was either too weak or too sharp.** Its exponential
+    onset made the clamp's share of the loop gain about 5 at onset, while its diode pole
+    passed through the crossover: 71 deg at best, and down to about 45 deg predicted. After the
+    ladder's unit went to W/L 0.5, vg at 20 uA rose to 0.95 (typical), 1.09 (fast_hot) and
+    1.19 V (ss, 85 C). The +/-22 mV clamp was then far too weak. Fix: an NMOS vg sensor of the
+    ladder's kind, 0.5u/25u in strong inversion, with a 1 uA onset and 4x copies out of vin. It
+    acts above about 11 uA, with about 0.8 V of vin per volt of vg. At 20 uA vin is 0.075 to
+    0.10 V, and vg is 0.31 to 0.49 V below vdd at the product corners. The worst phase margin
+    through the onset is 80 deg (slow_cold, 11 uA). The threshold is an absolute vg, not
+    vdd - 0.2 V. At ss, 85 C, 1.08 V (a crossing) vg = 0.93 V is 0.15 V below vdd at 20 uA.
+    The loop is still in regulation there (PM 94 deg, 21 dB).
+11. **ngspice: a parameter named `ln`** collides with the log function ("Undefined parameter
+    [l]"). Renamed.
+
+### Not done
+
+- No conveyor in the loop (lines ideal), no 1 MHz sine or AC run through the regulator (R1's
+  gain not re-measured), no noise, no layout, no mismatch at corners (20 samples at typical
+  only), no signoff run (the bench is not in the configuration yet), no clamp transient step.
