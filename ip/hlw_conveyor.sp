@@ -22,9 +22,12 @@
 * only the line current (residual 0.1 nA at 0.2 uA, 0.3 to 0.7 nA at 20 uA, typical). With
 * floor and tail both following I_T, the ratio of crossover to x pole at code 1 holds over Iin.
 *
-* Figures (conveyor margin bench, the ladder as the line; typ / slow_cold / fast_hot):
-* phase margin >= 65 deg and DC loop gain >= 78 dB for line currents Iin/256 to Iin at Iin
-* 0.2 and 20 uA; crossover 60 to 330 kHz; x within 0.06 mV of vx. Supply current (vdd pin)
+* Figures (conveyor margin bench, the ladder as the line, vg held; typ / slow_cold / fast_hot,
+* with the earlier 7.6 pF at ga): phase margin >= 65 deg and DC loop gain >= 78 dB for line
+* currents Iin/256 to Iin at Iin 0.2 and 20 uA; crossover 60 to 330 kHz; x within 0.06 mV of vx.
+* In the whole cell (stab bench, vg driven from the regulator's high-impedance output) that
+* left 42 deg at 20 uA, full line, typical; with 15 pF the stab bench gives 59 / 65 / 55 deg at
+* 20 uA and 79 / - / 76 deg at 0.2 uA (typ / slow_cold / fast_hot). Supply current (vdd pin)
 * 1.2 / 3.8 / 6.3 uA at Iin 0.2 / 10 / 20 uA, typical (7.3 uA at 20 uA, fast_hot).
 * Limit: above the crossover the line is held only by XC's 1/gm, so x is not regulated at
 * 1 MHz (|T| = 0.14 at 1 MHz, Iin 10 uA, full line).
@@ -130,5 +133,5 @@ XPC3 pci2 pd pci3 vdd sg13_lv_pmos w=4u l=10u $ unit 3
 XPC4 pci3 pd vdd vdd sg13_lv_pmos w=4u l=10u $ unit 4
 
 * ---- dominant pole ----
-XCG ga vss cap_cmim w=71u l=71u $ 7.6 pF at ga: crossover 60 to 330 kHz, below the x pole at code 1 (bleeder floor) and the folding, mirror and x poles at full line current; 6 pF left 60 deg at fast_hot
+XCG ga vss cap_cmim w=100u l=100u $ about 15 pF at ga: crossover 60 to 200 kHz, below the x pole at code 1 (bleeder floor) and the folding, mirror and x poles at full line current; 7.6 pF left 42 deg in the whole cell at 20 uA, full line (vg not held there, the ladder loads x), 15 pF leaves 55 deg at fast_hot
 .ends hlw_conveyor
