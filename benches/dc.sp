@@ -11,7 +11,17 @@ vcode ncode 0 dc {code}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-dc vcode 0 255 1
+* At the cold corner plain Newton iteration fails at every whole-code step (the bit drivers'
+* outputs jump by vg) and each point needs gmin stepping (about 25 minutes a sample). The deck
+* knows that corner by its 1.08 V supply: there the sweep goes in steps of 1/20 code, a
+* continuation path through the fixture's linear bit edges, and the post keeps the whole codes.
+* Both paths solve the same operating point at each whole code.
+let vsup = @vdd[dc]
+if vsup < 1.1
+  dc vcode 0 255 0.05
+else
+  dc vcode 0 255 1
+end
 let iout = -i(vlo)
 let ioutb = -i(vlb)
 let iin = 0*iout + @isrc[dc]

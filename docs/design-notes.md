@@ -270,3 +270,49 @@ was drawn or extracted.
 - No conveyor in the loop (lines ideal), no 1 MHz sine or AC run through the regulator (R1's
   gain not re-measured), no noise, no layout, no mismatch at corners (20 samples at typical
   only), no signoff run (the bench is not in the configuration yet), no clamp transient step.
+
+## Whole cell (first cut)
+
+Runs: `signoff sim signoff/hacladderweight.toml BENCH --corner typ` on the blocks above while the
+cell was put together, then `signoff run signoff/hacladderweight.toml` whole (the README's table
+names the commit). Schematic only.
+
+### Design failures met in the whole cell (cause, fix)
+
+- **An on switch gate 0.27 mV below vg** (driver alone, vg = 0.25 V, fast_hot; `driver_leak`
+  bench). Cause: the vg-rail pull-up PMOS has only |Vgs| = vg and was 2 um wide, while the
+  pull-down's off leakage at 85 C is not small. Fix: pull-ups 8u/0.13u, pull-downs 0.15u/4u:
+  0.056 mV at fast_hot (`docs/runs/driver_leak.txt`).
+- **The weight at code 255 was 0.77 LSB off 12 us after a step from code 128** (func bench,
+  typical). Cause: a step that turns many bits charges their switch gates (about 1 pF each) from
+  the vg rail, which has no capacitor of its own (the high-impedance drive); vg dips, n0 falls to
+  0.09 V and the regulator's 0.5 uA output recovers it in tens of microseconds. Fix in the bench
+  only for now: 30 us plateaus (0.10 to 0.16 LSB then). Open: a faster recovery (a slew boost in
+  the regulator's output stage) for code changes under load.
+- **Conveyor margin 42 deg at 20 uA, full line, in the whole cell** (stab bench, typical), against
+  69 deg in the conveyor's own bench. Cause: in the cell vg is not held, and the ladder seen from
+  the line differs from the block bench's (vg held by 1 uF). Fix: 7.6 to 15 pF at the amplifier
+  output; the stab bench then gives 58.8 / 65.5 / 55.5 deg at 20 uA and 78.7 / 81.2 / 76.1 deg at
+  0.2 uA (typ / slow_cold / fast_hot; `signoff sim ... stab --corner C` at the commit "Conveyor:
+  15 pF at the amplifier output").
+- **Open: every DC operating point at slow_cold needs gmin stepping.** At −40 C each point of the
+  dc bench's code sweep (and each op of the ratio bench) fails plain Newton iteration and goes
+  through dynamic gmin stepping (about 2 to 3 s a point, about 15 minutes a mismatch sample,
+  against about 45 s at typical); ngspice reports a singular matrix at nodes of the regulator's
+  vx string during the steps. What was tried and did not change it: reltol 1e-4, itl1/itl2 to
+  1000, gmin 1e-15 and 1e-9, rshunt 1e12 and 1e9, abstol, vntol, pivtol, KLU, gminsteps, the
+  string's kit resistors replaced by plain ones, the conveyors or the regulator and bias replaced
+  by ideal stand-ins, and the typical corner with the ideal stand-ins (still one gmin stepping a
+  point); only replacing the bit drivers by ideal levels removed it. Cause not found yet; the
+  figures are right, but the whole sign-off run takes well over the 30 minutes aimed at.
+
+### Where the first cut stands against the rows
+
+The whole-cell figures are in the README's table. In short: the cell does its job at every corner
+(function rows), meets INL and DNL at 10 uA, the supply current and both stability rows; it misses
+the 1 MHz rows (amplitude and THD) and the bandwidth, as the operating-point study predicted
+(stored charge with high-impedance vg gives about 6 MHz for the ladder alone, and the conveyors
+hold their lines only up to their 60 to 330 kHz crossover, so the lines move at 1 MHz); gain
+flatness is missed at slow_cold (vin moves with the rppd sheet corner, and the 10 MOhm of the
+source then carries part of the 0.2 uA); and linearity at 0.2 uA is out of reach of any static
+operating point within the area budget (see "Operating point").
