@@ -12,16 +12,10 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 * At the cold corner plain Newton iteration fails at every whole-code step (the bit drivers'
-* outputs jump by vg) and each point needs gmin stepping (about 25 minutes a sample). The deck
-* knows that corner by its 1.08 V supply: there the sweep goes in steps of 1/20 code, a
-* continuation path through the fixture's linear bit edges, and the post keeps the whole codes.
-* Both paths solve the same operating point at each whole code.
-let vsup = @vdd[dc]
-if vsup < 1.1
-  dc vcode 0 255 0.05
-else
-  dc vcode 0 255 1
-end
+* outputs jump by vg) and each point goes through gmin stepping: about 20 to 25 minutes a sample
+* there, against about 1 minute at the other corners. A sweep in fractions of a code (the
+* fixture's linear bit edges) aborts at a code midpoint there, so the whole-code sweep stays.
+dc vcode 0 255 1
 let iout = -i(vlo)
 let ioutb = -i(vlb)
 let iin = 0*iout + @isrc[dc]
