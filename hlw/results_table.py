@@ -56,6 +56,11 @@ def main(argv):
     print("|---|---|---|---|---|---|---|---|")
     for name, spec in specs.items():
         got = rows.get(name)
+        if got and "at" in spec:
+            want = [f"{k}={v:g}" for k, vs in spec["at"].items() for v in (vs if isinstance(vs, list) else [vs])]
+            got = [g for g in got if any(w in g[0].split() for w in want)] or None
+        if got and "corners" in spec:
+            got = [g for g in got if g[0].split()[0].rstrip(",") in spec["corners"]] or None
         if not got:
             print(f"| {name} | {_limit(spec)} | {spec.get('unit', '')} | not measured | | open | | |")
             continue

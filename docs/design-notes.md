@@ -304,7 +304,11 @@ names the commit). Schematic only.
   string's kit resistors replaced by plain ones, the conveyors or the regulator and bias replaced
   by ideal stand-ins, and the typical corner with the ideal stand-ins (still one gmin stepping a
   point); only replacing the bit drivers by ideal levels removed it. Cause not found yet; the
-  figures are right, but the whole sign-off run takes well over the 30 minutes aimed at.
+  figures are right, but the whole sign-off run would take over two hours. The same holds at
+  Iin = 0.2 uA at typical (about 13 minutes a sample). The dc bench's run limit (13 minutes)
+  stops those samples, so those rows are not measured and are listed as open; a sweep in
+  fractions of a code (a continuation path through linear bit edges) was tried and aborts at a
+  code midpoint at the cold corner.
 
 ### Where the first cut stands against the rows
 
