@@ -25,8 +25,9 @@ iref nrs iref dc 10u
 * the dc bench sweeps it, the func bench gives it PWL steps of 100 ps). Each bit is an ideal level
 * (0 / vdd) taken from ncode, behind 2 kOhm, as a driving gate would present it. b7 is the MSB.
 * At a whole code each bit is exactly its level; between codes k and k+1 each bit moves linearly
-* from its level at k to its level at k+1, so that a DC sweep of ncode in fractions of a code is a
-* continuation path (the dc bench uses it at the cold corner) and a PWL step is a real edge.
+* from its level at k to its level at k+1, so that a PWL step of the code is a real edge of each
+* bit that changes. (A DC sweep in fractions of a code would be a continuation path; it aborts at
+* the cold corner, so the dc bench sweeps whole codes.)
 bb7 nb7 0 v = {vdd}*((floor((floor(v(ncode)+1e-6))/128)-2*floor((floor(v(ncode)+1e-6))/256))+((floor((floor(v(ncode)+1e-6)+1)/128)-2*floor((floor(v(ncode)+1e-6)+1)/256))-(floor((floor(v(ncode)+1e-6))/128)-2*floor((floor(v(ncode)+1e-6))/256)))*(v(ncode)-floor(v(ncode)+1e-6)))
 bb6 nb6 0 v = {vdd}*((floor((floor(v(ncode)+1e-6))/64)-2*floor((floor(v(ncode)+1e-6))/128))+((floor((floor(v(ncode)+1e-6)+1)/64)-2*floor((floor(v(ncode)+1e-6)+1)/128))-(floor((floor(v(ncode)+1e-6))/64)-2*floor((floor(v(ncode)+1e-6))/128)))*(v(ncode)-floor(v(ncode)+1e-6)))
 bb5 nb5 0 v = {vdd}*((floor((floor(v(ncode)+1e-6))/32)-2*floor((floor(v(ncode)+1e-6))/64))+((floor((floor(v(ncode)+1e-6)+1)/32)-2*floor((floor(v(ncode)+1e-6)+1)/64))-(floor((floor(v(ncode)+1e-6))/32)-2*floor((floor(v(ncode)+1e-6))/64)))*(v(ncode)-floor(v(ncode)+1e-6)))

@@ -32,9 +32,6 @@ def out(name, value):
 
 def dc(d):
     r = wrdata.read(d / "dc.dat")
-    # a sweep in fractions of a code (a continuation path) keeps only its whole codes
-    whole = np.abs(r["v-sweep"] - np.rint(r["v-sweep"])) < 1e-6
-    r = {k: v[whole] for k, v in r.items()}
     codes = np.rint(r["v-sweep"]).astype(int)
     if not np.array_equal(codes, np.arange(linearity.CODES)):
         raise ValueError("dc record does not hold codes 0 .. 255 in order")

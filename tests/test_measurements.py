@@ -161,14 +161,3 @@ def test_ac_post_finds_a_known_pole(tmp_path, capsys):
     got = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if line)
     assert float(got["bw_mhz"]) == pytest.approx(7.0, rel=1e-2)
 
-
-def test_dc_post_keeps_whole_codes_of_a_fractional_sweep(tmp_path, capsys):
-    x = np.arange(0, 255.0001, 0.05)
-    iin = np.full(x.size, 1e-5)
-    iout = iin * x / 256
-    _write(tmp_path / "dc.dat", {"v-sweep": x, "iout": iout, "ioutb": iin - iout, "iin": iin})
-    assert post.main(["post", "dc", str(tmp_path)]) == 0
-    got = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if line)
-    assert float(got["inl_lsb"]) == pytest.approx(0, abs=1e-6)
-    _write(tmp_path / "dc.dat", {"v-sweep": x[:-30], "iout": iout[:-30], "ioutb": (iin - iout)[:-30], "iin": iin[:-30]})
-    assert post.main(["post", "dc", str(tmp_path)]) == 1

@@ -64,8 +64,9 @@ The dc rows (inl, dnl, inl_stretch, inl_sigma) were run by hand at typical only:
 figures come from CI's whole run, and at slow_cold and at 0.2 uA the dc bench's run limit stops
 the samples (see below). inl_range and dnl_range were not run by hand.
 
-Supply current at typical: 28.4 uA of the 140 uA limit. The mismatch model predicts σ(INL at
-code 128) = 0.105 LSB at typical (the `mismatch` bench).
+Supply current at typical: 28.4 uA of the 140 uA limit (sim 47629ae, typ). The mismatch model
+predicts σ(INL at code 128) = 0.105 LSB at typical (the `mismatch` bench, sim 47629ae), against
+0.095 LSB measured over 30 samples (dc, sim d42244c, typ).
 
 ## Tools the project needs
 

@@ -2,8 +2,9 @@
 
 What was designed, the numbers behind each choice, and every design failure met, with its cause
 and fix. All figures are schematic simulations (nothing is drawn or extracted yet); each names the
-run that made it. The whole-cell figures at the end are from `signoff run
-signoff/hacladderweight.toml` (report in build/signoff/hacladderweight/report.json of that run).
+run that made it. The whole-cell figures are from `signoff sim signoff/hacladderweight.toml
+BENCH --corner C`, one bench at one corner (the README's table names each run's commit); the whole
+`signoff run` was not run to its end in this first cut.
 
 ## Stored charge and the vg drive (design review R1)
 
@@ -273,9 +274,9 @@ was drawn or extracted.
 
 ## Whole cell (first cut)
 
-Runs: `signoff sim signoff/hacladderweight.toml BENCH --corner typ` on the blocks above while the
-cell was put together, then `signoff run signoff/hacladderweight.toml` whole (the README's table
-names the commit). Schematic only.
+Runs: `signoff sim signoff/hacladderweight.toml BENCH --corner C` on the blocks above, first at
+typical while the cell was put together, then at each corner (the README's table names the
+commits). Schematic only.
 
 ### Design failures met in the whole cell (cause, fix)
 
@@ -295,6 +296,10 @@ names the commit). Schematic only.
   output; the stab bench then gives 58.8 / 65.5 / 55.5 deg at 20 uA and 78.7 / 81.2 / 76.1 deg at
   0.2 uA (typ / slow_cold / fast_hot; `signoff sim ... stab --corner C` at the commit "Conveyor:
   15 pF at the amplifier output").
+- **Two measurement slips in the benches' posts** (func): code plateaus were read at their first
+  sample, which a 100 ps edge leaves between codes, and a vector named iin hid the node voltage
+  v(iin). Fix: plateaus read at their end, the vector renamed; not design failures, noted here
+  because they first looked like ones.
 - **Open: every DC operating point at slow_cold needs gmin stepping.** At −40 C each point of the
   dc bench's code sweep (and each op of the ratio bench) fails plain Newton iteration and goes
   through dynamic gmin stepping (about 2 to 3 s a point, about 15 minutes a mismatch sample,
