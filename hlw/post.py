@@ -30,15 +30,29 @@ def out(name, value):
     print(f"{name} = {value:.6g}")
 
 
-def dc(d):
-    r = wrdata.read(d / "dc.dat")
+def _code_sweep(path):
+    r = wrdata.read(path)
     codes = np.rint(r["v-sweep"]).astype(int)
     if not np.array_equal(codes, np.arange(linearity.CODES)):
-        raise ValueError("dc record does not hold codes 0 .. 255 in order")
+        raise ValueError(f"{path.name} does not hold codes 0 .. 255 in order")
     for k, v in linearity.summary(r["iout"]).items():
         out(k, v)
     # the sum of both outputs must be the input current; printed, judged by no row
     out("sum_err_pct", 100 * float(np.max(np.abs((r["iout"] + r["ioutb"]) / r["iin"] - 1))))
+    return r
+
+
+def dc(d):
+    _code_sweep(d / "dc.dat")
+
+
+def ladder(d):
+    """The ladder alone (benches/ladder.sp): the same figures, and how far the bench's servo
+    left n0 from its set point and where it put vg."""
+    r = _code_sweep(d / "ladder.dat")
+    out("n0_err_mv", 1e3 * float(np.max(np.abs(r["vn0"] - VIN_NOM))))
+    out("vg_min", float(np.min(r["vg"])))
+    out("vg_max", float(np.max(r["vg"])))
 
 
 def ratio(d):
@@ -144,7 +158,7 @@ def func(d):
     out("t_start_us", 1e6 * float(t[off[-1]] if off.size else t[0]))
 
 
-BENCHES = {"dc": dc, "ratio": ratio, "sine": sine, "ac": ac, "stab": stab, "idd": idd, "func": func}
+BENCHES = {"dc": dc, "ladder": ladder, "ratio": ratio, "sine": sine, "ac": ac, "stab": stab, "idd": idd, "func": func}
 
 
 def main(argv):

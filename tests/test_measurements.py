@@ -142,6 +142,22 @@ def test_dc_post_known_answer(tmp_path, capsys):
     assert float(got["inl_mid_lsb"]) > 0
 
 
+def test_ladder_post_known_answer(tmp_path, capsys):
+    k = np.arange(256.0)
+    iin = np.full(256, 1e-5)
+    iout = iin * k / 256 + 2e-9 * (k >= 128)
+    vn0 = 0.14 + 2e-4 * (k == 200)
+    _write(tmp_path / "ladder.dat", {"v-sweep": k, "iout": iout, "ioutb": iin - iout, "iin": iin,
+                                     "vn0": vn0, "vg": np.full(256, 0.7)})
+    assert post.main(["post", "ladder", str(tmp_path)]) == 0
+    got = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if line)
+    lsb = (255 * 1e-5 / 256 + 2e-9) / 255
+    assert float(got["inl_lsb"]) == pytest.approx(np.max(np.abs(iout - iout[0]) / lsb - k), rel=1e-4)
+    assert float(got["n0_err_mv"]) == pytest.approx(0.2, rel=1e-4)
+    (tmp_path / "ladder.dat").write_text("v-sweep iout ioutb iin\n0 0 1e-5 1e-5\n")
+    assert post.main(["post", "ladder", str(tmp_path)]) == 1
+
+
 def test_posts_fail_on_missing_or_garbled_records(tmp_path):
     assert post.main(["post", "dc", str(tmp_path)]) == 1
     (tmp_path / "dc.dat").write_text("v-sweep iout\n0 1e-6 7\n")
