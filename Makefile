@@ -1,20 +1,24 @@
 # hacladderweight: 8-bit multiplying M-2M weight cell on IHP SG13G2.
 #   make          set up, then run the whole-cell benches at the typical corner and print the table
-#   make check    the tests, then `signoff run` whole on each configuration in signoff/
+#   make layout   build/gds/hlw_ladder.gds from layout/hlw_ladder.py (the kit's PCell unit, placed and wired)
+#   make rules    the project's own rule script (LU.b, wide-line spacing) on the built ladder
+#   make check    the tests, the layout and its rules, then `signoff run` whole on each configuration
 #   make ratio-mc the code-128 ratio over Iin on the 30 mismatch samples (outside CI; recorded)
 CONFIG  := signoff/hacladderweight.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL := func dc ratio sine ac stab idd mismatch
 PYTHON  ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
+GDS     := build/gds/hlw_ladder.gds
 
-.PHONY: all setup typ test check ratio-mc clean
+.PHONY: all setup typ test layout rules check ratio-mc clean
 
 all: setup typ
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 
-typ:
+typ: layout
 	@for b in $(TYPICAL); do \
 	  echo "== $$b (typical)"; \
 	  signoff sim $(CONFIG) $$b --corner typ || exit 1; \
@@ -23,7 +27,15 @@ typ:
 test:
 	$(PYTHON) -m pytest -q tests
 
-check: test
+layout: $(GDS)
+
+$(GDS): layout/hlw_ladder.py ip/hlw_ladder.sp
+	$(PYTHON) layout/hlw_ladder.py $@
+
+rules: $(GDS)
+	$(PYTHON_EXE) layout/rules.py $(GDS)
+
+check: test layout rules
 	@for c in $(CONFIGS); do \
 	  echo "== signoff run $$c"; \
 	  signoff run $$c || exit 1; \

@@ -18,10 +18,6 @@ xca xo iout vx ita gaa gca vdd vss hlw_conveyor
 xcb xb ioutb vx itb gab gcb vdd vss hlw_conveyor
 xreg iin vgr vgl vx vin ita itb tm ta ick vdd vss hlw_regulator
 xbias iref vx vin tm ta ick ita itb vdd vss hlw_bias
-* estimated wire loads (not drawn yet): the lines run along the ladder (~150 um of Metal2 each),
-* n0 and vg reach every unit
-cwxo xo vss 50f   $ estimated wire load
-cwxb xb vss 50f   $ estimated wire load
-cwn0 iin vss 30f  $ estimated wire load
-cwvg vgl vss 50f  $ estimated wire load
+* No estimated wire loads on xo, xb, n0 and vg: they were the ladder's own wiring, which the
+* drawn ladder's extracted netlist now carries (signoff/hacladderweight.toml, parasitics = "c").
 .ends hlw_core
