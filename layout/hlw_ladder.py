@@ -39,7 +39,7 @@ except ImportError:   # the PCell step runs under $PYTHON_EXE, which needs only 
 W_UNIT = 6.4    # um, ladder unit width: as ip/hlw_ladder.sp
 L_UNIT = 12.8   # um, ladder unit length: as ip/hlw_ladder.sp
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(os.path.abspath(__file__)).parent.parent   # no symlink resolution: a copied tree writes its own build/
 NETLIST = ROOT / "ip" / "hlw_ladder.sp"
 
 # kit layers (layer, datatype): $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.map for the
