@@ -44,7 +44,7 @@ made by `make layout` (layout/hlw_ladder.py) and is the same from commit 14df810
 | ladder INL, nominal, typ | 0.035 LSB (DNL 0.061; n0 0.11 mV from 0.14 V; vg 0.708 V) | `signoff sim signoff/hlw_ladder.toml ladder --corner typ --samples 0` |
 | inl_ladder (locked row: 30 samples, typical only) | 0.240 LSB worst (typ sample 10; least 0.038), limit 1 | whole run, commit d0f000e |
 | inl_ladder_corners (project row: 30 samples at each corner) | 0.460 LSB worst (slow_cold sample 23), limit 1 | whole run, commit d0f000e |
-| whole `signoff run signoff/hlw_ladder.toml` | `SIGNOFF PASS hlw_ladder: 6 passed; not applicable: lef, rebuilt, goals` in 33 s (faults: the planted fault fails lvs) | commit d0f000e |
+| whole `signoff run signoff/hlw_ladder.toml` | `SIGNOFF PASS hlw_ladder: 6 passed; not applicable: lef, rebuilt, goals` in 31 s (33 s at d0f000e); faults: the planted fault fails lvs; pex figure hlw_ladder.wiring_fF = 404.2 | commit 630b806, the same figures as at d0f000e |
 | LU.b, own script | worst 16.80 um from N+ Activ to the ring (limit 20), at the bottom edge of the SO row, 16.8 um below the top side of the ring | `$PYTHON_EXE layout/rules.py build/gds/hlw_ladder.gds` (`make rules`) |
 | wide-line spacing, own script | no line wider than the rules' widths on any metal (the ring's Metal1 is 0.3 um, not wider) | same |
 | whole-cell ac at typ, extracted ladder | bw_mhz 3.537, gain_lf 0.995 | `signoff sim signoff/hacladderweight.toml ac --corner typ --samples 0`, commit e994109 on |
