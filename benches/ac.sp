@@ -4,6 +4,7 @@
 .include ip/hlw_cell.sp
 xdut iin iout ioutb iref b7 b6 b5 b4 b3 b2 b1 b0 vdd 0 hlw_cell
 .include benches/fixture.sp
+.include benches/bits.sp
 vdd vdd 0 {vdd}
 vcode ncode 0 dc {code}
 .control

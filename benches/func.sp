@@ -7,6 +7,7 @@
 .include ip/hlw_cell.sp
 xdut iin iout ioutb iref b7 b6 b5 b4 b3 b2 b1 b0 vdd 0 hlw_cell
 .include benches/fixture.sp
+.include benches/bits.sp
 * supply ramp from 0 over 10 us; code 0 until 100 us, then a new code every 30 us (the regulator
 * recovers from the switch-gate charge that a many-bit step draws from the vg rail)
 vdd vdd 0 pwl(0 0 10u {vdd})

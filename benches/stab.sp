@@ -14,6 +14,7 @@ ipb 0 gab dc 0 ac 0
 vpr vgl vgr dc 0 ac 0
 ipr 0 vgr dc 0 ac 0
 .include benches/fixture.sp
+.include benches/bits.sp
 vdd vdd 0 {vdd}
 vcode ncode 0 dc {code}
 .control

@@ -30,20 +30,57 @@ def out(name, value):
     print(f"{name} = {value:.6g}")
 
 
+SUM_TOL = 0.01  # |Iout + Ioutb - Iin| / Iin allowed at a point: the ladder's gate tunnelling
+                # current leaves through the lines, at most 0.55 % at fast_hot and 20 uA; a point
+                # that ngspice solved wrongly was off by 5 % (design notes, "dc bench")
+
+
+def _linearity(iout, ioutb, iin):
+    """Print the dc figures of one code sweep (currents ordered by code) after checking that both
+    outputs add up to the input current at every code."""
+    for k, v in linearity.summary(iout).items():
+        out(k, v)
+    sum_err = float(np.max(np.abs((iout + ioutb) / iin - 1)))
+    out("sum_err_pct", 100 * sum_err)
+    if sum_err > SUM_TOL:
+        raise ValueError(f"Iout + Ioutb is {100 * sum_err:.3g} % off the input current at a code "
+                         f"(more than the {100 * SUM_TOL:g} % that leakage explains)")
+
+
+def _no_fallback(d):
+    """ngspice solves a DC point that neither Newton nor gmin or source stepping solves by a
+    transient operating point and says so only in its log; such points were 80 to 120 LSB wrong.
+    A run with one fails, as does a run whose log is missing."""
+    text = (d / "run.log").read_text(errors="replace")
+    if "transient op" in text.lower():
+        raise ValueError("ngspice solved a point by a transient operating point (run.log)")
+
+
 def _code_sweep(path):
+    """A binary whole-code sweep: v-sweep holds the codes 0 .. 255 in order."""
     r = wrdata.read(path)
     codes = np.rint(r["v-sweep"]).astype(int)
     if not np.array_equal(codes, np.arange(linearity.CODES)):
         raise ValueError(f"{path.name} does not hold codes 0 .. 255 in order")
-    for k, v in linearity.summary(r["iout"]).items():
-        out(k, v)
-    # the sum of both outputs must be the input current; printed, judged by no row
-    out("sum_err_pct", 100 * float(np.max(np.abs((r["iout"] + r["ioutb"]) / r["iin"] - 1))))
+    _linearity(r["iout"], r["ioutb"], r["iin"])
     return r
 
 
 def dc(d):
-    _code_sweep(d / "dc.dat")
+    """benches/dc.sp: a Gray-ordered sweep in fractions of a step. The whole positions are the
+    codes: there every bit must sit at a full level (edge = 0), and each of 0 .. 255 must come
+    once."""
+    _no_fallback(d)
+    r = wrdata.read(d / "dc.dat")
+    pos = r["v-sweep"]
+    whole = np.abs(pos - np.rint(pos)) < 1e-6
+    if np.any(np.abs(r["edge"][whole]) > 1e-9):
+        raise ValueError("dc record has a code whose bits are not all at a full level")
+    codes = np.rint(r["code"][whole]).astype(int)
+    if not np.array_equal(np.sort(codes), np.arange(linearity.CODES)):
+        raise ValueError("dc record does not hold each code 0 .. 255 once")
+    order = np.argsort(codes)
+    _linearity(r["iout"][whole][order], r["ioutb"][whole][order], r["ipin"][whole][order])
 
 
 def ladder(d):

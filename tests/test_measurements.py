@@ -129,17 +129,49 @@ def _write(path, cols):
             fh.write(" ".join(f"{x:.10e}" for x in r) + "\n")
 
 
+def _gray_dc_record(path, iout_of_code, iin=1e-5, sum_off=0.0):
+    """A dc.dat as benches/dc.sp writes it: Gray order, whole positions and one half-way point
+    between each (bits not at full level there, edge > 0)."""
+    rows = {"v-sweep": [], "code": [], "edge": [], "iout": [], "ioutb": [], "ipin": []}
+    for p in range(256):
+        g = p ^ (p >> 1)
+        for frac, edge in ((0.0, 0.0), (0.5, 0.6)):
+            if p == 255 and frac:
+                break
+            io = iout_of_code(g) if not frac else 0.5 * iin  # mid-edge points must be ignored
+            rows["v-sweep"].append(p + frac)
+            rows["code"].append(g)
+            rows["edge"].append(edge)
+            rows["iout"].append(io)
+            rows["ioutb"].append(iin * (1 + sum_off) - io)
+            rows["ipin"].append(iin)
+    _write(path, {k: np.array(v) for k, v in rows.items()})
+
+
 def test_dc_post_known_answer(tmp_path, capsys):
-    k = np.arange(256.0)
-    iin = np.full(256, 1e-5)
-    iout = iin * k / 256 + 1e-9 * (k >= 128)
-    _write(tmp_path / "dc.dat", {"v-sweep": k, "iout": iout, "ioutb": iin - iout, "iin": iin})
+    (tmp_path / "run.log").write_text("Note: Starting dynamic gmin stepping\n")
+    _gray_dc_record(tmp_path / "dc.dat", lambda c: 1e-5 * c / 256 + 1e-9 * (c >= 128))
     assert post.main(["post", "dc", str(tmp_path)]) == 0
     got = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if line)
     step = 1e-5 / 256
     lsb = (255 * step + 1e-9) / 255
     assert float(got["dnl_lsb"]) == pytest.approx((step + 1e-9) / lsb - 1, rel=1e-4)
     assert float(got["inl_mid_lsb"]) > 0
+
+
+def test_dc_post_fails_on_a_fallback_a_missing_log_a_sum_error_or_a_missing_code(tmp_path):
+    ramp = lambda c: 1e-5 * c / 256
+    _gray_dc_record(tmp_path / "dc.dat", ramp)
+    assert post.main(["post", "dc", str(tmp_path)]) == 1          # no run.log
+    (tmp_path / "run.log").write_text("Transient op started\nTransient op finished successfully\n")
+    assert post.main(["post", "dc", str(tmp_path)]) == 1          # a point solved in transient
+    (tmp_path / "run.log").write_text("")
+    assert post.main(["post", "dc", str(tmp_path)]) == 0
+    _gray_dc_record(tmp_path / "dc.dat", ramp, sum_off=0.02)
+    assert post.main(["post", "dc", str(tmp_path)]) == 1          # Iout + Ioutb 2 % off Iin
+    lines = (tmp_path / "dc.dat").read_text().splitlines()
+    (tmp_path / "dc.dat").write_text("\n".join(lines[:-1]) + "\n")  # code 128 (position 255) lost
+    assert post.main(["post", "dc", str(tmp_path)]) == 1
 
 
 def test_ladder_post_known_answer(tmp_path, capsys):
@@ -160,6 +192,7 @@ def test_ladder_post_known_answer(tmp_path, capsys):
 
 def test_posts_fail_on_missing_or_garbled_records(tmp_path):
     assert post.main(["post", "dc", str(tmp_path)]) == 1
+    (tmp_path / "run.log").write_text("")
     (tmp_path / "dc.dat").write_text("v-sweep iout\n0 1e-6 7\n")
     assert post.main(["post", "dc", str(tmp_path)]) == 1
     (tmp_path / "ac.dat").write_text("frequency hr hi\n1e3 nan 0\n")
