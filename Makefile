@@ -19,10 +19,11 @@ setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 
 typ: layout
-	@for b in $(TYPICAL); do \
-	  echo "== $$b (typical)"; \
-	  signoff sim $(CONFIG) $$b --corner typ || exit 1; \
-	done
+	@failed=""; for b in $(TYPICAL); do \
+	  echo "== $$b (typical, nominal: no mismatch samples)"; \
+	  signoff sim $(CONFIG) $$b --corner typ --samples 0 || failed="$$failed $$b"; \
+	done; \
+	if [ -n "$$failed" ]; then echo "== benches that missed a row or failed at typical:$$failed (rows listed in signoff/pending stay open)"; exit 1; fi
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -42,7 +43,7 @@ check: test layout rules
 	done
 
 ratio-mc:
-	signoff sim $(CONFIG) ratio --corner typ --samples 30 | tee docs/runs/ratio_mc.txt
+	signoff sim $(CONFIG) ratio --corner typ --samples 30 | tee doc/runs/ratio_mc.txt
 
 clean:
 	rm -rf build

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """A PNG of a GDS with the kit's layer colours (KLayout's Python, $PYTHON_EXE).
 
-    $PYTHON_EXE layout/plot.py build/gds/hlw_ladder.gds docs/plots/hlw_ladder_layout.png [W H]
+    $PYTHON_EXE layout/plot.py build/gds/hlw_ladder.gds doc/plots/hlw_ladder_layout.png [W H]
 """
 import os
 import sys

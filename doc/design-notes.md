@@ -8,7 +8,7 @@ BENCH --corner C`, one bench at one corner (the README's table names each run's 
 
 ## Stored charge and the vg drive (design review R1)
 
-Run: `python3 -m hlw.ladder_study docs/runs/ladder_study.txt` (the ladder alone, typical, ideal
+Run: `python3 -m hlw.ladder_study doc/runs/ladder_study.txt` (the ladder alone, typical, ideal
 stand-ins for the regulator and the conveyors; W = L units of 4 to 11 um, dV 0.1 to 0.3 V, codes
 32, 128 and 255, vg held by a grounded 10 nF or driven from a 1 uS transconductor with no grounded
 capacitor). What it shows:
@@ -283,7 +283,7 @@ commits). Schematic only.
 - **An on switch gate 0.27 mV below vg** (driver alone, vg = 0.25 V, fast_hot; `driver_leak`
   bench). Cause: the vg-rail pull-up PMOS has only |Vgs| = vg and was 2 um wide, while the
   pull-down's off leakage at 85 C is not small. Fix: pull-ups 8u/0.13u, pull-downs 0.15u/4u:
-  0.056 mV at fast_hot (`docs/runs/driver_leak.txt`).
+  0.056 mV at fast_hot (`doc/runs/driver_leak.txt`).
 - **The weight at code 255 was 0.77 LSB off 12 us after a step from code 128** (func bench,
   typical). Cause: a step that turns many bits charges their switch gates (about 1 pF each) from
   the vg rail, which has no capacitor of its own (the high-impedance drive); vg dips, n0 falls to
@@ -300,20 +300,9 @@ commits). Schematic only.
   sample, which a 100 ps edge leaves between codes, and a vector named iin hid the node voltage
   v(iin). Fix: plateaus read at their end, the vector renamed; not design failures, noted here
   because they first looked like ones.
-- **Open: every DC operating point at slow_cold needs gmin stepping.** At −40 C each point of the
-  dc bench's code sweep (and each op of the ratio bench) fails plain Newton iteration and goes
-  through dynamic gmin stepping (about 2 to 3 s a point, about 15 minutes a mismatch sample,
-  against about 45 s at typical); ngspice reports a singular matrix at nodes of the regulator's
-  vx string during the steps. What was tried and did not change it: reltol 1e-4, itl1/itl2 to
-  1000, gmin 1e-15 and 1e-9, rshunt 1e12 and 1e9, abstol, vntol, pivtol, KLU, gminsteps, the
-  string's kit resistors replaced by plain ones, the conveyors or the regulator and bias replaced
-  by ideal stand-ins, and the typical corner with the ideal stand-ins (still one gmin stepping a
-  point); only replacing the bit drivers by ideal levels removed it. Cause not found yet; the
-  figures are right, but the whole sign-off run would take over two hours. The same holds at
-  Iin = 0.2 uA at typical (about 13 minutes a sample). The dc bench's run limit (13 minutes)
-  stops those samples, so those rows are not measured and are listed as open; a sweep in
-  fractions of a code (a continuation path through linear bit edges) was tried and aborts at a
-  code midpoint at the cold corner.
+- **Every DC operating point at slow_cold needed gmin stepping** (first cut): about 2 to 3 s a
+  point at -40 C, over 13 minutes a nominal dc run, so the dc rows there were not measured.
+  Resolved in the second round; see "dc bench: convergence" below.
 
 ### Where the first cut stands against the rows
 
@@ -325,3 +314,45 @@ hold their lines only up to their 60 to 330 kHz crossover, so the lines move at 
 flatness is missed at slow_cold (vin moves with the rppd sheet corner, and the 10 MOhm of the
 source then carries part of the 0.2 uA); and linearity at 0.2 uA is out of reach of any static
 operating point within the area budget (see "Operating point").
+
+## dc bench: convergence (second round)
+
+Runs: decks made from the dc bench's run folders (`signoff sim signoff/hacladderweight.toml dc
+--corner C --samples 0`, commit b669ee4 and after), cut to a few codes, run with ngspice 45
+alone; the count is of "Starting dynamic gmin stepping" in the log (one is the first operating
+point). All at Iin = 10 uA, nominal.
+
+What was found:
+- Replacing the two vg-rail inverters of each bit driver by ideal levels (s = vg or 0) removes
+  every fallback (16 binary whole-code steps at slow_cold: 1.4 s against 20 s); an ideal first
+  inverter does not (it made things worse). Replacing the regulator's drive of vg by a source
+  also removes the fallbacks on the steps that turn a bit off at fast_hot. One driver alone with
+  vg held by a source converges on whole steps in both directions. So the failure needs both:
+  the vg-rail inverters' outputs jumping by vg, and vg being a high-impedance node (the
+  regulator's output, about 10 nS), on which Newton's linearised driver currents move vg far
+  off (the PSP model has no voltage limiting in ngspice).
+- Which steps fail depends on the corner and on the direction of the bit: at slow_cold the
+  whole steps that turn a bit on, at fast_hot the whole steps that turn a bit off, at typical
+  the intermediate levels of a bit that turns off (there the vg-rail inverters pass their
+  switching point inside one step of 54 mV of the bit and draw crowbar current from vg: vg
+  dips from 0.707 to 0.650 V at the middle of the edge).
+- Neither itl2 (10 to 300), rshunt (1e12), a finer step (1/50 of a code made it worse) nor
+  longer or wider driver devices changed it.
+
+What the bench does now (benches/dc.sp, benches/bits_gray.sp): a Gray-ordered sweep (one bit a
+step) in twentieths of a step, a rising bit as a linear continuation path and a falling bit at
+once. Nominal runs at 10 uA: typical 28 s with no fallback; slow_cold 42 s with 2 fallbacks
+(over 13 minutes and not finished before); fast_hot still falls back on most steps that turn a
+bit off (about 4 s each, 68 fallbacks in the first 5 minutes, run stopped). The post now fails a
+run whose log shows a point solved by a transient operating point (such points were 80 to
+120 LSB wrong in the first cut) or whose Iout + Ioutb leaves the pin's current by more than 1 %.
+
+Found on the way: at Iin = 0.2 uA (typical, nominal) the weight is not linear even without
+mismatch: INL 1.07 LSB, DNL 2.15 LSB at the step into code 128 (run: `signoff sim ... dc --corner
+typ --samples 0 --at iin=2e-7`, commit 84eb012). The bit weights read 0.957, 1.923, 3.871, 7.80,
+15.72, 31.69, 63.96 and 129.07 LSB, the same on both lines: the division itself is off by up to
+0.8 %. Likely cause (not yet shown by a run that isolates it): in weak inversion the kit's NMOS
+has an Early voltage of only 4 to 8 V, and the ladder's units see different drain-source
+potentials (the units at the lines are saturated across most of dV = 0.2 V, inner ones are
+not), so the identical-unit division is off by a few tenths of a percent per section. It adds
+to the mismatch spread that the model already puts out of reach at 0.2 uA (row dnl_range).
