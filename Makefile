@@ -4,6 +4,7 @@
 #   make rules    the project's own rule script (LU.b, wide-line spacing) on the built ladder
 #   make check    the tests, the layout and its rules, then `signoff run` whole on each configuration
 #   make ratio-mc the code-128 ratio over Iin on the 30 mismatch samples (outside CI; recorded)
+#   make crossings  the shortest benches at the crossings of the ranges (outside CI; recorded)
 CONFIG  := signoff/hacladderweight.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL := func dc ratio sine ac stab idd mismatch
@@ -11,7 +12,7 @@ PYTHON  ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 GDS     := build/gds/hlw_ladder.gds
 
-.PHONY: all setup typ test layout rules check ratio-mc clean
+.PHONY: all setup typ test layout rules check ratio-mc crossings clean
 
 all: setup typ
 
@@ -37,13 +38,23 @@ rules: $(GDS)
 	$(PYTHON_EXE) layout/rules.py $(GDS)
 
 check: test layout rules
-	@for c in $(CONFIGS); do \
+	@failed=""; for c in $(CONFIGS); do \
 	  echo "== signoff run $$c"; \
-	  signoff run $$c || exit 1; \
-	done
+	  signoff run $$c || failed="$$failed $$c"; \
+	done; \
+	if [ -n "$$failed" ]; then echo "== sign-off failed:$$failed"; exit 1; fi
 
 ratio-mc:
 	signoff sim $(CONFIG) ratio --corner typ --samples 30 | tee doc/runs/ratio_mc.txt
+
+CROSS   := signoff/crossings/hacladderweight-crossings.toml
+XCORNERS := x_ss_cold_hiv x_ff_hot_lov x_ss_hot_lov x_ff_cold_hiv x_ss_cold_rbcs x_ff_hot_rwcs
+crossings: layout
+	@mkdir -p doc/runs; : > doc/runs/crossings.txt; \
+	for c in $(XCORNERS); do for b in func driver_leak; do \
+	  echo "== $$b at $$c" | tee -a doc/runs/crossings.txt; \
+	  signoff sim $(CROSS) $$b --corner $$c --samples 0 --out build/signoff/crossings 2>&1 | tee -a doc/runs/crossings.txt; \
+	done; done
 
 clean:
 	rm -rf build
