@@ -1,15 +1,10 @@
-* hlw_driver: one weight bit to the gate pair of its ladder switches.
-* b is a static CMOS bit (0 / vdd). s = vg when b = 1, else 0; sb is its complement.
-* The first inverter runs from vdd and makes bn; the two output inverters run from the vg
-* rail (0.25 to 0.9 V) and take full-swing inputs (b, bn), so their PMOS are fully off when
-* their output is low and no static current flows. The loads are ladder gates only (64 um^2,
-* about 1 pF each), and the bits are static, so the output inverters are sized for leakage,
-* not speed: an on gate must sit within 0.1 mV of vg at 85 C (design review R6).
+* hlw_driver: one weight bit to the gate pair of its ladder switches: s = vg when b = 1, else 0;
+* sb the complement. A vdd inverter makes bn; the two output inverters run from the vg rail.
 .subckt hlw_driver b s sb vg vdd vss
 XP1 bn b vdd vdd sg13_lv_pmos w=0.5u l=0.13u   $ vdd inverter for bn: minimum-size, one gate load
 XN1 bn b vss vss sg13_lv_nmos w=0.3u l=0.13u   $ vdd inverter for bn
 XP2 s bn vg vg sg13_lv_pmos w=8u l=0.13u       $ s pull-up to vg, well at vg (no body effect): gate at 0 gives only |Vgs| = vg, so it is wide: at vg = 0.25 V, 85 C, fast, 2u left s 0.27 mV below vg, 8u leaves < 0.1 mV
-XN2 s bn vss vss sg13_lv_nmos w=0.15u l=4u     $ s pull-down: narrow and long, so its off leakage at 85 C stays far below the pull-up's subthreshold on current
+XN2 s bn vss vss sg13_lv_nmos w=0.15u l=40u    $ s pull-down: narrow and long: its off leakage at 85 C stays far below the pull-up's subthreshold on current, and while b crosses the switching point its current (the crowbar drawn from the vg rail, tens of nA) stays below what the regulator's output supplies; it discharges a switch gate (about 0.8 pF) in about 2 us
 XP3 sb b vg vg sg13_lv_pmos w=8u l=0.13u       $ sb pull-up to vg, well at vg, as XP2
-XN3 sb b vss vss sg13_lv_nmos w=0.15u l=4u     $ sb pull-down, as XN2
+XN3 sb b vss vss sg13_lv_nmos w=0.15u l=40u    $ sb pull-down, as XN2
 .ends hlw_driver

@@ -339,6 +339,17 @@ What was found:
 - Neither itl2 (10 to 300), rshunt (1e12), a finer step (1/50 of a code made it worse) nor
   longer or wider driver devices changed it.
 
+**The vg-rail inverters' crowbar current (cause found, fixed in the driver).** The failing
+points sit where a bit passes its switching point: there both devices of a vg-rail inverter
+conduct, and the crowbar current through the 0.15u/4u pull-down (about a microampere at
+fast_hot) is more than the regulator's output supplies, so vg collapses at that point of the
+sweep and Newton iteration has to find its way back. With the pull-downs lengthened to
+0.15u/40u (crowbar tens of nA, below the regulator's output current) every falling edge at
+fast_hot converges (the first-cut regulator, codes 2 to 3 and 5 to 6, both edge profiles); the
+on gates also sit closer to vg (driver_leak at fast_hot: 0.011 mV, was 0.056 mV;
+`signoff sim ... driver_leak --corner fast_hot`). A switch gate now takes about 2 us to
+discharge, well inside the time vg takes to recover from a code step.
+
 What the bench does now (benches/dc.sp, benches/bits_gray.sp): a Gray-ordered sweep (one bit a
 step) in twentieths of a step, a rising bit as a linear continuation path and a falling bit at
 once. Nominal runs at 10 uA: typical 28 s with no fallback; slow_cold 42 s with 2 fallbacks
