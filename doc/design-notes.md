@@ -351,12 +351,13 @@ on gates also sit closer to vg (driver_leak at fast_hot: 0.011 mV, was 0.056 mV;
 discharge, well inside the time vg takes to recover from a code step.
 
 What the bench does now (benches/dc.sp, benches/bits_gray.sp): a Gray-ordered sweep (one bit a
-step) in twentieths of a step, a rising bit as a linear continuation path and a falling bit at
-once. Nominal runs at 10 uA: typical 28 s with no fallback; slow_cold 42 s with 2 fallbacks
-(over 13 minutes and not finished before); fast_hot still falls back on most steps that turn a
-bit off (about 4 s each, 68 fallbacks in the first 5 minutes, run stopped). The post now fails a
-run whose log shows a point solved by a transient operating point (such points were 80 to
-120 LSB wrong in the first cut) or whose Iout + Ioutb leaves the pin's current by more than 1 %.
+step) in twentieths of a step; a rising bit is a linear continuation path; a falling bit drops at
+once, except above 60 C, where it falls linearly too. With the driver's long pull-downs and the
+second-round regulator (integrator and weak follower on vg), nominal runs at 10 uA take 70 s at
+typical (no fallback), 98 s at fast_hot (one) and 255 s at slow_cold (four); at -40 C each point
+needs about 29 Newton iterations against 18 at typical, so the cold runs are the long ones.
+Falling bits at once at fast_hot (19 fallbacks in the first minutes, about 10 s each) and linear
+falling bits at typical and slow_cold (over 40 fallbacks each) were the other two choices.
 
 Found on the way: at Iin = 0.2 uA (typical, nominal) the weight is not linear even without
 mismatch: INL 1.07 LSB, DNL 2.15 LSB at the step into code 128 (run: `signoff sim ... dc --corner
