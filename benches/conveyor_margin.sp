@@ -1,23 +1,24 @@
-* conveyor_margin: loop margin of one hlw_conveyor on a real ladder line.
+* conveyor_margin: loop margin and line impedance of one hlw_conveyor on a real ladder line.
 *
 * One conveyor holds line xb of the real ladder (ip/hlw_ladder.sp with its bit drivers); the
 * other line xo is held at vx by an ideal bench source (it stands for the second conveyor).
 * Fixture (ideal, bench only): Iin out of n0 in parallel with 10 MOhm and 0.5 pF returned to
 * vin_nom = 0.14 V; vg set by an ideal servo that holds n0 at vin_nom at DC and is open at AC
-* (1 GH), the gates then held still by 1 uF; the tail 1 uA + Iin/4 into itail from its own
-* node; vx = 0.34 V behind a 20 kOhm tap; out loaded by 5 kOhm || 1 pF to 0.6 V; a 0 V
-* source between the conveyor's x pin and the line reads the line current.
+* (1 GH) with no capacitor on vg, so the gates float at AC as they do in the cell (the input
+* node regulator crosses over at or below 1 kHz); the tail 1 uA + Iin/4 into itail from its own
+* node; vx = 0.34 V behind 20 kOhm; out loaded by 5 kOhm || 1 pF to 0.6 V; a 0 V source between
+* the conveyor's x pin and the line reads the line current.
 * Loop gain: Middlebrook's double injection at the ga/gc break (a voltage source in series,
 * then a current injected at ga): T = (Tv*Ti - 1)/(Tv + Ti + 2), Tv = -V(ga)/V(gc) and
 * Ti = i(driver)/i(load); the break keeps the loading on both sides.
-* Cases: Iin = 0.2 uA and 20 uA, line current Iin/256 (code 255: xb carries only the
-* termination leg) and Iin (code 0: every leg on xb).
-* Prints, per case: pm_deg, ugf_hz, dc_gain_db (|T| at 10 mHz), dx_mv = V(x) - V(vx) at DC,
-* iout_err_na = Iout - line current, idd_ua (conveyor vdd pin); then the worst case
-* (pm_deg, ugf_hz at it, dc_gain_db, dx_mv), and at Iin = 10 uA, code 128 the Pelgrom
-* estimate of the offset between two conveyors, sigma_delta_mv, from device areas and the
-* operating point (input pair, folding sinks, PMOS mirror; the rest is common-mode or
-* divided by a cascode gain).
+* Line impedance: with the loop closed, 1 A of AC current into the line; z1m_ohm is
+* |V(x)/I(into the conveyor's x pin)| at 1 MHz, the conveyor's own input impedance.
+* Cases: Iin = 0.2, 10 and 20 uA; codes 255, 240, 192, 128, 0, that is line currents Iin/256,
+* Iin/16, Iin/4, Iin/2 and Iin on xb.
+* Prints, per case: pm_deg, ugf_hz, dc_gain_db (|T| at 10 mHz), z1m_ohm, dx_mv = V(x) - V(vx)
+* at DC, iout_err_na = Iout - line current, idd_ua (conveyor vdd pin); then the worst phase
+* margin and DC gain of all cases and the line impedance at Iin = 10 uA, full line (code 0).
+* The offset between two conveyors is benches/conveyor_offset.sp (kit mismatch models).
 * Corner: the three lines below (models, .temp, vdd) are the typical corner; slow_cold is
 * mos_ss, res_wcs, cap_wcs, -40 C, 1.08 V; fast_hot is mos_ff, res_bcs, cap_bcs, 85 C, 1.32 V.
 .lib cornerMOSlv.lib mos_tt
@@ -39,7 +40,6 @@ rsrc n0 vnom 10meg
 csrc n0 vnom 0.5p
 bg vgi 0 v=0.8+0.8*tanh(1000*(v(vnom)-v(n0)))
 lg vgi vg 1g
-cg vg 0 1u
 .nodeset v(vg)=0.6 v(xb)=0.34 v(gc)=0.5 v(ga)=0.5
 * the other line, held at vx
 vxo xo 0 {vxv}
@@ -54,11 +54,12 @@ itl vts itail dc {1u+iin/4}
 vlo nlo 0 0.6
 rlo nlo out 5k
 clo nlo out 1p
-* the conveyor on line xb; loop broken at ga/gc; vxl reads the line current
+* the conveyor on line xb; loop broken at ga/gc; vxl reads the line current; iz drives the line
 xcv xcx out vx itail ga gc vddc 0 hlw_conveyor
 vxl xcx xb dc 0
 vinj gc ga dc 0 ac 0
 iinj 0 ga dc 0 ac 0
+iz 0 xb dc 0 ac 0
 * ladder and bit drivers (bits as ideal levels: static)
 xl n0 xo xb vg s7 s6 s5 s4 s3 s2 s1 s0 sb7 sb6 sb5 sb4 sb3 sb2 sb1 sb0 0 hlw_ladder
 vb7 b7 0 {vdd*(floor(code/128)-2*floor(code/256))}
@@ -80,12 +81,11 @@ xd0 b0 s0 sb0 vg vdd 0 hlw_driver
 
 .control
 set num_threads=1
-let pmw = 1000
-let ugfw = 0
-let dcgw = 1000
-let dxw = 0
-foreach ii 2e-7 2e-5
- foreach cc 255 0
+set pmw = 1000
+set dcgw = 1000
+set zfull = 0
+foreach ii 2e-7 1e-5 2e-5
+ foreach cc 255 240 192 128 0
   alterparam iin=$ii
   alterparam code=$cc
   reset
@@ -96,11 +96,8 @@ foreach ii 2e-7 2e-5
   set dxs = $&dx
   set ierrs = $&ierr
   set idds = $&idd
-  if abs(dx) > abs(dxw)
-   let dxw = dx
-  end
+  * loop gain
   alter @vinj[acmag]=1
-  alter @iinj[acmag]=0
   ac dec 20 0.01 1g
   let tv = -v(ga)/v(gc)
   alter @vinj[acmag]=0
@@ -111,116 +108,46 @@ foreach ii 2e-7 2e-5
   let tt = (ac1.tv*ti-1)/(ac1.tv+ti+2)
   let tmag = mag(tt)
   let tph = 180/pi*cph(tt)
-  let ugf_hz = 0
-  let phu = -180
-  meas ac fcross when tmag=1 cross=last
-  let ugf_hz = fcross
+  meas ac fcross when tmag=1 cross=1
   meas ac phcross find tph at=fcross
-  let phu = phcross
-  let pm = 180+phu
+  let pm = 180+phcross
   let dcg = db(tt[0])
-  if $cc = 255
-   echo "case iin=$ii line=Iin/256 (code 255)"
-  else
-   echo "case iin=$ii line=Iin (code 0)"
-  end
-  echo "pm_deg = $&pm"
-  echo "ugf_hz = $&ugf_hz"
-  echo "dc_gain_db = $&dcg"
+  set pms = $&pm
+  set ugfs = $&fcross
+  set dcgs = $&dcg
+  alter @iinj[acmag]=0
+  * line impedance at 1 MHz, loop closed
+  alter @iz[acmag]=1
+  ac lin 1 1e6 1e6
+  let zc = mag(v(xb)/(-i(vxl)))
+  set zs = $&zc
+  alter @iz[acmag]=0
+  echo "case iin=$ii code=$cc (line current Iin*(256-code)/256 on xb)"
+  echo "pm_deg = $pms"
+  echo "ugf_hz = $ugfs"
+  echo "dc_gain_db = $dcgs"
+  echo "z1m_ohm = $zs"
   echo "dx_mv = $dxs"
   echo "iout_err_na = $ierrs"
   echo "idd_ua = $idds"
-  if pm < pmw
-   let pmw = pm
-   let ugfw = ugf_hz
+  if $pms < $pmw
+   set pmw = $pms
   end
-  if dcg < dcgw
-   let dcgw = dcg
+  if $dcgs < $dcgw
+   set dcgw = $dcgs
+  end
+  if $ii = 1e-5
+   if $cc = 0
+    set zfull = $zs
+   end
   end
   destroy all
  end
 end
-echo "worst of the four cases"
-echo "pm_deg = $&pmw"
-echo "ugf_hz = $&ugfw"
-echo "dc_gain_db = $&dcgw"
-echo "dx_mv = $&dxw"
-if abs(dxw) > 1
- echo "x is NOT within 1 mV of vx"
-end
-
-* ---- offset estimate at Iin = 10 uA, code 128 (both lines at Iin/2) ----
-alterparam iin=1e-5
-alterparam code=128
-reset
-op
-let gm_in = @n.xcv.xp1.nsg13_lv_pmos[gm]
-let i_in = @n.xcv.xp1.nsg13_lv_pmos[ids]
-let gm_pm = @n.xcv.xp3.nsg13_lv_pmos[gm]
-let i_pm = @n.xcv.xp3.nsg13_lv_pmos[ids]
-let i_s = @n.xcv.xn11.nsg13_lv_nmos[ids]
-* composite transconductance of the 6-unit sink stack (all gates moved together, drain
-* held): solve the series chain unit by unit from the bottom, i = gm*(vg-vs) - gmb*vs +
-* gds*(vd-vs), for a trial current of 0 and 1 A, and interpolate to the top drain at 0
-let gmv = vector(6)
-let gmbv = vector(6)
-let gdsv = vector(6)
-let gmv[0] = @n.xcv.xn11.nsg13_lv_nmos[gm]
-let gmbv[0] = @n.xcv.xn11.nsg13_lv_nmos[gmb]
-let gdsv[0] = @n.xcv.xn11.nsg13_lv_nmos[gds]
-let gmv[1] = @n.xcv.xn12.nsg13_lv_nmos[gm]
-let gmbv[1] = @n.xcv.xn12.nsg13_lv_nmos[gmb]
-let gdsv[1] = @n.xcv.xn12.nsg13_lv_nmos[gds]
-let gmv[2] = @n.xcv.xn13.nsg13_lv_nmos[gm]
-let gmbv[2] = @n.xcv.xn13.nsg13_lv_nmos[gmb]
-let gdsv[2] = @n.xcv.xn13.nsg13_lv_nmos[gds]
-let gmv[3] = @n.xcv.xn14.nsg13_lv_nmos[gm]
-let gmbv[3] = @n.xcv.xn14.nsg13_lv_nmos[gmb]
-let gdsv[3] = @n.xcv.xn14.nsg13_lv_nmos[gds]
-let gmv[4] = @n.xcv.xn15.nsg13_lv_nmos[gm]
-let gmbv[4] = @n.xcv.xn15.nsg13_lv_nmos[gmb]
-let gdsv[4] = @n.xcv.xn15.nsg13_lv_nmos[gds]
-let gmv[5] = @n.xcv.xn16.nsg13_lv_nmos[gm]
-let gmbv[5] = @n.xcv.xn16.nsg13_lv_nmos[gmb]
-let gdsv[5] = @n.xcv.xn16.nsg13_lv_nmos[gds]
-let fres = vector(2)
-let trial = 0
-while trial < 2
- let vs = 0
- let j = 5
- while j > 0
-  let vs = vs + (trial - gmv[j]*(1-vs) + gmbv[j]*vs)/gdsv[j]
-  let j = j - 1
- end
- let fres[trial] = gmv[0]*(1-vs) - gmbv[0]*vs - gdsv[0]*vs - trial
- let trial = trial + 1
-end
-let gm_s = fres[0]/(fres[0]-fres[1])
-* Pelgrom terms (mV*um and %*um from the kit's mismatch model), areas in um^2
-let a_vtn = 3.9
-let a_vtp = 2.2
-let a_bn = 0.005
-let a_bp = 0.0033
-let wl_in = 80*8
-let wl_s = 20*60
-let wl_pm = 6*6
-let v_in = (a_vtp/sqrt(wl_in))^2 + (a_bp/sqrt(wl_in)*1000*i_in/gm_in)^2
-let v_s = (a_vtn/sqrt(wl_s)*gm_s/gm_in)^2 + (a_bn/sqrt(wl_s)*1000*i_s/gm_in)^2
-let v_pm = (a_vtp/sqrt(wl_pm)*gm_pm/gm_in)^2 + (a_bp/sqrt(wl_pm)*1000*i_pm/gm_in)^2
-* each term is one device; a pair counts twice, and two conveyors double the variance again
-let sig_one = sqrt(2*(v_in+v_s+v_pm))
-let sigma_delta_mv = sqrt(2)*sig_one
-let c_in = sqrt(2*v_in)
-let c_s = sqrt(2*v_s)
-let c_pm = sqrt(2*v_pm)
-let gmi_s = gm_s/i_s
-let gmi_in = gm_in/i_in
-echo "offset parts of one conveyor (mV): input pair $&c_in, sinks $&c_s, PMOS mirror $&c_pm"
-let gmi_pm = gm_pm/i_pm
-let ua_in = 1e6*i_in
-let ua_s = 1e6*i_s
-let ua_pm = 1e6*i_pm
-echo "gm/I (1/V): input $&gmi_in, sink stack $&gmi_s, mirror $&gmi_pm; currents (uA): input $&ua_in, sink $&ua_s, mirror $&ua_pm"
-echo "sigma_delta_mv = $&sigma_delta_mv"
+echo "worst of the cases"
+echo "pm_deg = $pmw"
+echo "dc_gain_db = $dcgw"
+echo "line impedance at 1 MHz, Iin 10 uA, full line"
+echo "z1m_ohm = $zfull"
 .endc
 .end
