@@ -22,9 +22,9 @@ XNST s itail vss vss sg13_lv_nmos w=2u l=2u      $ sense tail I_T/2 (0.5 to 3 uA
 XS ds gc s vss sg13_lv_nmos w=1u l=0.5u          $ sense device, W/L 2; with XQ at 5x: I(XS)/I(XQ) ~0.2 at full line, 10 uA, so the sense stays near linear (compressed 17 %)
 XQ vdd r s vss sg13_lv_nmos w=5u l=0.5u          $ takes the rest of the tail
 XPS ds ds vdd vdd sg13_lv_pmos w=1u l=1u         $ PMOS diode of the sense current (I_S ~0.19 uA at 10 uA full line)
-XCB ds vdd cap_cmim w=30u l=30u                  $ 1.35 pF on the bias gates: the bias follows the line current well below the loop crossover (pole and crossover both scale with it), so it does not feed the signal back through the tails
+XCB ds vdd cap_cmim w=30u l=30u                  $ 1.35 pF on the bias gates: the bias node's pole (its diode's gm over this) stays below the loop crossover at every line current, as both scale with the current
 XPFT tf ds vdd vdd sg13_lv_pmos w=72u l=1u ng=8  $ fast-pair tail, 72 x I_S: about 1.15 x the line current (11.4 uA at 10 uA full line)
-XPZ z ds vdd vdd sg13_lv_pmos w=8u l=1u         $ zero-resistor current, I_tail/9 (1.2 uA at 10 uA full line): A_p = gm_F/gm_Z ~4; 1/4 of that (I_tail/4) cost 7 deg of margin
+XPZ z ds vdd vdd sg13_lv_pmos w=8u l=1u         $ zero-resistor current, I_tail/9 (1.2 uA at 10 uA full line): A_p = gm_F/gm_Z ~4; I_tail/4 (A_p ~2) had 7 deg less margin
 XPFL tf vbp vdd vdd sg13_lv_pmos w=4u l=2u       $ floor of the fast tail, I_T/12 (0.09 to 0.5 uA): starts the loop from gc = 0 and keeps the mirror above its leakage at fast_hot
 XPZL z vbp vdd vdd sg13_lv_pmos w=1u l=2u        $ floor of the zero-resistor current, I_T/48
 
@@ -33,8 +33,8 @@ XF1 ga x tf vdd sg13_lv_pmos w=40u l=0.5u ng=4   $ W/L 80: weak to moderate inve
 XF2 mf vs tf vdd sg13_lv_pmos w=40u l=0.5u ng=4  $ matched to XF1
 XFM1 mf mf vss vss sg13_lv_nmos w=6u l=1.5u     $ mirror diode: W/L 4 keeps its zero-bias leakage at fast_hot well under the tail floor (W/L 10 latched the loop off); L 1.5u for output resistance, mirror pole ~100 MHz
 XFM2 ga mf vss vss sg13_lv_nmos w=6u l=1.5u     $ mirror output into ga, not cascoded: works down to ga ~0.1 V (gc is 0.27 V at fast_hot, lowest code); its gds and XF1's set the fast gain (~30) that bounds the 1 MHz impedance
-* zero: C_c from ga to a diode of ~gm_F/2, so A_p = gm_F * R_z ~2 at every line current
-XMZ z z vss vss sg13_lv_nmos w=10u l=0.5u        $ zero resistor 1/gm (~13 kOhm at 10 uA full line)
+* zero: C_c from ga to a diode of ~gm_F/4, so A_p = gm_F * R_z ~4 at every line current
+XMZ z z vss vss sg13_lv_nmos w=10u l=0.5u        $ zero resistor 1/gm (~28 kOhm at 10 uA full line); W/L 20 keeps it in weak inversion, where gm follows its current as gm_F does
 XCC ga z cap_cmim w=13u l=13u                   $ C_c = 0.26 pF: with ~0.15 pF more at ga the fast loop crosses over at ~30 MHz at 10 uA full line; 0.30 pF gave 158 Ohm, 0.22 pF 6 deg less margin
 
 * ---- slow path: large-area PMOS pair, NMOS mirror, integrator on vs (the fast pair's reference) ----
@@ -54,7 +54,7 @@ XM1F m1e md m1f vss sg13_lv_nmos w=6u l=10u      $ unit 5
 XM1G m1f md m1g vss sg13_lv_nmos w=6u l=10u      $ unit 6
 XM1H m1g md m1h vss sg13_lv_nmos w=6u l=10u      $ unit 7
 XM1I m1h md vss vss sg13_lv_nmos w=6u l=10u      $ unit 8
-XM2A vs md m2a vss sg13_lv_nmos w=16u l=4u ng=2  $ mirror output, matched to XM1A..I; the self-cascode lifts the slow stage's gain from ~200 to ~2000
+XM2A vs md m2a vss sg13_lv_nmos w=16u l=4u ng=2  $ mirror output, matched to XM1A..I; the self-cascode raised the worst DC loop gain by ~7 dB (plain stack: 63 dB, typical)
 XM2B m2a md m2b vss sg13_lv_nmos w=6u l=10u      $ unit 1
 XM2C m2b md m2c vss sg13_lv_nmos w=6u l=10u      $ unit 2
 XM2D m2c md m2d vss sg13_lv_nmos w=6u l=10u      $ unit 3
@@ -63,7 +63,7 @@ XM2F m2e md m2f vss sg13_lv_nmos w=6u l=10u      $ unit 5
 XM2G m2f md m2g vss sg13_lv_nmos w=6u l=10u      $ unit 6
 XM2H m2g md m2h vss sg13_lv_nmos w=6u l=10u      $ unit 7
 XM2I m2h md vss vss sg13_lv_nmos w=6u l=10u      $ unit 8
-XCS vs vss cap_cmim w=82u l=82u                  $ 10 pF: slow-path unity gain ~30 kHz at 10 uA, below the fast loop's lowest crossover (~200 kHz at 0.2 uA, lowest code)
+XCS vs vss cap_cmim w=82u l=82u                  $ 10 pF: slow-path unity gain 27 kHz (0.2 uA) to 95 kHz (10 uA), below the fast loop's lowest crossover (0.33 MHz: fast_hot, 0.2 uA, Iin/256)
 
 * ---- conductance floor: bleeder I_B from x; its cancellation split between out and r ----
 XPBB nbd vbp vdd vdd sg13_lv_pmos w=1.5u l=2u    $ I_T/32 into the bleeder diode; the 8-unit stacks carry about twice that (65 / 180 / 280 nA at Iin 0.2 / 10 / 20 uA)
