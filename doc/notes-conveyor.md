@@ -101,6 +101,14 @@ docs/runs/conveyor_offset.txt:
 With mismatch on one group of devices at a time (typical): the slow pair alone gives 0.107 mV a
 conveyor, the self-cascode's upper devices 0.05 mV (at 8u/2u), the fast stage 0.002 mV.
 
+Line-current steps, `benches/conveyor_step.sp` (an ideal line stepped Iin/2 -> Iin/256 -> Iin ->
+Iin/256 in 10 ns, 111 kOhm and 3.4 pF to ground; Iin 0.2, 10, 20 uA at the three corners; record
+docs/runs/conveyor_step.txt): the bias follows a falling line current (the case where it lags,
+through 1.35 pF and its own diode current) without ringing; 5 us after every step Iout - pin
+current is within 0.01 LSB of where it is 40 us later, and every value read is within 0.09 LSB
+of Iin. x moves by up to -32 / +13 mV during the 10 ns steps (fast_hot, 20 uA) and is back at
+its DC value (within 0.001 mV) 40 us later.
+
 ## Figures of the whole cell
 
 `signoff sim signoff/hacladderweight.toml BENCH --corner C --samples 0 [--at iin=...]` at commit
@@ -192,7 +200,6 @@ conveyor, the self-cascode's upper devices 0.05 mV (at 8u/2u), the fast stage 0.
 - DC loop gain at the smallest line current at 10 and 20 uA, fast_hot: 69.5 and 64.6 dB
   against 70 (the line's own conductance, not the amplifier).
 - Not run: the whole cell's sine and ac at slow_cold and fast_hot; the offset bench at 0.2 and
-  20 uA; a transient code-step study of the bias settling (the func runs above are the only
-  check: the bias follows a falling line current through 1.35 pF and its own diode current).
+  20 uA; the step bench with the real ladder (the func runs are the whole-cell check).
 - Area added: C_s 10 pF (82 x 82 um), C_b 1.35 pF, C_c 0.26 pF, two 220 kOhm rhigh, the 960 um^2
   of slow mirror; no layout yet.
