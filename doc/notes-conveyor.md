@@ -104,10 +104,12 @@ conveyor, the self-cascode's upper devices 0.05 mV (at 8u/2u), the fast stage 0.
 Line-current steps, `benches/conveyor_step.sp` (an ideal line stepped Iin/2 -> Iin/256 -> Iin ->
 Iin/256 in 10 ns, 111 kOhm and 3.4 pF to ground; Iin 0.2, 10, 20 uA at the three corners; record
 docs/runs/conveyor_step.txt): the bias follows a falling line current (the case where it lags,
-through 1.35 pF and its own diode current) without ringing; 5 us after every step Iout - pin
-current is within 0.01 LSB of where it is 40 us later, and every value read is within 0.09 LSB
-of Iin. x moves by up to -32 / +13 mV during the 10 ns steps (fast_hot, 20 uA) and is back at
-its DC value (within 0.001 mV) 40 us later.
+through 1.35 pF and its own diode current) and the loop stays stable while it does; 5 us after
+every step Iout - pin current is within 0.01 LSB of where it is 40 us later, and every value
+read is within 0.09 LSB of Iin. At fast_hot, 20 uA, x moves by -32 / +13 mV during the 10 ns
+steps, rings at about 14 MHz for 0.2 us, then has a slow tail of up to 2.4 mV (one overshoot
+and one undershoot, the slow path and the bias settling) that is gone within about 10 us; it is
+back at its DC value (within 0.001 mV) 40 us after the step.
 
 ## Figures of the whole cell
 
