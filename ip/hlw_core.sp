@@ -16,8 +16,8 @@ xd1 b1 s1 sb1 vgl vdd vss hlw_driver
 xd0 b0 s0 sb0 vgl vdd vss hlw_driver
 xca xo iout vx ita gaa gca vdd vss hlw_conveyor
 xcb xb ioutb vx itb gab gcb vdd vss hlw_conveyor
-xreg iin vgr vgl vx vin ita itb tm ta ick vdd vss hlw_regulator
-xbias iref vx vin tm ta ick ita itb vdd vss hlw_bias
+xreg iin vgr vgl vx ita itb ib ta ick vdd vss hlw_regulator
+xbias iref ib ta ick ita itb vdd vss hlw_bias
 * estimated wire loads (not drawn yet): the lines run along the ladder (~150 um of Metal2 each),
 * n0 and vg reach every unit
 cwxo xo vss 50f   $ estimated wire load

@@ -1,93 +1,247 @@
-* hlw_regulator: input node regulator of the cell (first cut).
-* Holds the ladder's input node n0 at vin by driving vg, the gate of every ladder unit and the
-* supply rail of the bit drivers. vg is the output of a current-mirror OTA: a high-impedance node
-* with no capacitor of its own, so the ladder's gate capacitance (about 40 pF in strong
-* inversion, a few pF in weak) is the loop's dominant pole and the gates ride with the channels
-* at signal frequencies. n0 falls when the ladder carries less than Iin; the OTA then raises vg.
-*
-* Pins
-*   n0    ladder input node (the cell's iin pin), sensed at a gate only
-*   vg    ladder gate / driver rail, driven
-*   vgs   vg sense: gates of the tracking replica and of the clamp's vg sensor. The cell ties it
-*         to vg; a loop-gain bench breaks the loop between vg and (vgs, ladder, drivers), so that
-*         every loop through vg (ladder and clamp) passes the break
-*   vx    line potential: the bias's 2 uA (its ivx) through 170 kOhm of rppd: 0.34 V, to gates only
-*   vin   n0 set-point: the bias's 2 uA (its ivn) through 70 kOhm of rppd: 0.14 V, to gates only
-*   itra, itrb  tracking outputs: about Iin/4 each, sourced into the conveyors' itail pins
-*   tm    tail of the error amplifier (0.5 uA from the bias's itm)
-*   ta    tail of the replica-source amplifier (0.25 uA from the bias's ita)
-*   ick   clamp sense node (the bias's ick sources 1 uA into it)
-*   vdd, vss
-* vdd current of its own: about 0.75 uA (the two amplifiers' mirror branches) + 3 x about Iin/4
-* (the replica and the two tracking outputs) + the clamp's mirror branches when it acts; the
-* tails, the strings and ick are the bias's.
-*
-* Potentials come from a current and kit resistors, not from a VGS: vin and vx follow the rppd
-* sheet corner (+9 % at slow_cold, -9 % at fast_hot) and move about 1 % over -40..85 C.
-* Clamp (see its section): above about 11 uA (the vg the ladder needs there) it lowers vin while
-* vx stays, so that vg stays at least 0.3 V below vdd at 20 uA at the product corners.
-* Tracking: four ladder units in series (gate vg, drain a PMOS diode, source held at vin by a
-* small amplifier of its own) carry about Iin/4; PMOS mirrors copy it to itra and itrb.
-.subckt hlw_regulator n0 vg vgs vx vin itra itrb tm ta ick vdd vss
+* hlw_regulator: input node regulator of the cell. Holds the ladder's input node n0 at vin by
+* setting vg (ladder gates, bit drivers' rail); makes vin and vx; tracking outputs of about Iin/4.
+.subckt hlw_regulator n0 vg vgs vx itra itrb ib ta ick vdd vss
 
-* ---- error amplifier: PMOS pair (inputs at 0.14 V), cascoded NMOS diode loads, 1:1 mirrors ----
-* The kit's long NMOS has a low output resistance (about 8 MOhm at 0.5 uA, L = 8 um), so both
-* NMOS mirrors are cascoded; each cascode gate is its diode's gate plus 0.25 uA x 175 kOhm
-* (rhigh); with the cascode's lower VGS this holds the lower device at Vds of about 0.15 V. The pull-down stays saturated
-* down to vg of about 0.25 V, the lowest vg seen (0.256 V, fast, 85 C, 0.2 uA).
-XM1 a3 n0 tm vdd sg13_lv_pmos w=8u l=4u    $ input, gate n0: 0.25 uA in weak inversion (gm/I about 24/V), so gm of about 6 uS sets the crossover and the loads' mismatch counts for less; 32 um^2 (0.39 mV of VT spread); bulk at vdd: the body effect raises its VSG by about 0.1 V, which keeps it saturated above the loads when the clamp has taken n0 near 0 V (fast, 85 C)
-XM2 a4 vin tm vdd sg13_lv_pmos w=8u l=4u   $ input, gate vin: matched to XM1
-XRB3 a3 b3 vss rhigh w=0.5u l=54u          $ 175 kOhm: cascode gate a3 sits about 45 mV above the diode gate b3
-XM3C b3 a3 c3 vss sg13_lv_nmos w=4u l=2u   $ cascode of the XM1-side diode: W/L 8x the lower device, so its VGS is lower
-XM3 c3 b3 vss vss sg13_lv_nmos w=1u l=16u  $ XM1-side diode (gate at b3): W/L 1/16 puts it in strong inversion (gm/I about 11/V), so its mismatch refers to the input at under half; 16 um^2 keeps the b3 pole above 1 MHz
-XM5 c5 b3 vss vss sg13_lv_nmos w=1u l=16u  $ 1:1 copy of XM1's current
-XM5C d5 a3 c5 vss sg13_lv_nmos w=4u l=2u   $ its cascode, so the copy does not see d5's 0.6 V
-XM7 d5 d5 vdd vdd sg13_lv_pmos w=4u l=8u   $ PMOS diode of the pull-up mirror: W/L 0.5 keeps |Vdsat| near 0.12 V (vg up to vdd - 0.2 V), 32 um^2 keeps the d5 pole above 2 MHz
-XM8 vg d5 vdd vdd sg13_lv_pmos w=4u l=8u   $ vg pull-up: 1:1 copy of XM1's current, about 240 MOhm at 0.25 uA
-XRB4 a4 b4 vss rhigh w=0.5u l=54u          $ 175 kOhm, as XRB3
-XM4C b4 a4 c4 vss sg13_lv_nmos w=4u l=2u   $ cascode of the XM2-side diode
-XM4 c4 b4 vss vss sg13_lv_nmos w=1u l=16u  $ XM2-side diode, as XM3
-XM6 c6 b4 vss vss sg13_lv_nmos w=1u l=16u  $ vg pull-down: 1:1 copy of XM2's current
-XM6C vg a4 c6 vss sg13_lv_nmos w=4u l=2u   $ its cascode: the pull-down's output resistance rises to several hundred MOhm; with XM8 about 100 MOhm at vg
+* ---- bias: the bias block sources 2 uA into ib; ten self-cascode NMOS units take it (0.2 uA a
+* unit) and every NMOS tail of the block is one such unit on that line ----
+XNB0 ib ib nbm0 vss sg13_lv_nmos w=4u l=1u     $ bias diode, upper device of unit 1 of 10: W/L 32x the lower one's, so the lower device sits at about 0.1 V of Vds
+XNB0L nbm0 ib vss vss sg13_lv_nmos w=1u l=8u   $ lower device of unit 1: long (8 um^2) for matching of the tails
+XNB1 ib ib nbm1 vss sg13_lv_nmos w=4u l=1u     $ unit 2 of 10
+XNB1L nbm1 ib vss vss sg13_lv_nmos w=1u l=8u
+XNB2 ib ib nbm2 vss sg13_lv_nmos w=4u l=1u     $ unit 3 of 10
+XNB2L nbm2 ib vss vss sg13_lv_nmos w=1u l=8u
+XNB3 ib ib nbm3 vss sg13_lv_nmos w=4u l=1u     $ unit 4 of 10
+XNB3L nbm3 ib vss vss sg13_lv_nmos w=1u l=8u
+XNB4 ib ib nbm4 vss sg13_lv_nmos w=4u l=1u     $ unit 5 of 10
+XNB4L nbm4 ib vss vss sg13_lv_nmos w=1u l=8u
+XNB5 ib ib nbm5 vss sg13_lv_nmos w=4u l=1u     $ unit 6 of 10
+XNB5L nbm5 ib vss vss sg13_lv_nmos w=1u l=8u
+XNB6 ib ib nbm6 vss sg13_lv_nmos w=4u l=1u     $ unit 7 of 10
+XNB6L nbm6 ib vss vss sg13_lv_nmos w=1u l=8u
+XNB7 ib ib nbm7 vss sg13_lv_nmos w=4u l=1u     $ unit 8 of 10
+XNB7L nbm7 ib vss vss sg13_lv_nmos w=1u l=8u
+XNB8 ib ib nbm8 vss sg13_lv_nmos w=4u l=1u     $ unit 9 of 10
+XNB8L nbm8 ib vss vss sg13_lv_nmos w=1u l=8u
+XNB9 ib ib nbm9 vss sg13_lv_nmos w=4u l=1u     $ unit 10 of 10
+XNB9L nbm9 ib vss vss sg13_lv_nmos w=1u l=8u
 
-* ---- resistor strings: rppd (lowest drift of the kit's resistors), 24 identical segments of
-* 10.0 kOhm (w 1 um, l 38.7 um), so vx/vin is a ratio of segment counts ----
-XRX1 vx sx1 vss rppd w=1u l=38.7u   $ vx string segment 1 of 17: 17 x 10 kOhm x 2 uA = 0.34 V
-XRX2 sx1 sx2 vss rppd w=1u l=38.7u   $ vx string segment 2 of 17
-XRX3 sx2 sx3 vss rppd w=1u l=38.7u   $ vx string segment 3 of 17
-XRX4 sx3 sx4 vss rppd w=1u l=38.7u   $ vx string segment 4 of 17
-XRX5 sx4 sx5 vss rppd w=1u l=38.7u   $ vx string segment 5 of 17
-XRX6 sx5 sx6 vss rppd w=1u l=38.7u   $ vx string segment 6 of 17
-XRX7 sx6 sx7 vss rppd w=1u l=38.7u   $ vx string segment 7 of 17
-XRX8 sx7 sx8 vss rppd w=1u l=38.7u   $ vx string segment 8 of 17
-XRX9 sx8 sx9 vss rppd w=1u l=38.7u   $ vx string segment 9 of 17
-XRX10 sx9 sx10 vss rppd w=1u l=38.7u   $ vx string segment 10 of 17
-XRX11 sx10 sx11 vss rppd w=1u l=38.7u   $ vx string segment 11 of 17
-XRX12 sx11 sx12 vss rppd w=1u l=38.7u   $ vx string segment 12 of 17
-XRX13 sx12 sx13 vss rppd w=1u l=38.7u   $ vx string segment 13 of 17
-XRX14 sx13 sx14 vss rppd w=1u l=38.7u   $ vx string segment 14 of 17
-XRX15 sx14 sx15 vss rppd w=1u l=38.7u   $ vx string segment 15 of 17
-XRX16 sx15 sx16 vss rppd w=1u l=38.7u   $ vx string segment 16 of 17
-XRX17 sx16 vss vss rppd w=1u l=38.7u   $ vx string segment 17 of 17
-XRN1 vin sn1 vss rppd w=1u l=38.7u   $ vin string segment 1 of 7: 7 x 10 kOhm x 2 uA = 0.14 V
-XRN2 sn1 sn2 vss rppd w=1u l=38.7u   $ vin string segment 2 of 7
-XRN3 sn2 sn3 vss rppd w=1u l=38.7u   $ vin string segment 3 of 7
-XRN4 sn3 sn4 vss rppd w=1u l=38.7u   $ vin string segment 4 of 7
-XRN5 sn4 sn5 vss rppd w=1u l=38.7u   $ vin string segment 5 of 7
-XRN6 sn5 sn6 vss rppd w=1u l=38.7u   $ vin string segment 6 of 7
-XRN7 sn6 vss vss rppd w=1u l=38.7u   $ vin string segment 7 of 7
+* ---- reference: vin and vx from a bandgap current (Banba): I = VEB/R1 + dVEB/R2 in each core
+* branch; vin = I x R3 and vx = I x R4 are ratios of one rhigh unit, so the sheet corner and the
+* resistor's drift cancel; the PNP's VEB (CTAT) and dVEB = UT ln 8 (PTAT) are weighed by R1/R2
+* = 9.3 for a flat vin over -40..85 C. Unit: rhigh w 0.5 um, l 15 um, about 45 kOhm ----
+* core PNPs: the kit's vertical PNP (p+ in n-well over the substrate), base and collector at vss
+XQ1 vss vss va pnpMPA a=2p p=6u     $ Q1: one unit
+XQN1 vss vss qb pnpMPA a=2p p=6u    $ QN: 8 units in parallel (dVEB = UT ln 8 = 54 mV at 27 C)
+XQN2 vss vss qb pnpMPA a=2p p=6u
+XQN3 vss vss qb pnpMPA a=2p p=6u
+XQN4 vss vss qb pnpMPA a=2p p=6u
+XQN5 vss vss qb pnpMPA a=2p p=6u
+XQN6 vss vss qb pnpMPA a=2p p=6u
+XQN7 vss vss qb pnpMPA a=2p p=6u
+XQN8 vss vss qb pnpMPA a=2p p=6u
+* R1 at each core node: 4 long units of 7 short units each (l = 7 x 30 um + 0.65 um: the two
+* contacts of the six short units it stands for)
+XR1A1 va ra1 vss rhigh w=0.5u l=210.65u   $ R1 (node A), long unit 1 of 4: 28 short units in all
+XR1A2 ra1 ra2 vss rhigh w=0.5u l=210.65u  $ long unit 2 of 4
+XR1A3 ra2 ra3 vss rhigh w=0.5u l=210.65u  $ long unit 3 of 4
+XR1A4 ra3 vss vss rhigh w=0.5u l=210.65u  $ long unit 4 of 4
+XR1B1 vb rb1 vss rhigh w=0.5u l=209.3u  $ R1 (node B): as R1 at A, each unit 0.64 % shorter, so that below the PNPs' knee vb < va and the amplifier raises the current (start-up); it adds 0.6 % of CTAT current, in the sizes
+XR1B2 rb1 rb2 vss rhigh w=0.5u l=209.3u
+XR1B3 rb2 rb3 vss rhigh w=0.5u l=209.3u
+XR1B4 rb3 vss vss rhigh w=0.5u l=209.3u
+XR21 vb r21 vss rhigh w=0.5u l=30u       $ R2, unit 1 of 3: dVEB/R2 is the PTAT part (about 0.2 uA)
+XR22 r21 r22 vss rhigh w=0.5u l=30u      $ R2, unit 2 of 3
+XR23 r22 qb vss rhigh w=0.5u l=30u       $ R2, unit 3 of 3
+* PMOS sources on line pg (unit 2u/16u: long for its output resistance, so the branches at
+* 0.14, 0.34 and 0.6 to 0.8 V carry the same current within about 0.3 %)
+XPA1 va pg vdd vdd sg13_lv_pmos w=2u l=16u   $ core branch A, unit 1 of 5
+XPA2 va pg vdd vdd sg13_lv_pmos w=2u l=16u
+XPA3 va pg vdd vdd sg13_lv_pmos w=2u l=16u
+XPA4 va pg vdd vdd sg13_lv_pmos w=2u l=16u
+XPA5 va pg vdd vdd sg13_lv_pmos w=2u l=16u
+XPB1 vb pg vdd vdd sg13_lv_pmos w=2u l=16u   $ core branch B, unit 1 of 5
+XPB2 vb pg vdd vdd sg13_lv_pmos w=2u l=16u
+XPB3 vb pg vdd vdd sg13_lv_pmos w=2u l=16u
+XPB4 vb pg vdd vdd sg13_lv_pmos w=2u l=16u
+XPB5 vb pg vdd vdd sg13_lv_pmos w=2u l=16u
+XPV1 vin pg vdd vdd sg13_lv_pmos w=2u l=16u  $ vin branch, unit 1 of 4 (4/5 of a core branch)
+XPV2 vin pg vdd vdd sg13_lv_pmos w=2u l=16u
+XPV3 vin pg vdd vdd sg13_lv_pmos w=2u l=16u
+XPV4 vin pg vdd vdd sg13_lv_pmos w=2u l=16u
+XPX1 vx pg vdd vdd sg13_lv_pmos w=2u l=16u   $ vx branch, unit 1 of 3 (3/5 of a core branch)
+XPX2 vx pg vdd vdd sg13_lv_pmos w=2u l=16u
+XPX3 vx pg vdd vdd sg13_lv_pmos w=2u l=16u
+* R3: vin = 4/5 I x 4 units = 0.14 V
+XR31 vin r31 vss rhigh w=0.5u l=30u    $ R3, unit 1 of 4
+XR32 r31 r32 vss rhigh w=0.5u l=30u
+XR33 r32 r33 vss rhigh w=0.5u l=30u
+XR34 r33 vss vss rhigh w=0.5u l=30u
+* R4: vx = 3/5 I x 13 units = 0.34 V
+XR41 vx r41 vss rhigh w=0.5u l=30u     $ R4, unit 1 of 13
+XR42 r41 r42 vss rhigh w=0.5u l=30u
+XR43 r42 r43 vss rhigh w=0.5u l=30u
+XR44 r43 r44 vss rhigh w=0.5u l=30u
+XR45 r44 r45 vss rhigh w=0.5u l=30u
+XR46 r45 r46 vss rhigh w=0.5u l=30u
+XR47 r46 r47 vss rhigh w=0.5u l=30u
+XR48 r47 r48 vss rhigh w=0.5u l=30u
+XR49 r48 r49 vss rhigh w=0.5u l=30u
+XR410 r49 r410 vss rhigh w=0.5u l=30u
+XR411 r410 r411 vss rhigh w=0.5u l=30u
+XR412 r411 r412 vss rhigh w=0.5u l=30u
+XR413 r412 vss vss rhigh w=0.5u l=30u
+* amplifier: holds va = vb through R1's 3/4 taps (equal ratios at both nodes); NMOS pair (inputs
+* at 0.47 to 0.62 V), PMOS mirror, output pg. vb rises faster than va with I (R2 in series with
+* QN), so B's tap is the non-inverting input.
+XBA1 bad rb1 bat vss sg13_lv_nmos w=4u l=8u   $ input at R1's 3/4 tap of node B (non-inverting, mirror side): the tap keeps the pair's drains saturated at vdd = 1.08 V with VEB = 0.83 V (-40 C); 32 um^2 for an offset of about 0.7 mV (1.6x that in vin)
+XBA2 pg ra1 bat vss sg13_lv_nmos w=4u l=8u    $ input at R1's 3/4 tap of node A: matched to XBA1
+XBA3 bad bad vdd vdd sg13_lv_pmos w=1u l=16u   $ mirror diode: at 0.1 uA it has the current density of a reference unit, so bad sits near pg (no systematic offset)
+XBA4 pg bad vdd vdd sg13_lv_pmos w=1u l=16u   $ mirror output: pg
+XBAT bat ib batm vss sg13_lv_nmos w=4u l=1u   $ tail, one bias unit (0.2 uA), upper device
+XBATL batm ib vss vss sg13_lv_nmos w=1u l=8u  $ tail, lower device
+* start-up: with the core off, va is near 0, XSU3 is off and XSU2 lifts su, so XSU1 pulls pg down
+* until va passes about 0.35 V; from there R1's 0.64 % imbalance leads the amplifier up to the
+* PNPs' knee
+XSU1 pg su vss vss sg13_hv_nmos w=1u l=1u      $ start-up pull-down of pg; thick oxide, so that with su near 0 V it leaks nothing into pg (a thin-oxide one leaks about 16 nA at 85 C: 3 mV of vin)
+XSU2 su vss vdd vdd sg13_lv_pmos w=0.15u l=100u $ weak pull-up of su (about 50 nA)
+XSU3 su va vss vss sg13_lv_nmos w=1u l=1u      $ releases the start-up once va rises
 
-* ---- tracking replica: four ladder units in series carry about Iin/4 ----
-XR1 r1 vgs vr vss sg13_lv_nmos w=6.4u l=12.8u   $ a ladder unit (W/L 6.4u/12.8u, as in hlw_ladder), source at vr, held at vin; the four in series act as one unit of 4x the length
+* ---- error amplifier (integrator): PMOS pair on n0 and vin at 4 nA a side; each side's NMOS
+* diode is 4 units and its copy one unit, so the output currents are 1/4 of the pair's (gm of
+* about 30 nS at vc); vc integrates on 10 pF of MIM. Loop crossover gm x (dn0/dvg, 0.6 to 0.85)
+* / CI = 0.4 to 0.6 kHz; the clamp, when it acts, adds its own share. Every device is thick-oxide:
+* at nanoamperes a thin-oxide NMOS has no gate voltage left at 85 C (it leaks 15 nA at VGS = 0),
+* and thick oxide draws no gate current from n0, vin or vc.
+XE1 e1 n0 te vdd sg13_hv_pmos w=8u l=8u      $ input, gate n0: weak inversion; 64 um^2 (0.56 mV of VT spread); bulk at vdd: the body effect lifts te so that the pair stays saturated over the loads (0.3 to 0.57 V) and with n0 near 0 V
+XE2 e2 vin te vdd sg13_hv_pmos w=8u l=8u     $ input, gate vin: matched to XE1
+XET te pg vdd vdd sg13_lv_pmos w=0.5u l=70u  $ tail: about 1/16 of a reference unit's current, 6 nA
+XE1D1 e1 e1 vss vss sg13_hv_nmos w=4u l=16u  $ XE1-side diode, unit 1 of 4: 64 um^2, so a copy is within about 2 % (0.7 mV at the input)
+XE1D2 e1 e1 vss vss sg13_hv_nmos w=4u l=16u  $ unit 2 of 4
+XE1D3 e1 e1 vss vss sg13_hv_nmos w=4u l=16u  $ unit 3 of 4
+XE1D4 e1 e1 vss vss sg13_hv_nmos w=4u l=16u  $ unit 4 of 4
+XE1O pu e1 vss vss sg13_hv_nmos w=4u l=16u   $ copy of one unit: XE1's current / 4 into the up mirror
+XE2D1 e2 e2 vss vss sg13_hv_nmos w=4u l=16u  $ XE2-side diode, as XE1's
+XE2D2 e2 e2 vss vss sg13_hv_nmos w=4u l=16u
+XE2D3 e2 e2 vss vss sg13_hv_nmos w=4u l=16u
+XE2D4 e2 e2 vss vss sg13_hv_nmos w=4u l=16u
+XE2O vc e2 vss vss sg13_hv_nmos w=4u l=16u   $ vc pull-down: XE2's current / 4; some 40 GOhm at 1.25 nA
+XEUD pu pu vdd vdd sg13_hv_pmos w=4u l=16u   $ up-mirror diode
+XEUO vc pu vdd vdd sg13_hv_pmos w=4u l=16u   $ vc pull-up: XE1's current / 4
+XCI1 vc vss cap_cmim w=57.7u l=57.7u         $ integrator, 5 pF, 1 of 2 (10 pF sets the crossover with gm of 40 nS)
+XCI2 vc vss cap_cmim w=57.7u l=57.7u         $ integrator, 5 pF, 2 of 2
+
+* ---- vg drive: a weak follower of vc. NMOS pair (inputs 0.25 to 1.1 V) with split tails of one
+* bias unit each and 620 kOhm between the sources: gm about 1 uS, so vg's node is 1 MOhm and
+* its pole with the ladder's 40 pF is 4 kHz (above the loop's crossover, far below 1 MHz);
+* it carries up to 0.2 uA, over the ladder's gate current (0.11 uA at fast_hot, 20 uA) ----
+XF1 fd vc f1 vss sg13_lv_nmos w=2u l=2u      $ input, gate vc (non-inverting, mirror side)
+XF2 vg vg f2 vss sg13_lv_nmos w=2u l=2u      $ input, gate vg (feedback; its drain is the output)
+XFT1 f1 ib ft1 vss sg13_lv_nmos w=4u l=1u    $ tail of XF1, one bias unit, upper
+XFT1L ft1 ib vss vss sg13_lv_nmos w=1u l=8u  $ lower
+XFT2 f2 ib ft2 vss sg13_lv_nmos w=4u l=1u    $ tail of XF2, one bias unit, upper
+XFT2L ft2 ib vss vss sg13_lv_nmos w=1u l=8u  $ lower
+XRD1 f1 fr vss rhigh w=0.5u l=100u           $ degeneration, 300 kOhm, 1 of 2
+XRD2 fr f2 vss rhigh w=0.5u l=100u           $ degeneration, 300 kOhm, 2 of 2
+XF3 fd fd vdd vdd sg13_lv_pmos w=8u l=2u     $ mirror diode: wide (weak inversion, VSG near |VT|), so that XF1 stays saturated with vc up to 1.05 V at vdd = 1.08 V (ss, 85 C needs vg of 0.93 V at 20 uA)
+XF4 vg fd vdd vdd sg13_lv_pmos w=8u l=2u     $ vg pull-up
+* boost pair: undegenerated, its tail is the helper's current (none while the helper is idle),
+* so vg follows vc within microseconds while the helper moves vc
+XG1 fd vc gb vss sg13_lv_nmos w=2u l=2u      $ boost input, gate vc
+XG2 vg vg gb vss sg13_lv_nmos w=2u l=2u      $ boost input, gate vg
+
+* ---- start-up helper, keyed on the filtered error: n0 and vin through matched PMOS followers;
+* n0's copy through 2.1 MOhm onto 2.5 pF (5.2 us, 31 kHz: n0's swing at 1 MHz arrives at 3 %);
+* two NMOS pairs with a 3:1 width ratio compare the filtered n0 with vin's copy and give a
+* current only beyond about 37 mV (nUT ln 3; 29 to 44 mV over -40..85 C) either way: up to 0.1 uA into or out of vc and
+* up to 1 uA into the boost pair's tail ----
+XS1 n0s n0 vss n0s sg13_lv_pmos w=2u l=2u     $ follower of n0: 4 um^2 of gate on n0, its source follows (bulk at source)
+XS1B n0s pg vdd vdd sg13_lv_pmos w=6u l=16u   $ its source current, three reference units' worth (about 0.27 uA): over twice what the filter draws on a start-up ramp, so the follower does not slew
+XS2 vins vin vss vins sg13_lv_pmos w=2u l=2u  $ follower of vin, matched to XS1
+XS2B vins pg vdd vdd sg13_lv_pmos w=6u l=16u  $ its source current, as XS1B's
+XRF1 n0s rf1 vss rhigh w=0.5u l=100u          $ filter resistor, 300 kOhm, 1 of 7
+XRF2 rf1 rf2 vss rhigh w=0.5u l=100u
+XRF3 rf2 rf3 vss rhigh w=0.5u l=100u
+XRF4 rf3 rf4 vss rhigh w=0.5u l=100u
+XRF5 rf4 rf5 vss rhigh w=0.5u l=100u
+XRF6 rf5 rf6 vss rhigh w=0.5u l=100u
+XRF7 rf6 nf vss rhigh w=0.5u l=100u           $ filter resistor, 7 of 7
+XCF nf vss cap_cmim w=40.8u l=40.8u           $ filter capacitor, 2.5 pF
+* up pair: a current at eu when nf < vins - 37 mV. Each side's current is brought to eu by a
+* mirror (XU2's sourced, the three units' sunk), so that eu rests near 0 V, fully off, while the
+* three units take more, and the excess diode XUE has eu to itself when XU2 takes more
+XU2 hud vins hut vss sg13_lv_nmos w=1u l=2u   $ gate vins, one unit
+XU11 hun nf hut vss sg13_lv_nmos w=1u l=2u    $ gate nf, unit 1 of 3
+XU12 hun nf hut vss sg13_lv_nmos w=1u l=2u
+XU13 hun nf hut vss sg13_lv_nmos w=1u l=2u
+XUT hut ib hutm vss sg13_lv_nmos w=4u l=1u    $ tail, one bias unit, upper
+XUTL hutm ib vss vss sg13_lv_nmos w=1u l=8u
+XUP1 hud hud vdd vdd sg13_lv_pmos w=2u l=4u   $ PMOS diode of XU2's current
+XUP2 eu hud vdd vdd sg13_lv_pmos w=2u l=4u    $ XU2's current into eu
+XUQ1 hun hun vdd vdd sg13_lv_pmos w=2u l=4u   $ PMOS diode of the three units' current
+XUQ2 nu hun vdd vdd sg13_lv_pmos w=2u l=4u    $ its copy to an NMOS diode
+XUN1 nu nu vss vss sg13_lv_nmos w=1u l=4u     $ NMOS diode of the three units' current
+XUN2 eu nu vss vss sg13_lv_nmos w=1u l=4u     $ the three units' current out of eu
+XUE eu eu vss vss sg13_hv_nmos w=2u l=1u      $ excess diode (2 units): what XU2 takes beyond the three units. Thick oxide (VT near 0.5 V): with eu near 0 V it and its copies leak femtoamperes into vc (a thin-oxide device leaks 0.1 to 4 nA there, against the 1.5 nA of the integrator's own output)
+XUE2 eu eu vss vss sg13_hv_nmos w=2u l=1u
+* down pair: a current at ed when nf > vins + 37 mV, as the up pair with the inputs swapped
+XD1 hdd nf hdt vss sg13_lv_nmos w=1u l=2u     $ gate nf, one unit
+XD21 hdn vins hdt vss sg13_lv_nmos w=1u l=2u  $ gate vins, unit 1 of 3
+XD22 hdn vins hdt vss sg13_lv_nmos w=1u l=2u
+XD23 hdn vins hdt vss sg13_lv_nmos w=1u l=2u
+XDT hdt ib hdtm vss sg13_lv_nmos w=4u l=1u
+XDTL hdtm ib vss vss sg13_lv_nmos w=1u l=8u
+XDP1 hdd hdd vdd vdd sg13_lv_pmos w=2u l=4u
+XDP2 ed hdd vdd vdd sg13_lv_pmos w=2u l=4u
+XDQ1 hdn hdn vdd vdd sg13_lv_pmos w=2u l=4u
+XDQ2 nd hdn vdd vdd sg13_lv_pmos w=2u l=4u
+XDN1 nd nd vss vss sg13_lv_nmos w=1u l=4u
+XDN2 ed nd vss vss sg13_lv_nmos w=1u l=4u
+XDE ed ed vss vss sg13_hv_nmos w=2u l=1u      $ excess diode (2 units)
+XDE2 ed ed vss vss sg13_hv_nmos w=2u l=1u
+* outputs: half the excess into (up) or out of (down) vc; five times it into the boost tail
+XUO upp eu vss vss sg13_hv_nmos w=2u l=1u     $ copy of the up excess / 2
+XUPD upp upp vdd vdd sg13_hv_pmos w=2u l=1u   $ PMOS diode of the up output (thick oxide, as its copy)
+XUPO vc upp vdd vdd sg13_hv_pmos w=2u l=1u    $ up current into vc (0.1 uA at most: vc at 10 mV/us); thick oxide: a thin-oxide PMOS here leaks 0.1 nA into vc at 85 C
+XDO vc ed vss vss sg13_hv_nmos w=2u l=1u      $ down current out of vc (0.1 uA at most)
+XUB1 gb eu vss vss sg13_hv_nmos w=2u l=1u     $ boost tail from the up excess, unit 1 of 10 (5x the excess)
+XUB2 gb eu vss vss sg13_hv_nmos w=2u l=1u
+XUB3 gb eu vss vss sg13_hv_nmos w=2u l=1u
+XUB4 gb eu vss vss sg13_hv_nmos w=2u l=1u
+XUB5 gb eu vss vss sg13_hv_nmos w=2u l=1u
+XUB6 gb eu vss vss sg13_hv_nmos w=2u l=1u
+XUB7 gb eu vss vss sg13_hv_nmos w=2u l=1u
+XUB8 gb eu vss vss sg13_hv_nmos w=2u l=1u
+XUB9 gb eu vss vss sg13_hv_nmos w=2u l=1u
+XUB10 gb eu vss vss sg13_hv_nmos w=2u l=1u
+XDB1 gb ed vss vss sg13_hv_nmos w=2u l=1u     $ boost tail from the down excess, unit 1 of 10
+XDB2 gb ed vss vss sg13_hv_nmos w=2u l=1u
+XDB3 gb ed vss vss sg13_hv_nmos w=2u l=1u
+XDB4 gb ed vss vss sg13_hv_nmos w=2u l=1u
+XDB5 gb ed vss vss sg13_hv_nmos w=2u l=1u
+XDB6 gb ed vss vss sg13_hv_nmos w=2u l=1u
+XDB7 gb ed vss vss sg13_hv_nmos w=2u l=1u
+XDB8 gb ed vss vss sg13_hv_nmos w=2u l=1u
+XDB9 gb ed vss vss sg13_hv_nmos w=2u l=1u
+XDB10 gb ed vss vss sg13_hv_nmos w=2u l=1u
+
+* ---- tracking replica: eight ladder units in series carry about Iin/8; PMOS mirrors give 2x it
+* (about Iin/4) to each conveyor's tail ----
+XR1 r1 vgs vr vss sg13_lv_nmos w=6.4u l=12.8u   $ a ladder unit (W/L 6.4u/12.8u, as in hlw_ladder), source at vr, held at vin; the eight in series act as one unit of 8x the length
 XR2 r2 vgs r1 vss sg13_lv_nmos w=6.4u l=12.8u   $ a ladder unit
 XR3 r3 vgs r2 vss sg13_lv_nmos w=6.4u l=12.8u   $ a ladder unit
-XR4 pd vgs r3 vss sg13_lv_nmos w=6.4u l=12.8u   $ a ladder unit, drain at the PMOS diode (0.36 V or more, at or above vx, so the replica is a little more saturated than the ladder)
-XPD pd pd vdd vdd sg13_lv_pmos w=4u l=4u   $ PMOS diode of the replica current (0.05 to 5 uA; |Vov| under 0.25 V at 5 uA)
-XPTA itra pd vdd vdd sg13_lv_pmos w=4u l=4u $ tracking output A, 1:1
-XPTB itrb pd vdd vdd sg13_lv_pmos w=4u l=4u $ tracking output B, 1:1
-* replica-source amplifier: holds vr at vin without loading vin (gates only) or vx. A
-* current-mirror OTA, so that its output gf reaches from 0.1 V to about vdd - 0.2 V: the sink's gate
-* moves from 0.11 V (50 nA, fast, 85 C) to 0.67 V (5 uA, slow, -40 C).
+XR4 r4 vgs r3 vss sg13_lv_nmos w=6.4u l=12.8u   $ a ladder unit
+XR5 r5 vgs r4 vss sg13_lv_nmos w=6.4u l=12.8u   $ a ladder unit
+XR6 r6 vgs r5 vss sg13_lv_nmos w=6.4u l=12.8u   $ a ladder unit
+XR7 r7 vgs r6 vss sg13_lv_nmos w=6.4u l=12.8u   $ a ladder unit
+XR8 pd vgs r7 vss sg13_lv_nmos w=6.4u l=12.8u   $ a ladder unit, drain at the PMOS diode (0.36 V or more, at or above vx, so the replica is a little more saturated than the ladder)
+XPD pd pd vdd vdd sg13_lv_pmos w=4u l=4u   $ PMOS diode of the replica current (25 nA to 3 uA); the replica at Iin/8 rather than Iin/4 saves 0.15 Iin of supply
+XPTA1 itra pd vdd vdd sg13_lv_pmos w=4u l=4u $ tracking output A, unit 1 of 2
+XPTA2 itra pd vdd vdd sg13_lv_pmos w=4u l=4u $ tracking output A, unit 2 of 2
+XPTB1 itrb pd vdd vdd sg13_lv_pmos w=4u l=4u $ tracking output B, unit 1 of 2
+XPTB2 itrb pd vdd vdd sg13_lv_pmos w=4u l=4u $ tracking output B, unit 2 of 2
+* replica-source amplifier: holds vr at vin without loading vin (gates only). A current-mirror
+* OTA, so that its output gf reaches from 0.1 V to about vdd - 0.2 V: the sink's gate moves
+* from 0.11 V (50 nA, fast, 85 C) to 0.67 V (5 uA, slow, -40 C).
 XA1 a1 vr ta ta sg13_lv_pmos w=2u l=8u     $ input, gate vr: about 0.13 uA; when vr rises, gf rises
 XA2 a2 vin ta ta sg13_lv_pmos w=2u l=8u    $ input, gate vin: matched to XA1
 XA3 a1 a1 vss vss sg13_lv_nmos w=2u l=16u  $ diode load of XA1, L = 16 um for output resistance of its copy
@@ -101,18 +255,12 @@ XCA gf vss cap_cmim w=44.7u l=44.7u        $ 3 pF: dominant pole of the replica-
 
 * ---- clamp: takes current from vin as vg rises past the value the ladder needs near 11 uA.
 * XQ is a vg sensor of the ladder's kind (NMOS, long, in strong inversion like the ladder at
-* high current), grounded: it passes 1 uA at vg of 0.73 V (typical; 0.72 slow_cold, 0.74
-* fast_hot, 0.63 to 0.83 V at the crossings), a little above the ladder's vg at 10 uA at each.
-* ick brings 1 uA from the bias; what XQ takes beyond it comes through the PMOS diode XCP and is
-* copied 4x out of vin (XCP1-2, XCD, XCM1-2). vin falls while vx stays, so the ladder's drop
-* grows and it needs less vg: at 20 uA vin is 0.08 to 0.10 V and vg at least 0.3 V below vdd
-* at the product corners. Proportional, about 0.8 V of vin per volt of vg above the onset,
-* until XCM leaves saturation with vin near 0.03 V ----
+* high current), grounded: it passes 1 uA at vg of 0.73 V (typical). ick brings 1 uA from the
+* bias; what XQ takes beyond it comes through the PMOS diode XCP and is copied 1:1 out of vin
+* (R3, 360 kOhm): vin falls while vx stays, so the ladder's drop grows and it needs less vg ----
 XQ ick vgs vss vss sg13_lv_nmos w=0.5u l=25u   $ vg sensor: W/L 1/50 sets the 1 uA onset near 0.73 V; 12.5 um^2 of gate on vg
 XCP ick ick vdd vdd sg13_lv_pmos w=2u l=8u     $ PMOS diode: supplies what XQ takes beyond ick (nothing below the onset)
-XCP1 cd ick vdd vdd sg13_lv_pmos w=2u l=8u     $ copy to the NMOS diode, unit 1 of 2
-XCP2 cd ick vdd vdd sg13_lv_pmos w=2u l=8u     $ copy, unit 2 of 2
+XCP1 cd ick vdd vdd sg13_lv_pmos w=2u l=8u     $ copy to the NMOS diode, 1:1
 XCD cd cd vss vss sg13_lv_nmos w=2u l=8u       $ NMOS diode
-XCM1 vin cd vss vss sg13_lv_nmos w=2u l=8u     $ clamp sink from vin, unit 1 of 2 (4x XQ's excess in all)
-XCM2 vin cd vss vss sg13_lv_nmos w=2u l=8u     $ clamp sink from vin, unit 2 of 2
+XCM1 vin cd vss vss sg13_lv_nmos w=2u l=8u     $ clamp sink from vin: XQ's excess into R3's 360 kOhm
 .ends hlw_regulator
