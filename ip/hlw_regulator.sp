@@ -90,6 +90,7 @@ XR410 r49 r410 vss rhigh w=0.5u l=30u
 XR411 r410 r411 vss rhigh w=0.5u l=30u
 XR412 r411 r412 vss rhigh w=0.5u l=30u
 XR413 r412 vss vss rhigh w=0.5u l=30u
+XCX vx vss cap_cmim w=44.7u l=44.7u        $ 3 pF: vx is 1.2 MOhm of R4; the conveyors' input pairs couple their line's swing into it, and without this the conveyor loops keep 27 deg at 20 uA (78 deg with it)
 * amplifier: holds va = vb through R1's 3/4 taps (equal ratios at both nodes); NMOS pair (inputs
 * at 0.47 to 0.62 V), PMOS mirror, output pg. vb rises faster than va with I (R2 in series with
 * QN), so B's tap is the non-inverting input.
