@@ -28,7 +28,7 @@ XNB9L nbm9 ib vss vss sg13_lv_nmos w=1u l=8u
 * ---- reference: vin and vx from a bandgap current (Banba): I = VEB/R1 + dVEB/R2 in each core
 * branch; vin = I x R3 and vx = I x R4 are ratios of one rhigh unit, so the sheet corner and the
 * resistor's drift cancel; the PNP's VEB (CTAT) and dVEB = UT ln 8 (PTAT) are weighed by R1/R2
-* = 9.3 for a flat vin over -40..85 C. Unit: rhigh w 0.5 um, l 15 um, about 45 kOhm ----
+* = 9.3 for a flat vin over -40..85 C. Unit: rhigh w 0.5 um, l 30 um, about 89 kOhm ----
 * core PNPs: the kit's vertical PNP (p+ in n-well over the substrate), base and collector at vss
 XQ1 vss vss va pnpMPA a=2p p=6u     $ Q1: one unit
 XQN1 vss vss qb pnpMPA a=2p p=6u    $ QN: 8 units in parallel (dVEB = UT ln 8 = 54 mV at 27 C)
@@ -39,19 +39,15 @@ XQN5 vss vss qb pnpMPA a=2p p=6u
 XQN6 vss vss qb pnpMPA a=2p p=6u
 XQN7 vss vss qb pnpMPA a=2p p=6u
 XQN8 vss vss qb pnpMPA a=2p p=6u
-* R1 at each core node: 4 long units of 7 short units each (l = 7 x 30 um + 0.65 um: the two
-* contacts of the six short units it stands for)
-XR1A1 va ra1 vss rhigh w=0.5u l=210.65u   $ R1 (node A), long unit 1 of 4: 28 short units in all
-XR1A2 ra1 ra2 vss rhigh w=0.5u l=210.65u  $ long unit 2 of 4
-XR1A3 ra2 ra3 vss rhigh w=0.5u l=210.65u  $ long unit 3 of 4
-XR1A4 ra3 vss vss rhigh w=0.5u l=210.65u  $ long unit 4 of 4
-XR1B1 vb rb1 vss rhigh w=0.5u l=209.3u  $ R1 (node B): as R1 at A, each unit 0.64 % shorter, so that below the PNPs' knee vb < va and the amplifier raises the current (start-up); it adds 0.6 % of CTAT current, in the sizes
-XR1B2 rb1 rb2 vss rhigh w=0.5u l=209.3u
-XR1B3 rb2 rb3 vss rhigh w=0.5u l=209.3u
-XR1B4 rb3 vss vss rhigh w=0.5u l=209.3u
-XR21 vb r21 vss rhigh w=0.5u l=30u       $ R2, unit 1 of 3: dVEB/R2 is the PTAT part (about 0.2 uA)
-XR22 r21 r22 vss rhigh w=0.5u l=30u      $ R2, unit 2 of 3
-XR23 r22 qb vss rhigh w=0.5u l=30u       $ R2, unit 3 of 3
+* R1 at each core node: 28 units in two pieces, the amplifier's tap at 3/4 (a piece of n units is
+* n x 30 um + (n - 1) x 0.108 um long: the contacts, 2 x 160 Ohm, of the units it stands for, so
+* that the ratios hold; the strings are single pieces, since series chains of many short pieces
+* left floating nodes that made the cell's operating point fail at two Iin of the ratio bench)
+XR1A1 va ra1 vss rhigh w=0.5u l=210.65u  $ R1 (node A), upper piece: 7 units
+XR1A2 ra1 vss vss rhigh w=0.5u l=632.17u $ R1 (node A), lower piece: 21 units
+XR1B1 vb rb1 vss rhigh w=0.5u l=209.3u   $ R1 (node B): as R1 at A, 0.64 % shorter, so that below the PNPs' knee vb < va and the amplifier raises the current (start-up); it adds 0.6 % of CTAT current, in the sizes
+XR1B2 rb1 vss vss rhigh w=0.5u l=628.12u $ R1 (node B), lower piece
+XR2 vb qb vss rhigh w=0.5u l=90.22u      $ R2, 3 units: dVEB/R2 is the PTAT part (about 0.2 uA)
 * PMOS sources on line pg (unit 2u/16u: long for its output resistance, so the branches at
 * 0.14, 0.34 and 0.6 to 0.8 V carry the same current within about 0.3 %)
 XPA1 va pg vdd vdd sg13_lv_pmos w=2u l=16u   $ core branch A, unit 1 of 5
@@ -71,25 +67,8 @@ XPV4 vin pg vdd vdd sg13_lv_pmos w=2u l=16u
 XPX1 vx pg vdd vdd sg13_lv_pmos w=2u l=16u   $ vx branch, unit 1 of 3 (3/5 of a core branch)
 XPX2 vx pg vdd vdd sg13_lv_pmos w=2u l=16u
 XPX3 vx pg vdd vdd sg13_lv_pmos w=2u l=16u
-* R3: vin = 4/5 I x 4 units = 0.14 V
-XR31 vin r31 vss rhigh w=0.5u l=30u    $ R3, unit 1 of 4
-XR32 r31 r32 vss rhigh w=0.5u l=30u
-XR33 r32 r33 vss rhigh w=0.5u l=30u
-XR34 r33 vss vss rhigh w=0.5u l=30u
-* R4: vx = 3/5 I x 13 units = 0.34 V
-XR41 vx r41 vss rhigh w=0.5u l=30u     $ R4, unit 1 of 13
-XR42 r41 r42 vss rhigh w=0.5u l=30u
-XR43 r42 r43 vss rhigh w=0.5u l=30u
-XR44 r43 r44 vss rhigh w=0.5u l=30u
-XR45 r44 r45 vss rhigh w=0.5u l=30u
-XR46 r45 r46 vss rhigh w=0.5u l=30u
-XR47 r46 r47 vss rhigh w=0.5u l=30u
-XR48 r47 r48 vss rhigh w=0.5u l=30u
-XR49 r48 r49 vss rhigh w=0.5u l=30u
-XR410 r49 r410 vss rhigh w=0.5u l=30u
-XR411 r410 r411 vss rhigh w=0.5u l=30u
-XR412 r411 r412 vss rhigh w=0.5u l=30u
-XR413 r412 vss vss rhigh w=0.5u l=30u
+XR3 vin vss vss rhigh w=0.5u l=120.32u   $ R3, 4 units: vin = 4/5 I x 4 units = 0.14 V (360 kOhm)
+XR4 vx vss vss rhigh w=0.5u l=391.3u     $ R4, 13 units: vx = 3/5 I x 13 units = 0.34 V (1.2 MOhm)
 XCX vx vss cap_cmim w=44.7u l=44.7u        $ 3 pF: vx is 1.2 MOhm of R4; the conveyors' input pairs couple their line's swing into it, and without this the conveyor loops keep 27 deg at 20 uA (78 deg with it)
 * amplifier: holds va = vb through R1's 3/4 taps (equal ratios at both nodes); NMOS pair (inputs
 * at 0.47 to 0.62 V), PMOS mirror, output pg. vb rises faster than va with I (R2 in series with
@@ -141,8 +120,7 @@ XFT1 f1 ib ft1 vss sg13_lv_nmos w=4u l=1u    $ tail of XF1, one bias unit, upper
 XFT1L ft1 ib vss vss sg13_lv_nmos w=1u l=8u  $ lower
 XFT2 f2 ib ft2 vss sg13_lv_nmos w=4u l=1u    $ tail of XF2, one bias unit, upper
 XFT2L ft2 ib vss vss sg13_lv_nmos w=1u l=8u  $ lower
-XRD1 f1 fr vss rhigh w=0.5u l=100u           $ degeneration, 300 kOhm, 1 of 2
-XRD2 fr f2 vss rhigh w=0.5u l=100u           $ degeneration, 300 kOhm, 2 of 2
+XRD f1 f2 vss rhigh w=0.5u l=200u             $ degeneration, 590 kOhm
 XF3 fd fd vdd vdd sg13_lv_pmos w=8u l=2u     $ mirror diode: wide (weak inversion, VSG near |VT|), so that XF1 stays saturated with vc up to 1.05 V at vdd = 1.08 V (ss, 85 C needs vg of 0.93 V at 20 uA)
 XF4 vg fd vdd vdd sg13_lv_pmos w=8u l=2u     $ vg pull-up
 * boost pair: undegenerated, its tail is the helper's current (none while the helper is idle),
@@ -159,13 +137,7 @@ XS1 n0s n0 vss n0s sg13_lv_pmos w=2u l=2u     $ follower of n0: 4 um^2 of gate o
 XS1B n0s pg vdd vdd sg13_lv_pmos w=6u l=16u   $ its source current, three reference units' worth (about 0.27 uA): over twice what the filter draws on a start-up ramp, so the follower does not slew
 XS2 vins vin vss vins sg13_lv_pmos w=2u l=2u  $ follower of vin, matched to XS1
 XS2B vins pg vdd vdd sg13_lv_pmos w=6u l=16u  $ its source current, as XS1B's
-XRF1 n0s rf1 vss rhigh w=0.5u l=100u          $ filter resistor, 300 kOhm, 1 of 7
-XRF2 rf1 rf2 vss rhigh w=0.5u l=100u
-XRF3 rf2 rf3 vss rhigh w=0.5u l=100u
-XRF4 rf3 rf4 vss rhigh w=0.5u l=100u
-XRF5 rf4 rf5 vss rhigh w=0.5u l=100u
-XRF6 rf5 rf6 vss rhigh w=0.5u l=100u
-XRF7 rf6 nf vss rhigh w=0.5u l=100u           $ filter resistor, 7 of 7
+XRF n0s nf vss rhigh w=0.5u l=700u           $ filter resistor, 2.1 MOhm
 XCF nf vss cap_cmim w=40.8u l=40.8u           $ filter capacitor, 2.5 pF
 * up pair: a current at eu when nf < vins - 37 mV. Each side's current is brought to eu by a
 * mirror (XU2's sourced, the three units' sunk), so that eu rests near 0 V, fully off, while the
