@@ -47,7 +47,7 @@ XR1A1 va ra1 vss rhigh w=0.5u l=210.65u  $ R1 (node A), upper piece: 7 units
 XR1A2 ra1 vss vss rhigh w=0.5u l=632.17u $ R1 (node A), lower piece: 21 units
 XR1B1 vb rb1 vss rhigh w=0.5u l=209.3u   $ R1 (node B): as R1 at A, 0.64 % shorter, so that below the PNPs' knee vb < va and the amplifier raises the current (start-up); it adds 0.6 % of CTAT current, in the sizes
 XR1B2 rb1 vss vss rhigh w=0.5u l=628.12u $ R1 (node B), lower piece
-XR2 vb qb vss rhigh w=0.5u l=90.22u      $ R2, 3 units: dVEB/R2 is the PTAT part (about 0.2 uA)
+XRP vb qb vss rhigh w=0.5u l=90.22u      $ R2, 3 units: dVEB/R2 is the PTAT part (about 0.2 uA)
 * PMOS sources on line pg (unit 2u/16u: long for its output resistance, so the branches at
 * 0.14, 0.34 and 0.6 to 0.8 V carry the same current within about 0.3 %)
 XPA1 va pg vdd vdd sg13_lv_pmos w=2u l=16u   $ core branch A, unit 1 of 5
@@ -64,11 +64,11 @@ XPV1 vin pg vdd vdd sg13_lv_pmos w=2u l=16u  $ vin branch, unit 1 of 4 (4/5 of a
 XPV2 vin pg vdd vdd sg13_lv_pmos w=2u l=16u
 XPV3 vin pg vdd vdd sg13_lv_pmos w=2u l=16u
 XPV4 vin pg vdd vdd sg13_lv_pmos w=2u l=16u
-XPX1 vx pg vdd vdd sg13_lv_pmos w=2u l=16u   $ vx branch, unit 1 of 3 (3/5 of a core branch)
+XPX1 vx pg vdd vdd sg13_lv_pmos w=2u l=16u   $ vx branch, unit 1 of 2 (3/5 of a core branch)
 XPX2 vx pg vdd vdd sg13_lv_pmos w=2u l=16u
 XPX3 vx pg vdd vdd sg13_lv_pmos w=2u l=16u
-XR3 vin vss vss rhigh w=0.5u l=120.32u   $ R3, 4 units: vin = 4/5 I x 4 units = 0.14 V (360 kOhm)
-XR4 vx vss vss rhigh w=0.5u l=391.3u     $ R4, 13 units: vx = 3/5 I x 13 units = 0.34 V (1.2 MOhm)
+XRV vin vss vss rhigh w=0.5u l=120.32u   $ R3, 4 units: vin = 4/5 I x 4 units = 0.14 V (360 kOhm)
+XRX vx vss vss rhigh w=0.5u l=391.3u     $ R4, 13 units: vx = 3/5 I x 13 units = 0.34 V (1.2 MOhm)
 XCX vx vss cap_cmim w=44.7u l=44.7u        $ 3 pF: vx is 1.2 MOhm of R4; the conveyors' input pairs couple their line's swing into it, and without this the conveyor loops keep 27 deg at 20 uA (78 deg with it)
 * amplifier: holds va = vb through R1's 3/4 taps (equal ratios at both nodes); NMOS pair (inputs
 * at 0.47 to 0.62 V), PMOS mirror, output pg. vb rises faster than va with I (R2 in series with
@@ -120,7 +120,7 @@ XFT1 f1 ib ft1 vss sg13_lv_nmos w=4u l=1u    $ tail of XF1, one bias unit, upper
 XFT1L ft1 ib vss vss sg13_lv_nmos w=1u l=8u  $ lower
 XFT2 f2 ib ft2 vss sg13_lv_nmos w=4u l=1u    $ tail of XF2, one bias unit, upper
 XFT2L ft2 ib vss vss sg13_lv_nmos w=1u l=8u  $ lower
-XRD f1 f2 vss rhigh w=0.5u l=200u             $ degeneration, 590 kOhm
+XRD f1 f2 vss rhigh w=0.5u l=1200u            $ degeneration, 3.5 MOhm
 XF3 fd fd vdd vdd sg13_lv_pmos w=8u l=2u     $ mirror diode: wide (weak inversion, VSG near |VT|), so that XF1 stays saturated with vc up to 1.05 V at vdd = 1.08 V (ss, 85 C needs vg of 0.93 V at 20 uA)
 XF4 vg fd vdd vdd sg13_lv_pmos w=8u l=2u     $ vg pull-up
 * boost pair: undegenerated, its tail is the helper's current (none while the helper is idle),
@@ -130,8 +130,8 @@ XG2 vg vg gb vss sg13_lv_nmos w=2u l=2u      $ boost input, gate vg
 
 * ---- start-up helper, keyed on the filtered error: n0 and vin through matched PMOS followers;
 * n0's copy through 2.1 MOhm onto 2.5 pF (5.2 us, 31 kHz: n0's swing at 1 MHz arrives at 3 %);
-* two NMOS pairs with a 3:1 width ratio compare the filtered n0 with vin's copy and give a
-* current only beyond about 37 mV (nUT ln 3; 29 to 44 mV over -40..85 C) either way: up to 0.1 uA into or out of vc and
+* two NMOS pairs with a 2:1 width ratio compare the filtered n0 with vin's copy and give a
+* current only beyond about 23 mV (nUT ln 2; 19 to 28 mV over -40..85 C) either way: up to 0.1 uA into or out of vc and
 * up to 1 uA into the boost pair's tail ----
 XS1 n0s n0 vss n0s sg13_lv_pmos w=2u l=2u     $ follower of n0: 4 um^2 of gate on n0, its source follows (bulk at source)
 XS1B n0s pg vdd vdd sg13_lv_pmos w=6u l=16u   $ its source current, three reference units' worth (about 0.27 uA): over twice what the filter draws on a start-up ramp, so the follower does not slew
@@ -139,28 +139,26 @@ XS2 vins vin vss vins sg13_lv_pmos w=2u l=2u  $ follower of vin, matched to XS1
 XS2B vins pg vdd vdd sg13_lv_pmos w=6u l=16u  $ its source current, as XS1B's
 XRF n0s nf vss rhigh w=0.5u l=700u           $ filter resistor, 2.1 MOhm
 XCF nf vss cap_cmim w=40.8u l=40.8u           $ filter capacitor, 2.5 pF
-* up pair: a current at eu when nf < vins - 37 mV. Each side's current is brought to eu by a
-* mirror (XU2's sourced, the three units' sunk), so that eu rests near 0 V, fully off, while the
-* three units take more, and the excess diode XUE has eu to itself when XU2 takes more
+* up pair: a current at eu when nf < vins - 23 mV. Each side's current is brought to eu by a
+* mirror (XU2's sourced, the two units' sunk), so that eu rests near 0 V, fully off, while the
+* two units take more, and the excess diode XUE has eu to itself when XU2 takes more
 XU2 hud vins hut vss sg13_lv_nmos w=1u l=2u   $ gate vins, one unit
-XU11 hun nf hut vss sg13_lv_nmos w=1u l=2u    $ gate nf, unit 1 of 3
+XU11 hun nf hut vss sg13_lv_nmos w=1u l=2u    $ gate nf, unit 1 of 2
 XU12 hun nf hut vss sg13_lv_nmos w=1u l=2u
-XU13 hun nf hut vss sg13_lv_nmos w=1u l=2u
 XUT hut ib hutm vss sg13_lv_nmos w=4u l=1u    $ tail, one bias unit, upper
 XUTL hutm ib vss vss sg13_lv_nmos w=1u l=8u
 XUP1 hud hud vdd vdd sg13_lv_pmos w=2u l=4u   $ PMOS diode of XU2's current
 XUP2 eu hud vdd vdd sg13_lv_pmos w=2u l=4u    $ XU2's current into eu
-XUQ1 hun hun vdd vdd sg13_lv_pmos w=2u l=4u   $ PMOS diode of the three units' current
+XUQ1 hun hun vdd vdd sg13_lv_pmos w=2u l=4u   $ PMOS diode of the two units' current
 XUQ2 nu hun vdd vdd sg13_lv_pmos w=2u l=4u    $ its copy to an NMOS diode
-XUN1 nu nu vss vss sg13_lv_nmos w=1u l=4u     $ NMOS diode of the three units' current
-XUN2 eu nu vss vss sg13_lv_nmos w=1u l=4u     $ the three units' current out of eu
-XUE eu eu vss vss sg13_hv_nmos w=2u l=1u      $ excess diode (2 units): what XU2 takes beyond the three units. Thick oxide (VT near 0.5 V): with eu near 0 V it and its copies leak femtoamperes into vc (a thin-oxide device leaks 0.1 to 4 nA there, against the 1.5 nA of the integrator's own output)
+XUN1 nu nu vss vss sg13_lv_nmos w=1u l=4u     $ NMOS diode of the two units' current
+XUN2 eu nu vss vss sg13_lv_nmos w=1u l=4u     $ the two units' current out of eu
+XUE eu eu vss vss sg13_hv_nmos w=2u l=1u      $ excess diode (2 units): what XU2 takes beyond the two units. Thick oxide (VT near 0.5 V): with eu near 0 V it and its copies leak femtoamperes into vc (a thin-oxide device leaks 0.1 to 4 nA there, against the 1.5 nA of the integrator's own output)
 XUE2 eu eu vss vss sg13_hv_nmos w=2u l=1u
-* down pair: a current at ed when nf > vins + 37 mV, as the up pair with the inputs swapped
+* down pair: a current at ed when nf > vins + 23 mV, as the up pair with the inputs swapped
 XD1 hdd nf hdt vss sg13_lv_nmos w=1u l=2u     $ gate nf, one unit
-XD21 hdn vins hdt vss sg13_lv_nmos w=1u l=2u  $ gate vins, unit 1 of 3
+XD21 hdn vins hdt vss sg13_lv_nmos w=1u l=2u  $ gate vins, unit 1 of 2
 XD22 hdn vins hdt vss sg13_lv_nmos w=1u l=2u
-XD23 hdn vins hdt vss sg13_lv_nmos w=1u l=2u
 XDT hdt ib hdtm vss sg13_lv_nmos w=4u l=1u
 XDTL hdtm ib vss vss sg13_lv_nmos w=1u l=8u
 XDP1 hdd hdd vdd vdd sg13_lv_pmos w=2u l=4u
@@ -174,7 +172,7 @@ XDE2 ed ed vss vss sg13_hv_nmos w=2u l=1u
 * outputs: half the excess into (up) or out of (down) vc; five times it into the boost tail
 XUO upp eu vss vss sg13_hv_nmos w=2u l=1u     $ copy of the up excess / 2
 XUPD upp upp vdd vdd sg13_hv_pmos w=2u l=1u   $ PMOS diode of the up output (thick oxide, as its copy)
-XUPO vc upp vdd vdd sg13_hv_pmos w=2u l=1u    $ up current into vc (0.1 uA at most: vc at 10 mV/us); thick oxide: a thin-oxide PMOS here leaks 0.1 nA into vc at 85 C
+XUPO vc upp vdd vdd sg13_hv_pmos w=2u l=1u    $ up current into vc (0.1 uA at most: vc at 10 mV/us, slow enough that the filter's 5 us lag leaves n0 within the dead zone); thick oxide: a thin-oxide PMOS here leaks 0.1 nA into vc at 85 C
 XDO vc ed vss vss sg13_hv_nmos w=2u l=1u      $ down current out of vc (0.1 uA at most)
 XUB1 gb eu vss vss sg13_hv_nmos w=2u l=1u     $ boost tail from the up excess, unit 1 of 10 (5x the excess)
 XUB2 gb eu vss vss sg13_hv_nmos w=2u l=1u
@@ -199,14 +197,14 @@ XDB10 gb ed vss vss sg13_hv_nmos w=2u l=1u
 
 * ---- tracking replica: eight ladder units in series carry about Iin/8; PMOS mirrors give 2x it
 * (about Iin/4) to each conveyor's tail ----
-XR1 r1 vgs vr vss sg13_lv_nmos w=6.4u l=12.8u   $ a ladder unit (W/L 6.4u/12.8u, as in hlw_ladder), source at vr, held at vin; the eight in series act as one unit of 8x the length
-XR2 r2 vgs r1 vss sg13_lv_nmos w=6.4u l=12.8u   $ a ladder unit
-XR3 r3 vgs r2 vss sg13_lv_nmos w=6.4u l=12.8u   $ a ladder unit
-XR4 r4 vgs r3 vss sg13_lv_nmos w=6.4u l=12.8u   $ a ladder unit
-XR5 r5 vgs r4 vss sg13_lv_nmos w=6.4u l=12.8u   $ a ladder unit
-XR6 r6 vgs r5 vss sg13_lv_nmos w=6.4u l=12.8u   $ a ladder unit
-XR7 r7 vgs r6 vss sg13_lv_nmos w=6.4u l=12.8u   $ a ladder unit
-XR8 pd vgs r7 vss sg13_lv_nmos w=6.4u l=12.8u   $ a ladder unit, drain at the PMOS diode (0.36 V or more, at or above vx, so the replica is a little more saturated than the ladder)
+XR1 r1 vgs vr vss sg13_lv_nmos w=1.6u l=3.2u   $ a ladder unit's W/L (0.5) at 1/16 of its area (1.6u/3.2u), source at vr, held at vin; the eight in series act as one unit of 8x the length. Small: the replica's gates hang on vg with their channel held, and full-size units (655 um^2) cost 1 % of the gain at 1 MHz
+XR2 r2 vgs r1 vss sg13_lv_nmos w=1.6u l=3.2u   $ a ladder unit
+XR3 r3 vgs r2 vss sg13_lv_nmos w=1.6u l=3.2u   $ a ladder unit
+XR4 r4 vgs r3 vss sg13_lv_nmos w=1.6u l=3.2u   $ a ladder unit
+XR5 r5 vgs r4 vss sg13_lv_nmos w=1.6u l=3.2u   $ a ladder unit
+XR6 r6 vgs r5 vss sg13_lv_nmos w=1.6u l=3.2u   $ a ladder unit
+XR7 r7 vgs r6 vss sg13_lv_nmos w=1.6u l=3.2u   $ a ladder unit
+XR8 pd vgs r7 vss sg13_lv_nmos w=1.6u l=3.2u   $ a ladder unit, drain at the PMOS diode (0.36 V or more, at or above vx, so the replica is a little more saturated than the ladder)
 XPD pd pd vdd vdd sg13_lv_pmos w=4u l=4u   $ PMOS diode of the replica current (25 nA to 3 uA); the replica at Iin/8 rather than Iin/4 saves 0.15 Iin of supply
 XPTA1 itra pd vdd vdd sg13_lv_pmos w=4u l=4u $ tracking output A, unit 1 of 2
 XPTA2 itra pd vdd vdd sg13_lv_pmos w=4u l=4u $ tracking output A, unit 2 of 2
