@@ -19,6 +19,7 @@
 * sets another point. The corner runs of the design notes replace the .lib lines below.
 .param iin=10u code=128 vdd=1.2 vin_nom=0.14 iamp=0 fsig=1meg
 .lib cornerMOSlv.lib mos_tt
+.lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .lib cornerHBT.lib hbt_typ
