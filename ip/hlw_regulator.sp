@@ -86,12 +86,12 @@ XSU1 pg su vss vss sg13_hv_nmos w=1u l=1u      $ start-up pull-down of pg; thick
 XSU2 su vss vdd vdd sg13_lv_pmos w=0.15u l=100u $ weak pull-up of su (about 50 nA)
 XSU3 su va vss vss sg13_lv_nmos w=1u l=1u      $ releases the start-up once va rises
 
-* ---- error amplifier (integrator): PMOS pair on n0 and vin at 4 nA a side; each side's NMOS
+* ---- error amplifier (integrator): PMOS pair on n0 and vin at 3 nA a side; each side's NMOS
 * diode is 4 units and its copy one unit, so the output currents are 1/4 of the pair's (gm of
-* about 30 nS at vc); vc integrates on 10 pF of MIM. Loop crossover gm x (dn0/dvg, 0.6 to 0.85)
-* / CI = 0.4 to 0.6 kHz; the clamp, when it acts, adds its own share. Every device is thick-oxide:
-* at nanoamperes a thin-oxide NMOS has no gate voltage left at 85 C (it leaks 15 nA at VGS = 0),
-* and thick oxide draws no gate current from n0, vin or vc.
+* about 20 nS at vc); vc integrates on 10 pF of MIM. Loop crossover gm x (dn0/dvg) / CI: 0.15 to
+* 0.55 kHz over 0.2 to 20 uA at the three corners (0.93 kHz at fast, -40 C, 20 uA, where the clamp
+* adds its share). Every device is thick-oxide: at nanoamperes a thin-oxide NMOS has no gate
+* voltage left at 85 C (it leaks 15 nA at VGS = 0), and thick oxide draws no gate current.
 XE1 e1 n0 te vdd sg13_hv_pmos w=8u l=8u      $ input, gate n0: weak inversion; 64 um^2 (0.56 mV of VT spread); bulk at vdd: the body effect lifts te so that the pair stays saturated over the loads (0.3 to 0.57 V) and with n0 near 0 V
 XE2 e2 vin te vdd sg13_hv_pmos w=8u l=8u     $ input, gate vin: matched to XE1
 XET te pg vdd vdd sg13_lv_pmos w=0.5u l=70u  $ tail: about 1/16 of a reference unit's current, 6 nA
@@ -104,16 +104,18 @@ XE2D1 e2 e2 vss vss sg13_hv_nmos w=4u l=16u  $ XE2-side diode, as XE1's
 XE2D2 e2 e2 vss vss sg13_hv_nmos w=4u l=16u
 XE2D3 e2 e2 vss vss sg13_hv_nmos w=4u l=16u
 XE2D4 e2 e2 vss vss sg13_hv_nmos w=4u l=16u
-XE2O vc e2 vss vss sg13_hv_nmos w=4u l=16u   $ vc pull-down: XE2's current / 4; some 40 GOhm at 1.25 nA
+XE2O vc e2 vss vss sg13_hv_nmos w=4u l=16u   $ vc pull-down: XE2's current / 4; tens of GOhm at under 1 nA, for a DC loop gain of 54 to 73 dB
 XEUD pu pu vdd vdd sg13_hv_pmos w=4u l=16u   $ up-mirror diode
 XEUO vc pu vdd vdd sg13_hv_pmos w=4u l=16u   $ vc pull-up: XE1's current / 4
-XCI1 vc vss cap_cmim w=57.7u l=57.7u         $ integrator, 5 pF, 1 of 2 (10 pF sets the crossover with gm of 40 nS)
+XCI1 vc vss cap_cmim w=57.7u l=57.7u         $ integrator, 5 pF, 1 of 2 (10 pF sets the crossover with gm of about 20 nS)
 XCI2 vc vss cap_cmim w=57.7u l=57.7u         $ integrator, 5 pF, 2 of 2
 
 * ---- vg drive: a weak follower of vc. NMOS pair (inputs 0.25 to 1.1 V) with split tails of one
-* bias unit each and 620 kOhm between the sources: gm about 1 uS, so vg's node is 1 MOhm and
-* its pole with the ladder's 40 pF is 4 kHz (above the loop's crossover, far below 1 MHz);
-* it carries up to 0.2 uA, over the ladder's gate current (0.11 uA at fast_hot, 20 uA) ----
+* bias unit each and 3.5 MOhm between the sources: gm about 0.26 uS. Above the loop's crossover
+* vg rides at 0.22 of n0's swing, and whatever vg's driver conducts is taken from the signal:
+* 0.12 % of the gain at 1 MHz here (0.43 % at 1 uS). The pole with the ladder's 40 pF is near
+* 1 kHz at 20 uA, above the crossover there; the pair carries up to 0.2 uA, over the ladder's gate
+* current (0.11 uA at fast_hot, 20 uA, which sets vc 0.2 V above vg) ----
 XF1 fd vc f1 vss sg13_lv_nmos w=2u l=2u      $ input, gate vc (non-inverting, mirror side)
 XF2 vg vg f2 vss sg13_lv_nmos w=2u l=2u      $ input, gate vg (feedback; its drain is the output)
 XFT1 f1 ib ft1 vss sg13_lv_nmos w=4u l=1u    $ tail of XF1, one bias unit, upper
@@ -131,8 +133,8 @@ XG2 vg vg gb vss sg13_lv_nmos w=2u l=2u      $ boost input, gate vg
 * ---- start-up helper, keyed on the filtered error: n0 and vin through matched PMOS followers;
 * n0's copy through 2.1 MOhm onto 2.5 pF (5.2 us, 31 kHz: n0's swing at 1 MHz arrives at 3 %);
 * two NMOS pairs with a 2:1 width ratio compare the filtered n0 with vin's copy and give a
-* current only beyond about 23 mV (nUT ln 2; 19 to 28 mV over -40..85 C) either way: up to 0.1 uA into or out of vc and
-* up to 1 uA into the boost pair's tail ----
+* current only beyond about 23 mV (nUT ln 2; 19 to 28 mV over -40..85 C) either way: up to
+* 0.1 uA into or out of vc and up to 1 uA into the boost pair's tail ----
 XS1 n0s n0 vss n0s sg13_lv_pmos w=2u l=2u     $ follower of n0: 4 um^2 of gate on n0, its source follows (bulk at source)
 XS1B n0s pg vdd vdd sg13_lv_pmos w=6u l=16u   $ its source current, three reference units' worth (about 0.27 uA): over twice what the filter draws on a start-up ramp, so the follower does not slew
 XS2 vins vin vss vins sg13_lv_pmos w=2u l=2u  $ follower of vin, matched to XS1
