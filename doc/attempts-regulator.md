@@ -1,0 +1,29 @@
+# Attempts at missed rows: input node regulator
+
+Whole-cell runs: `signoff sim signoff/hacladderweight.toml BENCH --corner C --samples 0 --out
+build/signoff/NAME`; run numbers (#n) as in doc/notes-regulator.md. Schematic only.
+
+## gain_flatness (limit 1.5 %)
+
+| attempt | change | figures | run |
+|---|---|---|---|
+| 0 | first cut (vin = 2 uA x 70 kOhm of rppd, vx = 2 uA x 170 kOhm) | slow_cold 2.080 %: 0.650 % source (n0 at 0.1526 V through 10 MOhm), 1.402 % ladder split (dV 0.217 V), 0.062 % conveyors | #1, b669ee4 |
+| 1 | vin and vx from a bandgap current through rhigh ratios; integrator sets vg | slow_cold 1.379 %, fast_hot 1.145 %; typ failed (two operating points from ngspice's transient fallback, 65 %) | #9, #10, #8, 491e4b5 |
+| 2 | reference resistors as single pieces (operating point converges) | typ 1.066 %, slow_cold 1.384 %, fast_hot 1.141 %: met. slow_cold terms: source 0.116 %, split 1.214 %, conveyors 0.062 % | #11 to #13, 07e86f6 |
+| 3 | final netlist (weaker vg follower, small replica) | typ 1.063 %, slow_cold 1.382 %, fast_hot 1.136 %: met | #27 to #29, bd2853e |
+
+What is left at slow_cold is the ladder's own split at 0.2 uA (+1.08 % of the xo share), which
+grows with the ladder's drop dV (ladder-only run: +0.32 / +1.04 / +2.0 % at dV = 0.12 / 0.20 /
+0.30 V); a ladder decision.
+
+## amplitude (1 LSB), thd (-50 dBc), bandwidth (5 MHz): the regulator's share
+
+| attempt | change | figures (typ) | run |
+|---|---|---|---|
+| 0 | first cut: OTA onto vg, crossover tens of kHz | amp_err_c255 20.0, c128 6.0, c32 2.4 LSB, thd -33.1 dBc, bw 3.55 MHz (review's run; gain 0.926 at 100 kHz) | design review notes |
+| 1 | integrator (0.16 to 0.54 kHz) with a 1 uS follower on vg; replica of 8 full ladder units | amp_err 2.415 / 5.470 / 17.849 LSB, thd -32.30 dBc, bw 3.536 MHz | #18, #17, 07e86f6 |
+| 2 | follower at 0.26 uS (3.5 MOhm degeneration) and replica units at 1/16 area: the block bench put 0.43 % (follower) and 1.0 % (replica) of the 1 MHz gain on the regulator, now 0.12 % and 0.03 % | amp_err 1.153 / 4.146 / 9.586 LSB, thd -33.58 dBc, bw 3.922 MHz | #20, #19, bd2853e |
+
+The rows stay missed: with vg ideally floating (block bench, lines ideal) the ladder itself
+gives 0.975 at 1 MHz at code 255, and the conveyors hold their lines only up to their crossover
+(review). The regulator's remaining share is about 0.12 % of the gain at 1 MHz (0.3 LSB at 255).

@@ -1,0 +1,279 @@
+# Input node regulator and bias: second cut
+
+Blocks: `ip/hlw_regulator.sp`, `ip/hlw_bias.sp`; wiring in `ip/hlw_core.sp`; block bench
+`benches/regulator_margin.sp`. Everything here is a schematic simulation; nothing is drawn.
+
+Two kinds of run make the figures:
+
+- **Whole cell**: `signoff sim signoff/hacladderweight.toml BENCH --corner C --samples 0
+  [--at iin=X] --out build/signoff/NAME` from the worktree's root. Each is numbered (#n) in the
+  run list at the end, with its commit.
+- **Block bench**: `benches/regulator_margin.sp` (regulator, bias, real ladder and bit drivers,
+  lines held at vx by ideal sources, the fixture's source). The deck has the typical `.lib` lines.
+  For the other corners a copy was made with the corner's library lines, temperature and vdd in
+  place of them (`mos_ss`/`res_wcs`/`cap_wcs`/`hbt_wcs`, -40 C, 1.08 V for slow_cold, and so on;
+  the crossings ss_hot_lo = ss, wcs, 85 C, 1.08 V and ff_cold = ff, bcs, -40 C, 1.32 V). Study
+  decks made from it (a transient start-up, loop breaks inside the regulator, a vg held by a
+  1 MH inductor) are named where they are used. Unless stated, block figures are at the netlist
+  of commit bd2853e (the later commits change comments only).
+
+## What changed and why
+
+| part | first cut | second cut |
+|---|---|---|
+| vg drive | current-mirror OTA straight onto vg; the ladder's gate capacitance was its pole; crossover tens of kHz | integrator (error amplifier into 10 pF of MIM at node vc), then a weak follower (about 0.26 uS) from vc to vg; crossover 0.16 to 0.54 kHz at the corners |
+| DC gain | vg's own output resistance (100 MOhm, 12 dB at fast_hot 20 uA with the gate leak) | the integrator: 54 to 73 dB at every corner and current (block bench) |
+| start-up | none (the proportional loop was fast) | helper keyed on the filtered error: n0 through a 5.2 us RC, a 23 mV dead zone, 0.1 uA into vc and a boost of the follower |
+| vin, vx | 2 uA from the bias through rppd strings (follow the sheet: 0.128 to 0.152 V) | bandgap current (vertical PNPs, rhigh ratios): vin 0.1390 to 0.1420 V over the corners, crossings, -40..85 C and 1.08..1.32 V |
+| replica | 4 full ladder units, 1:1 outputs | 8 units of the ladder's W/L at 1/16 area, 1:2 outputs |
+| bias | 9.75 uA, string currents for vx and vin | 5.75 uA: the strings' 4 uA are gone, one 2 uA line (ib) feeds the regulator's NMOS tails |
+
+Port changes (so hlw_core changed with them, in this branch): `hlw_regulator n0 vg vgs vx itra
+itrb ib ta ick vdd vss` (vin is internal now; vx is an output; ib replaces tm) and `hlw_bias iref
+ib ita ick ifa ifb vdd vss` (ivx, ivn and itm removed). In `hlw_core` only the `xreg` and
+`xbias` lines changed; the core's own ports and every bench stay as they were.
+
+## Hand figures (before the circuit)
+
+- **Ladder gate capacitance.** 34 units of 81.9 um^2, the channel's share 12.0 fF/um^2 (the
+  mismatch bench's figure) plus overlap: about 35 to 45 pF in strong inversion (10 to 20 uA);
+  in weak inversion (0.2 uA) only the depletion share, (n - 1)/n, about 6 to 8 pF. The switch
+  gates add about 1 pF each.
+- **Crossover.** The signal band starts at 10 kHz, so the loop crosses at or below 1 kHz:
+  wc = gm1 x P / CI with P = dn0/dvg (1/n = 0.8 in weak inversion, 0.6 in triode) and CI = 10 pF
+  gives gm1 <= 2 pi x 1 kHz x 10 pF / 0.8 = 80 nS at the worst case. The clamp, when it acts,
+  adds its own dvin/dvg (about 0.8) to P, so the design point is near 20 nS (0.2 to 0.5 kHz).
+  A weak-inversion pair at 3 nA a side (gm 90 nS, thick oxide) with 1:4 output mirrors gives it.
+- **The vg pole.** The follower's gm2 against Cg must sit above the crossover: gm2 >= 3 x
+  2 pi x 0.5 kHz x 43 pF = 0.4 uS at 20 uA. Found only later (failure 14): any conductance g at
+  vg costs 0.22 x R_in x g of the gain at frequencies where vg floats (vg rides at 0.22 of n0's
+  swing, R_in = 18 kOhm at 10 uA), so g <= 0.1 uS for 0.1 LSB at code 255. The compromise is
+  0.26 uS: 0.12 % at 1 MHz, pole near 1 kHz at 20 uA.
+- **Tunnelling current.** 106 nA at fast_hot 20 uA (first cut's figure). A proportional 1 kHz
+  drive would need 1/g = 0.35 V / 106 nA; the integrator instead holds vc - vg at
+  leak / gm2 (0.20 V measured at fast_hot 20 uA), with the follower's linear range (split tails
+  of 0.2 uA, 3.5 MOhm between them) covering it. The integrator's own node sees only
+  femtoampere-to-picoampere leaks (thick oxide, failure 2): 7 pA / 20 nS = 0.35 mV at 85 C.
+- **Start-up.** The integrator alone slews at gm1 x 2nUT / CI = 0.1 mV/us: 7 ms for vg = 0.7 V.
+  The helper puts 0.1 uA into CI (10 mV/us: 70 us for 0.7 V) and 1 uA into the follower's boost
+  pair (23 mV/us on 43 pF), so vg follows vc. The filter lags n0 by P x rate x tau_f =
+  0.8 x 10 mV/us x 5.2 us = 42 mV, under the dead zone's width (2 x 23 mV): the helper lets go
+  inside it. The last few tens of mV then close at the loop's own rate (1/wc = 0.3 to 1 ms).
+- **In-band filter rejection.** n0 swings +-90 mV at 10 uA, 5 uA peak; the 31 kHz filter passes
+  +-2.9 mV at 1 MHz and +-28 mV at 100 kHz, so the 23 mV dead zone is never reached at 1 MHz
+  and only by full-scale signals below about 100 kHz.
+- **vin.** Banba core: I = VEB/R1 + dVEB/R2, dVEB = UT ln 8 = 54 mV; zero drift at R1/R2 =
+  1.7 mV/K / 0.18 mV/K = 9.3 (28 : 3 units). vin = 4/5 I x R3 (4 units) = 0.140 V and vx =
+  3/5 I x R4 (13 units) = 0.343 V, ratios of one rhigh unit. An ideal-amplifier run of the core
+  gave 0.1383 to 0.1402 V over the corners and -40..85 C.
+
+## Gain flatness: the terms of the 2.08 %
+
+Study deck (a copy of the ratio bench with zero-volt ammeters between the conveyors and the
+ladder's lines): Iout/Iin = (line currents / Iin) x (xo share of the lines) x (Iout / xo line).
+Peak-to-peak of each over 0.2 to 20 uA at code 128, 10 points:
+
+| corner, netlist | total | source (lines / Iin) | ladder split (xo share) | conveyor |
+|---|---|---|---|---|
+| slow_cold, first cut (b669ee4) | 2.080 % | 0.650 % | 1.402 % | 0.062 % |
+| typ, first cut | 1.048 % | 0.135 % | 0.831 % | 0.081 % |
+| fast_hot, first cut | 0.391 % | 0.656 % | 0.535 % | 0.188 % |
+| slow_cold, 07e86f6 | 1.358 % | 0.116 % | 1.214 % | 0.062 % |
+| typ, 07e86f6 | 1.066 % | 0.129 % | 0.854 % | 0.082 % |
+| fast_hot, 07e86f6 | 1.142 % | 0.490 % | 0.624 % | 0.206 % |
+
+- The source term at slow_cold was the 10 MOhm: n0 at 0.1526 V took +0.63 % at 0.2 uA. With
+  vin from the bandgap it is 0.085 % there.
+- **The ladder's own split is the largest term.** At 0.2 uA the xo share is +1.08 %
+  (slow_cold), +0.88 % (typ) above 0.5. A ladder-only run (ideal lines at vx, n0 held at vin
+  by an ideal vg servo) reproduces it, and it grows with the ladder's drop: at slow_cold, 0.2 uA
+  the share error is +0.32 % at dV = 0.12 V, +1.04 % at 0.20 V, +2.0 % at 0.30 V, and hardly
+  depends on vin. The units that end on the lines are saturated at low current and their drain
+  dependence (channel-length modulation) splits the MSB unevenly; it fades in triode at high
+  current. The first cut's dV was 0.217 V at slow_cold (vx and vin both on the sheet), this cut's
+  0.203 V. The rest of the term belongs to the ladder's design (dV against line-offset INL).
+- At fast_hot the source term is the ladder's gate current leaving through n0 (-0.53 % at
+  20 uA), not the 10 MOhm.
+
+## Figures
+
+### Whole cell, final netlist (bd2853e)
+
+| bench, corner, Iin | figure | run |
+|---|---|---|
+| stab typ 0.2 uA | pm_reg_deg 88.45, ugf 270 Hz (pm_conv_deg 76.4) | #21 |
+| stab typ 20 uA | pm_reg_deg 83.88, ugf 344 Hz (pm_conv_deg 78.2) | #22 |
+| stab slow_cold 0.2 uA | pm_reg_deg 88.63, ugf 207 Hz (pm_conv_deg 79.2) | #23 |
+| stab slow_cold 20 uA | pm_reg_deg 78.22, ugf 538 Hz (pm_conv_deg 84.9) | #24 |
+| stab fast_hot 0.2 uA | pm_reg_deg 88.44, ugf 353 Hz (pm_conv_deg 73.3) | #25 |
+| stab fast_hot 20 uA | pm_reg_deg 88.69, ugf 156 Hz (pm_conv_deg 70.7) | #26 |
+| ratio typ | ratio_var_pct 1.0626, vin_err_mv 67.89, vg_lo 0.3457, vg_hi 0.7850 | #27 |
+| ratio slow_cold | ratio_var_pct 1.3815, vin_err_mv 58.33, vg_lo 0.4191, vg_hi 0.7466 | #28 |
+| ratio fast_hot | ratio_var_pct 1.1360, vin_err_mv 71.48, vg_lo 0.2733, vg_hi 0.8518 | #29 |
+| func typ 10 uA | weight_err_lsb 0.2507 (err_c255), t_start_us 99.6 | #30 |
+| func typ 0.2 uA (function_range) | weight_err_lsb 1.2924 (err_c128), t_start_us 72.8 | #31 |
+| func typ 20 uA (function_range) | weight_err_lsb 0.2506, t_start_us 99.7 | #32 |
+| sine typ | amp_err_c32 1.153, amp_err_c128 4.146, amp_err_c255 9.586, thd_dbc -33.58 (amp_err_c200 9.54) | #20 |
+| ac typ | bw_mhz 3.922 | #19 |
+| idd typ | idd_ua 24.10 (whole cell) | #33 |
+
+- **vin_err_mv is the clamp.** The ratio bench's vin_err_mv is the worst |v(iin) - 0.14 V| over
+  0.2 to 20 uA; above about 11 uA the clamp lowers vin on purpose (to 0.072 / 0.082 / 0.068 V at
+  20 uA, typ / slow_cold / fast_hot), and that is what the row prints. Read from the same
+  records below the clamp (Iin <= 10 uA): 1.24 mV (typ), 1.71 mV (slow_cold), 0.8 mV up to
+  6.3 uA and 5.1 mV at 10 uA (fast_hot, where the clamp already acts at 10 uA).
+- vg stays 0.33 V below vdd at slow_cold 20 uA (R4) and at 0.273 V at fast_hot 0.2 uA (R6).
+- **Start-up.** In #30, n0 is at +18 mV from its set-point at the end of the first plateau
+  (100 us) after an overshoot, and within 1 mV of its final value only at about 190 us.
+  t_start_us (the last time before the first step that n0 is 1 mV or more from its value at
+  the step) is therefore 99.6 us: it says n0 was still moving, not that it settled at 99.6 us.
+  At 0.2 uA (#31) n0 is 5.5 mV high at 100 us. The weight rows do not feel it at 10 uA (0.25 LSB).
+  The plateaus were not lengthened: the code-step recovery does not need it.
+- **1 MHz.** Against the first cut (20.0 LSB at code 255 in the review's run, 17.85 with this
+  cut's first follower in #18), the amplitude error at 255 is 9.59 LSB; the bandwidth rose from
+  3.55 to 3.92 MHz. See doc/attempts-regulator.md.
+
+### Block bench (regulator_margin), lines ideal, code 128
+
+| corner | Iin | vg | n0 - vin (mV) | vin | crossover | PM | DC loop gain | idd_reg |
+|---|---|---|---|---|---|---|---|---|
+| typ | 0.2 uA | 0.346 | +0.1 | 0.1411 | 271 Hz | 88.4 | 65 dB | 3.8 uA |
+| typ | 10 uA | 0.707 | 0.0 | 0.1409 | 160 Hz | 87.2 | 61 dB | 9.6 uA |
+| typ | 20 uA | 0.785 | -0.1 | 0.0721 (clamp) | 345 Hz | 83.8 | 68 dB | 16.6 uA |
+| slow_cold | 0.2 uA | 0.419 | 0.0 | 0.1417 | 207 Hz | 88.6 | 65 dB | 3.1 uA |
+| slow_cold | 10 uA | 0.696 | -0.1 | 0.1417 | 154 Hz | 87.0 | 62 dB | 7.2 uA |
+| slow_cold | 20 uA | 0.747 | -0.1 | 0.0818 (clamp) | 540 Hz | 78.1 | 73 dB | 12.7 uA |
+| fast_hot | 0.2 uA | 0.273 | +0.6 | 0.1391 | 353 Hz | 88.4 | 54 dB | 5.0 uA |
+| fast_hot | 10 uA | 0.720 | +0.2 | 0.1347 (clamp) | 211 Hz | 87.6 | 58 dB | 12.5 uA |
+| fast_hot | 20 uA | 0.852 | 0.0 | 0.0684 (clamp) | 155 Hz | 88.7 | 54 dB | 21.5 uA |
+| ss_hot_lo | 0.2 uA | 0.334 | +0.2 | 0.1420 | 168 Hz | 88.8 | 62 dB | 3.6 uA |
+| ss_hot_lo | 20 uA | 0.919 | -2.6 | 0.0656 (clamp) | 55 Hz | 110.9 | 8.6 dB | 16.8 uA |
+| ff_cold | 0.2 uA | 0.360 | +0.1 | 0.1404 | 510 Hz | 87.8 | 65 dB | 4.2 uA |
+| ff_cold | 20 uA | 0.669 | 0.0 | 0.0770 (clamp) | 931 Hz | 78.0 | 73 dB | 15.6 uA |
+
+- idd_reg is the regulator's own vdd current, tracking outputs included (they are most of it:
+  2 x about 0.25 Iin). At most 21.5 uA, under the 25 uA budget; the bias takes 5.75 uA more.
+- **vin over the corners** (regulator and bias with n0 and vg held, the reference alone):
+  0.1411 V typ; 0.1410 / 0.1407 V at -40 / 85 C; 0.1416 / 0.1407 V at 1.08 / 1.32 V; 0.1417 V
+  slow_cold; 0.1390 V fast_hot; 0.1420 V ss_hot_lo; 0.1404 V ff_cold: 0.1390 to 0.1420 V, within
+  +-2 mV of vin_nom. The error amplifier's offset adds to it (not simulated with mismatch; the
+  input pair and the 1:4 copies are sized for about 1 mV sigma, the reference's amplifier for
+  about 0.7 mV at its taps, 1.1 mV at vin).
+- **Gain at frequency** (source to line xo, loop closed, normalised to 10 Hz; typ, 10 uA,
+  code 255): 0.9989 at 1 kHz, 0.9983 at 100 kHz, 0.9736 at 1 MHz; with vg floating ideally
+  (the regulator's output through 1 MH) 0.9986 and 0.9748; first cut 0.926 at 100 kHz. At code
+  128: 0.9983 at 100 kHz. vg rides at 0.22 to 0.23 of n0 at 1 MHz.
+- **Other loops** (study deck: regulator and bias with n0 and vg held, breaks inside the block):
+  the bandgap loop at pg, DC gain 30 to 36 dB, PM 74 to 87 deg at 49 to 131 kHz (typ,
+  slow_cold, fast_hot); the replica-source loop at gf, PM 65 to 103 deg. The follower is a
+  one-stage unity loop on vg's 40 pF.
+- **Tracking ratio** itra/Iin: 0.23 (typ 10 uA), 0.25 to 0.31 at 20 uA, down to 0.04 at
+  slow_cold 0.2 uA (the small replica units, L = 3.2 um, sit at another threshold than the
+  ladder's); the conveyors' 1 uA floor dominates their tails below about 2 uA.
+- **Code steps** (block transient, typ, 10 uA, 30 us plateaus): a 128 to 255 step dips vg by
+  about 50 mV; the line error is -1.3 LSB after 10 us and -0.24 LSB after 29 us.
+
+## Design failures met (cause, fix)
+
+1. **Helper's excess output held its own comparator off.** The excess diode at the comparator's
+   output node sat at one VGS (0.24 V), below the pair's common source, so the output side of
+   each pair was cut off and both helper directions and the boost ran at full current: the
+   loop crossed at 11 kHz with 22 dB of DC gain. Fix: each side's current reaches the excess
+   node through a mirror, so the node rests near 0 V (off) and the pair stays saturated.
+2. **Thin oxide at nanoamperes.** The integrator's node carries 1 to 4 nA. Off thin-oxide
+   devices leaked into it: 0.13 nA (typ) and about 4 nA (fast_hot) through the helper's output
+   copies, 0.1 nA through a thin-oxide PMOS; the error amplifier's thin-oxide NMOS loads had
+   VGS of 14 to 74 mV at 1.25 nA (15 nA of leakage at VGS = 0, 85 C), so the 1:4 copies were
+   2.4 times off. n0 sat 6.8 mV off vin at fast_hot 0.2 uA. Fix: every device at vc, and the
+   error amplifier entire, in thick oxide (VT near 0.5 V, no gate current): n0 within 0.6 mV.
+3. **Reference amplifier's systematic offset.** Its mirror diode ran at another current density
+   than the output's load (the reference units), 3 mV between the core nodes, vin +4 %. Fix:
+   the mirror at the reference units' density (1u/16u at 0.1 uA). The first edit missed the
+   diode (a whitespace mismatch in the replace); the run showed it, 0.189 V of vin.
+4. **Start-up sink from node B too large.** A fixed 10 nA sink (it came out 21 nA) raises the
+   core current by 1.48 times itself: +3.5 % of vin. Fix: R1 at B 0.64 % shorter than at A,
+   a ratio that keeps vb below va under the PNPs' knee and adds a fixed 0.6 % to the CTAT part.
+5. **Reference amplifier in triode at slow_cold.** Inputs at VEB = 0.82 V and drains at
+   vdd - VSG = 0.53 V: vin 0.183 V. Fix: sense R1's 3/4 taps (0.47 to 0.62 V), the taps at
+   equal ratios at both nodes (R1 at B shortened uniformly, not in one piece).
+6. **Start-up pull-down leaking into pg.** A thin-oxide NMOS with VGS near 0 took 16 nA at
+   fast_hot: vin 0.1464 V. Fix: thick oxide.
+7. **Supply over budget.** 28 uA at fast_hot 20 uA. Fix: the reference at half the current
+   (resistors twice as long), the replica at Iin/8 with 1:2 outputs, one clamp copy: 21.5 uA.
+8. **Follower out of range at ss, 85 C, 1.08 V, 20 uA.** Its PMOS load's VSG (0.6 V) left the vc
+   input in triode above 0.8 V; vg stopped at 0.763 V with n0 at -16 mV. Fix: wide PMOS load
+   (8u/2u, VSG near |VT|): vg 0.919 V in regulation there.
+9. **Crossover over 1 kHz at ff_cold 20 uA** (1.37 kHz: cold gm and the clamp's share). Fix:
+   error amplifier tail 10 to 6 nA: 0.93 kHz there, 0.16 to 0.54 kHz at the three corners.
+10. **Helper's follower slewing.** Its source current (90 nA after the reference was halved)
+    all went into the filter, nf lagged n0 by 170 mV and the helper overshot n0 by 36 mV at
+    0.2 uA. Fix: three units of source current, filter 8.3 to 5.2 us.
+11. **Conveyors lost their margin on vx.** vx from R4 is 1.2 MOhm (the first cut's string was
+    170 kOhm); the conveyors' input pairs couple the line into it: pm_conv_deg 26.7 at typ
+    20 uA (#3). Fix: 3 pF of MIM on vx: 78.5 deg in a study copy of that run, 70.7 deg worst in
+    #21 to #26.
+12. **Operating point of the cell failed at two Iin** (#8, typ ratio: 65 %). Newton, gmin
+    stepping and source stepping failed ("singular matrix" at a node inside the 13-piece R4
+    chain) and ngspice's transient operating point returned vg = -0.12 V. Fix: every reference
+    and filter resistor in one piece (contacts accounted in the lengths): 18 of 18 points
+    converge at all three corners (#27 to #29, no transient operating point).
+13. **Duplicate instance names.** The single-piece R2, R3, R4 were named XR2 to XR4, as three
+    replica units. ngspice kept both (their inner names differ), so the runs of 07e86f6 hold;
+    renamed in bd2853e.
+14. **The vg driver and the replica acted in band.** With gm2 = 1 uS and eight full-size replica
+    units, amp_err_c255 was 17.85 LSB (#18). The block bench's float test put 0.43 % of the gain
+    at 1 MHz on the follower (any conductance g at vg takes 0.22 R_in g) and 1.0 % on the replica
+    (655 um^2 of gate whose channel is held). Fix: 3.5 MOhm of degeneration (0.26 uS) and
+    replica units of 1/16 area: 0.12 % and 0.03 %, amp_err_c255 9.59 (#20). Cost: the tracking
+    ratio at low current (above).
+15. **A faster helper (0.2 uA into vc) overshot** n0 by up to 67 mV; at 10 uA vg passed the
+    clamp's onset and the clamp pulled vin down to 0.118 V during start-up. Reverted to 0.1 uA.
+16. **Start-up left n0 30 mV short** with a 37 mV dead zone; the rest closes at the loop's own
+    1/wc of 0.3 to 1 ms. Dead zone made 23 mV (the 1 MHz swing still reaches the helper at
+    3 % of it): n0 within 5 to 18 mV of vin at 100 us in the whole cell.
+
+## Open
+
+- Start-up is not settled to 1 mV within the first plateau (n0 +18 mV at 100 us, 1 mV at about
+  190 us, #30). A faster final approach needs either a faster loop (the 1 kHz limit at the worst
+  corner bounds the typical one to about 0.3 kHz) or a smaller dead zone (the helper would then
+  act on full-scale signals up to some 100 kHz).
+- function_range at 0.2 uA is 1.29 LSB (#31, code 128): mostly the ladder's own split at
+  0.2 uA (+0.88 % of Iout/Iin at code 128, about 1.1 LSB), with 2 to 5 mV left of the start-up.
+- The ladder's split (1.21 % of the 1.38 % at slow_cold) and its drop dV belong to the ladder.
+- At ss, 85 C, 1.08 V, 20 uA vc runs into the error amplifier's PMOS output (0.997 V at
+  vdd = 1.08 V): DC loop gain 8.6 dB, n0 2.6 mV off vin; still in regulation.
+- Not run: mismatch (offsets), noise, the crossings of the whole cell, slow_cold and fast_hot
+  sine, ac and func, layout. Area is large: about 12,300 um^2 of MIM (integrator 10 pF, filter
+  2.5, vx 3, replica amplifier 3) and 4.2 mm of 0.5 um rhigh.
+- The clamp acts at 20 uA at every corner (vin 58 to 76 mV low); it is the first cut's clamp with
+  one copy into a 360 kOhm R3 (the same gain).
+
+## Whole-cell runs (33 in all)
+
+| # | bench, corner, Iin | commit | figures |
+|---|---|---|---|
+| 1 | ratio slow_cold | b669ee4 (first cut) | ratio_var_pct 2.0798, vin_err_mv 41.32, vg_lo 0.4313, vg_hi 0.7633 |
+| 2 | stab typ 0.2 uA | 3340277 | pm_reg_deg 88.70 at 260 Hz, pm_conv_deg 67.8 |
+| 3 | stab typ 20 uA | 3340277 | pm_reg_deg 86.64 at 378 Hz, pm_conv_deg 26.7 (failure 11) |
+| 4 | stab slow_cold 0.2 uA | 491e4b5 | pm_reg_deg 88.89 at 198 Hz, pm_conv_deg 79.2 |
+| 5 | stab slow_cold 20 uA | 491e4b5 | pm_reg_deg 83.36 at 569 Hz, pm_conv_deg 82.9 |
+| 6 | stab fast_hot 20 uA | 491e4b5 | pm_reg_deg 88.72 at 222 Hz, pm_conv_deg 72.4 |
+| 7 | stab fast_hot 0.2 uA | 491e4b5 | pm_reg_deg 88.49 at 383 Hz, pm_conv_deg 73.2 |
+| 8 | ratio typ | 491e4b5 | 65.2 % (two operating points wrong, failure 12) |
+| 9 | ratio slow_cold | 491e4b5 | 1.3786 %, vin_err_mv 58.37 |
+| 10 | ratio fast_hot | 491e4b5 | 1.1447 %, vin_err_mv 71.39 |
+| 11 | ratio typ | 07e86f6 | 1.0662 %, vin_err_mv 67.89, vg_lo 0.3457, vg_hi 0.7850 |
+| 12 | ratio slow_cold | 07e86f6 | 1.3836 %, vin_err_mv 58.33, vg_lo 0.4191, vg_hi 0.7466 |
+| 13 | ratio fast_hot | 07e86f6 | 1.1411 %, vin_err_mv 71.43, vg_lo 0.2733, vg_hi 0.8518 |
+| 14-16 | func typ 10 / 0.2 / 20 uA | 07e86f6 | weight_err_lsb 0.2018 / 0.9234 / 0.2632, t_start_us 99.1 / 52.0 / 99.3 |
+| 17 | ac typ | 07e86f6 | bw_mhz 3.536 |
+| 18 | sine typ | 07e86f6 | amp_err 2.415 / 5.470 / 17.849 (c32/c128/c255), thd_dbc -32.30 |
+| 19 | ac typ | bd2853e | bw_mhz 3.922 |
+| 20 | sine typ | bd2853e | amp_err 1.153 / 4.146 / 9.586, thd_dbc -33.58 |
+| 21-26 | stab typ, slow_cold, fast_hot at 0.2 and 20 uA | bd2853e | in the table above |
+| 27-29 | ratio typ, slow_cold, fast_hot | bd2853e | in the table above |
+| 30-32 | func typ 10 / 0.2 / 20 uA | bd2853e | in the table above |
+| 33 | idd typ | bd2853e | idd_ua 24.10 |
+
+(`signoff sim ... func` runs the bench at 10 uA and at both function_range points: three runs.)
