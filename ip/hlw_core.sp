@@ -16,8 +16,8 @@ xd1 b1 s1 sb1 vgl vdd vss hlw_driver
 xd0 b0 s0 sb0 vgl vdd vss hlw_driver
 xca xo iout vx ita gaa gca vdd vss hlw_conveyor
 xcb xb ioutb vx itb gab gcb vdd vss hlw_conveyor
-xreg iin vgr vgl vx vin ita itb tm ta ick vdd vss hlw_regulator
-xbias iref vx vin tm ta ick ita itb vdd vss hlw_bias
+xreg iin vgr vgl vx ita itb ib ta ick vdd vss hlw_regulator
+xbias iref ib ta ick ita itb vdd vss hlw_bias
 * No estimated wire loads on xo, xb, n0 and vg: they were the ladder's own wiring, which the
 * drawn ladder's extracted netlist now carries (signoff/hacladderweight.toml, parasitics = "c").
 .ends hlw_core
