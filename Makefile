@@ -1,10 +1,12 @@
 # hacladderweight: 8-bit multiplying M-2M weight cell on IHP SG13G2.
-#   make          set up, then run the whole-cell benches at the typical corner and print the table
+#   make          set up, then run the whole-cell benches at the typical corner without mismatch
+#                 samples and print their figures; a missed row is printed, not fatal
 #   make layout   build/gds/hlw_ladder.gds from layout/hlw_ladder.py (the kit's PCell unit, placed and wired)
 #   make rules    the project's own rule script (LU.b, wide-line spacing) on the built ladder
 #   make check    the tests, the layout and its rules, then `signoff run` whole on each configuration
 #   make ratio-mc the code-128 ratio over Iin on the 30 mismatch samples (outside CI; recorded)
-#   make crossings  the shortest benches at the crossings of the ranges (outside CI; recorded)
+#   make crossings  the shortest benches at the crossings of the ranges (outside CI; recorded):
+#                 func (every block at work, start-up), stab (both loops), driver_leak (the driver)
 CONFIG  := signoff/hacladderweight.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL := func dc ratio sine ac stab idd mismatch
@@ -22,9 +24,9 @@ setup:
 typ: layout
 	@failed=""; for b in $(TYPICAL); do \
 	  echo "== $$b (typical, nominal: no mismatch samples)"; \
-	  signoff sim $(CONFIG) $$b --corner typ --samples 0 || failed="$$failed $$b"; \
+	  signoff sim $(CONFIG) $$b --corner typ --samples 0 --out build/signoff/typ-$$b || failed="$$failed $$b"; \
 	done; \
-	if [ -n "$$failed" ]; then echo "== benches that missed a row or failed at typical:$$failed (rows listed in signoff/pending stay open)"; exit 1; fi
+	if [ -n "$$failed" ]; then echo "== benches with a missed row or a failed run at typical:$$failed (their lines above say which; signoff/pending lists the rows still open; only make check signs off)"; fi
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -51,9 +53,9 @@ CROSS   := signoff/crossings/hacladderweight-crossings.toml
 XCORNERS := x_ss_cold_hiv x_ff_hot_lov x_ss_hot_lov x_ff_cold_hiv x_ss_cold_rbcs x_ff_hot_rwcs
 crossings: layout
 	@mkdir -p doc/runs; : > doc/runs/crossings.txt; \
-	for c in $(XCORNERS); do for b in func driver_leak; do \
+	for c in $(XCORNERS); do for b in func stab driver_leak; do \
 	  echo "== $$b at $$c" | tee -a doc/runs/crossings.txt; \
-	  signoff sim $(CROSS) $$b --corner $$c --samples 0 --out build/signoff/crossings 2>&1 | tee -a doc/runs/crossings.txt; \
+	  signoff sim $(CROSS) $$b --corner $$c --samples 0 --out build/signoff/crossings-$$b-$$c 2>&1 | tee -a doc/runs/crossings.txt; \
 	done; done
 
 clean:

@@ -22,9 +22,9 @@ clb nlb ioutb 1p
 vrs nrs 0 {vdd}
 iref nrs iref dc 10u
 * Bit drivers: each bit is an ideal level (0 / vdd) behind 2 kOhm, as a driving gate would
-* present it; b7 is the MSB. The levels come from the code node ncode (benches/bits.sp: the
-* code in binary, for a code or its PWL steps; benches/bits_gray.sp: a position in a Gray-ordered
-* sweep, for the dc bench); every bench includes one of the two after this fixture.
+* present it; b7 is the MSB. The levels come from benches/bits.sp (the code node ncode in binary,
+* for a code or its PWL steps) or benches/bits_gray.sp (the dc bench's Gray-ordered staircase);
+* every bench includes one of the two after this fixture.
 rb7 nb7 b7 2k
 rb6 nb6 b6 2k
 rb5 nb5 b5 2k

@@ -66,21 +66,53 @@ def _code_sweep(path):
     return r
 
 
+DC_SETTLE_S = 20e-6    # each code's plateau: Iout at its end against Iout this long before
+DC_SETTLE_LSB = 0.01   # must agree to within this
+
+
+def _plateaus(code, edge):
+    """The plateaus of a staircase record: maximal runs of consecutive points at which every bit
+    sits at a full level (edge = 0) and the code stays the same, as (first, last) index pairs. A
+    bit's edge may fall between two time points, so a new code can follow with no point between."""
+    flat = np.abs(edge) < 1e-9
+    runs, start = [], None
+    for i in range(len(flat) + 1):
+        if start is not None and (i == len(flat) or not flat[i] or code[i] != code[start]):
+            runs.append((start, i - 1))
+            start = None
+        if start is None and i < len(flat) and flat[i]:
+            start = i
+    return runs
+
+
 def dc(d):
-    """benches/dc.sp: a Gray-ordered sweep in fractions of a step. The whole positions are the
-    codes: there every bit must sit at a full level (edge = 0), and each of 0 .. 255 must come
-    once."""
+    """benches/dc.sp: a slow staircase through the codes in Gray order. Each code's plateau is a
+    run of points with every bit at a full level; each of 0 .. 255 must hold exactly one, in Gray
+    order. A code is read at the last point of its plateau, which must lie within DC_SETTLE_LSB
+    of the point DC_SETTLE_S earlier."""
     _no_fallback(d)
     r = wrdata.read(d / "dc.dat")
-    pos = r["v-sweep"]
-    whole = np.abs(pos - np.rint(pos)) < 1e-6
-    if np.any(np.abs(r["edge"][whole]) > 1e-9):
-        raise ValueError("dc record has a code whose bits are not all at a full level")
-    codes = np.rint(r["code"][whole]).astype(int)
-    if not np.array_equal(np.sort(codes), np.arange(linearity.CODES)):
-        raise ValueError("dc record does not hold each code 0 .. 255 once")
-    order = np.argsort(codes)
-    _linearity(r["iout"][whole][order], r["ioutb"][whole][order], r["ipin"][whole][order])
+    t, code = r["time"], np.rint(r["code"]).astype(int)
+    runs = _plateaus(code, r["edge"])
+    gray = [k ^ (k >> 1) for k in range(linearity.CODES)]
+    if [int(code[a]) for a, _ in runs] != gray:
+        raise ValueError("dc record does not hold one plateau for each code 0 .. 255 in Gray order")
+    last = np.array([b for _, b in runs])
+    iout = r["iout"]
+    full = gray.index(linearity.CODES - 1)   # the plateau of code 255
+    lsb = abs(iout[last[full]] - iout[last[0]]) / (linearity.CODES - 1)
+    drift = 0.0
+    for a, b in runs:
+        early = np.nonzero(t[a:b + 1] <= t[b] - DC_SETTLE_S)[0]
+        if early.size == 0:
+            raise ValueError(f"dc record: a plateau (point {a}) is shorter than {DC_SETTLE_S * 1e6:g} us")
+        drift = max(drift, abs(iout[b] - iout[a + early[-1]]) / lsb)
+    out("settle_lsb", drift)
+    if drift > DC_SETTLE_LSB:
+        raise ValueError(f"dc record: Iout still moves by {drift:.3g} LSB over the last "
+                         f"{DC_SETTLE_S * 1e6:g} us of a plateau")
+    order = np.argsort(code[last])
+    _linearity(iout[last][order], r["ioutb"][last][order], r["ipin"][last][order])
 
 
 def ladder(d):
@@ -114,6 +146,9 @@ def sine(d):
         h = spectrum.harmonics(r["time"], r["iout"], SINE_F0, SINE_PERIODS)
         amp_err[code] = abs(256 * h["amps"][0] / SINE_PEAK - code)
         out(f"amp_err_c{code}", amp_err[code])
+        for node in ("vpin", "vxo", "vxb"):   # peak-to-peak swing at 1 MHz, mV
+            a1 = spectrum.harmonics(r["time"], r[node], SINE_F0, SINE_PERIODS)["amps"][0]
+            out(f"{node[1:]}_swing_mvpp_c{code}", 2e3 * a1)
         if code == THD_CODE:
             out("thd_dbc", spectrum.thd_dbc(h["amps"]))
     out("amp_err_lsb", max(amp_err[c] for c in AMP_CODES))

@@ -129,22 +129,31 @@ def _write(path, cols):
             fh.write(" ".join(f"{x:.10e}" for x in r) + "\n")
 
 
-def _gray_dc_record(path, iout_of_code, iin=1e-5, sum_off=0.0):
-    """A dc.dat as benches/dc.sp writes it: Gray order, whole positions and one half-way point
-    between each (bits not at full level there, edge > 0)."""
-    rows = {"v-sweep": [], "code": [], "edge": [], "iout": [], "ioutb": [], "ipin": []}
+def _gray_dc_record(path, iout_of_code, iin=1e-5, sum_off=0.0, tail=0.0):
+    """A dc.dat as benches/dc.sp writes it: a staircase through the codes in Gray order, each
+    plateau 60 us long with points 0, 5, 9 and 60 us into it, and one mid-edge point between
+    plateaus (a bit half-way, edge > 0). Iout approaches its level in equal steps of `tail` (A)
+    between the plateau's points, so that it still moves by `tail` between its last two points, 51 us apart."""
+    rows = {"time": [], "code": [], "edge": [], "iout": [], "ioutb": [], "ipin": []}
+    t0 = 0.0
     for p in range(256):
         g = p ^ (p >> 1)
-        for frac, edge in ((0.0, 0.0), (0.5, 0.6)):
-            if p == 255 and frac:
-                break
-            io = iout_of_code(g) if not frac else 0.5 * iin  # mid-edge points must be ignored
-            rows["v-sweep"].append(p + frac)
+        for dt, late in ((0.0, 3.0), (5e-6, 2.0), (9e-6, 1.0), (60e-6, 0.0)):
+            io = iout_of_code(g) - late * tail
+            rows["time"].append(t0 + dt)
             rows["code"].append(g)
-            rows["edge"].append(edge)
+            rows["edge"].append(0.0)
             rows["iout"].append(io)
             rows["ioutb"].append(iin * (1 + sum_off) - io)
             rows["ipin"].append(iin)
+        if p < 255:
+            rows["time"].append(t0 + 61e-6)
+            rows["code"].append(g)
+            rows["edge"].append(0.54)
+            rows["iout"].append(0.5 * iin)      # mid-edge points must be ignored
+            rows["ioutb"].append(0.5 * iin)
+            rows["ipin"].append(iin)
+        t0 += 62e-6
     _write(path, {k: np.array(v) for k, v in rows.items()})
 
 
@@ -157,6 +166,20 @@ def test_dc_post_known_answer(tmp_path, capsys):
     lsb = (255 * step + 1e-9) / 255
     assert float(got["dnl_lsb"]) == pytest.approx((step + 1e-9) / lsb - 1, rel=1e-4)
     assert float(got["inl_mid_lsb"]) > 0
+    assert float(got["settle_lsb"]) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_dc_post_reads_the_end_of_each_plateau_and_checks_it_settled(tmp_path, capsys):
+    (tmp_path / "run.log").write_text("")
+    lsb = 1e-5 / 256
+    ramp = lambda c: lsb * c
+    _gray_dc_record(tmp_path / "dc.dat", ramp, tail=0.005 * lsb)   # 0.005 LSB between the last two points
+    assert post.main(["post", "dc", str(tmp_path)]) == 0
+    got = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if line)
+    assert float(got["settle_lsb"]) == pytest.approx(0.005, rel=1e-3)
+    assert float(got["inl_lsb"]) == pytest.approx(0.0, abs=1e-6)
+    _gray_dc_record(tmp_path / "dc.dat", ramp, tail=0.02 * lsb)    # still moving: refused
+    assert post.main(["post", "dc", str(tmp_path)]) == 1
 
 
 def test_dc_post_fails_on_a_fallback_a_missing_log_a_sum_error_or_a_missing_code(tmp_path):
@@ -169,8 +192,14 @@ def test_dc_post_fails_on_a_fallback_a_missing_log_a_sum_error_or_a_missing_code
     assert post.main(["post", "dc", str(tmp_path)]) == 0
     _gray_dc_record(tmp_path / "dc.dat", ramp, sum_off=0.02)
     assert post.main(["post", "dc", str(tmp_path)]) == 1          # Iout + Ioutb 2 % off Iin
+    _gray_dc_record(tmp_path / "dc.dat", ramp)
     lines = (tmp_path / "dc.dat").read_text().splitlines()
-    (tmp_path / "dc.dat").write_text("\n".join(lines[:-1]) + "\n")  # code 128 (position 255) lost
+    (tmp_path / "dc.dat").write_text("\n".join(lines[:-4]) + "\n")  # code 128 (position 255) lost
+    assert post.main(["post", "dc", str(tmp_path)]) == 1
+    _gray_dc_record(tmp_path / "dc.dat", ramp)
+    lines = (tmp_path / "dc.dat").read_text().splitlines()
+    del lines[3:5]                                                 # code 0's plateau under 20 us
+    (tmp_path / "dc.dat").write_text("\n".join(lines) + "\n")
     assert post.main(["post", "dc", str(tmp_path)]) == 1
 
 
@@ -193,7 +222,7 @@ def test_ladder_post_known_answer(tmp_path, capsys):
 def test_posts_fail_on_missing_or_garbled_records(tmp_path):
     assert post.main(["post", "dc", str(tmp_path)]) == 1
     (tmp_path / "run.log").write_text("")
-    (tmp_path / "dc.dat").write_text("v-sweep iout\n0 1e-6 7\n")
+    (tmp_path / "dc.dat").write_text("time iout\n0 1e-6 7\n")
     assert post.main(["post", "dc", str(tmp_path)]) == 1
     (tmp_path / "ac.dat").write_text("frequency hr hi\n1e3 nan 0\n")
     assert post.main(["post", "ac", str(tmp_path)]) == 1

@@ -350,14 +350,14 @@ on gates also sit closer to vg (driver_leak at fast_hot: 0.011 mV, was 0.056 mV;
 `signoff sim ... driver_leak --corner fast_hot`). A switch gate now takes about 2 us to
 discharge, well inside the time vg takes to recover from a code step.
 
-What the bench does now (benches/dc.sp, benches/bits_gray.sp): a Gray-ordered sweep (one bit a
-step) in twentieths of a step; a rising bit is a linear continuation path; a falling bit drops at
-once, except above 60 C, where it falls linearly too. With the driver's long pull-downs and the
-second-round regulator (integrator and weak follower on vg), nominal runs at 10 uA take 70 s at
+What the bench did in the second round (benches/dc.sp, benches/bits_gray.sp): a Gray-ordered sweep
+(one bit a step) in twentieths of a step; a rising bit is a linear continuation path; a falling bit
+drops at once, except above 60 C, where it falls linearly too. With the driver's long pull-downs and
+the second-round regulator (integrator and weak follower on vg), nominal runs at 10 uA take 70 s at
 typical (no fallback), 98 s at fast_hot (one) and 255 s at slow_cold (four); at -40 C each point
-needs about 29 Newton iterations against 18 at typical, so the cold runs are the long ones.
-Falling bits at once at fast_hot (19 fallbacks in the first minutes, about 10 s each) and linear
-falling bits at typical and slow_cold (over 40 fallbacks each) were the other two choices.
+needs about 29 Newton iterations against 18 at typical, so the cold runs are the long ones. Falling
+bits at once at fast_hot (19 fallbacks in the first minutes, about 10 s each) and linear falling
+bits at typical and slow_cold (over 40 fallbacks each) were the other two choices.
 
 Found on the way: at Iin = 0.2 uA (typical, nominal) the weight is not linear even without
 mismatch: INL 1.07 LSB, DNL 2.15 LSB at the step into code 128 (run: `signoff sim ... dc --corner
@@ -368,3 +368,49 @@ has an Early voltage of only 4 to 8 V, and the ladder's units see different drai
 potentials (the units at the lines are saturated across most of dV = 0.2 V, inner ones are
 not), so the identical-unit division is off by a few tenths of a percent per section. It adds
 to the mismatch spread that the model already puts out of reach at 0.2 uA (row dnl_range).
+
+## dc bench: a staircase in time (third round)
+
+With the second-round conveyor (bias following the line's own current) merged, the DC sweep of
+the codes fell back to gmin stepping 73 times in a nominal typical run (over 13 minutes): Newton
+iteration lost a share of the bit edges again, at node xo (NaN in the PSP evaluation). The bench
+now walks the codes as a transient: the Gray-ordered positions as a staircase of pulse sources
+(benches/bits_gray.sp: each bit a square wave, period 2^(j+2) positions), each bit edge a 2 us
+ramp and each code a 150 us plateau; the post reads each code at the end of its plateau and
+fails a record whose Iout still moved by more than 0.01 LSB over the plateau's last 20 us
+(`settle_lsb`). Runs: decks copied from the bench's run folders (`signoff sim
+signoff/hacladderweight.toml dc --corner C [--samples N] [--at iin=...]`, worktree on d9af196),
+ngspice 45 alone, cut to a few codes where the failure came early.
+
+What was found:
+- **A behavioural staircase stalls the transient.** A B-source position `floor(time/P) + ramp`
+  has corners that ngspice does not see as breakpoints; at slow_cold the first bit edge stopped
+  with "Timestep too small" (every integration method tried). The same staircase as a PWL
+  source ran through (10 codes, slow_cold). Fix: pulse sources, which set breakpoints at every
+  corner and need no generated file.
+- **Settling after a code step.** After a step Iout rings for about 0.5 us (the switch gate's
+  charge, the conveyor's loop) and then settles with a time constant of about 16 us (typical)
+  and 19 us (fast_hot); a 60 us plateau left 0.03 to 0.08 LSB of drift over its last 40 us at
+  fast_hot. 150 us leaves under 0.003 LSB over the last 20 us (typical 0.0027, fast_hot 0.0022,
+  nominal 10 uA).
+- **Integration settings.** Backward Euler without truncation-error control stopped at fast_hot
+  at a rising bit (3.97 ms and at the first edge with 5 us ramps); the trapezoidal rule without it
+  rang from point to point (1.3 to 2 LSB over a plateau's last 20 us); with its truncation-error
+  control on (trtol 7 to 300) Gear stopped at other edges or took 2 to 3 times as long. Second-
+  order Gear with trtol 1000 ran through every nominal run at 10 uA; with reltol 1e-4 it still
+  stopped at some edges at 0.2 and 20 uA. With reltol 1e-3 the figures agree with reltol 1e-4 to
+  within 3e-5 LSB (typical, 10 uA: INL 0.03640 against 0.03638, DNL 0.06157 against 0.06157) and
+  4e-4 LSB (fast_hot, 0.2 uA, mismatch sample 1, run with trtol 100: INL 1.2837 against 1.2835,
+  DNL 1.5961 against 1.5964).
+- **Not solved: some edges still stop the transient** ("Timestep too small", reported at the
+  regulator's PNP or at xo), at slow_cold at 0.2 uA (position 51 to 52, every sample) and at
+  20 uA (position 3 to 4), with settings that pass elsewhere; which edge fails moves with the
+  settings. A run that stops has no figure, and its row fails or stays listed in
+  signoff/pending; no sample is dropped.
+- Cost: about 1.5 CPU minutes a run at 10 uA (typical, slow_cold and fast_hot alike), against
+  70 s to over 13 minutes for the DC sweep.
+
+The sweep's figures with the merged conveyor (nominal, 10 uA): INL 0.036 / DNL 0.062 LSB at
+typical; INL 0.258 / DNL 0.423 at fast_hot; (slow_cold with 3 mismatch samples: INL 0.16 to
+0.29, DNL 0.15 to 0.28; fast_hot with 2: INL 0.27 to 0.33, DNL 0.34 to 0.38; fast_hot at 20 uA
+with 2: DNL 0.58 to 0.67 LSB).
