@@ -118,6 +118,7 @@ def dc(d):
 def ladder(d):
     """The ladder alone (benches/ladder.sp): the same figures, and how far the bench's servo
     left n0 from its set point and where it put vg."""
+    _no_fallback(d)
     r = _code_sweep(d / "ladder.dat")
     out("n0_err_mv", 1e3 * float(np.max(np.abs(r["vn0"] - VIN_NOM))))
     out("vg_min", float(np.min(r["vg"])))
@@ -125,6 +126,7 @@ def ladder(d):
 
 
 def ratio(d):
+    _no_fallback(d)
     r = wrdata.read(d / "ratio.dat")
     iin, iout = r["iin"], r["iout"]
     if iin.size < 9 or iin.min() > 2.01e-7 or iin.max() < 1.99e-5:
@@ -140,6 +142,7 @@ def ratio(d):
 
 
 def sine(d):
+    _no_fallback(d)
     amp_err = {}
     for code in SINE_CODES:
         r = wrdata.read(d / f"sine_{code}.dat")
@@ -155,6 +158,7 @@ def sine(d):
 
 
 def ac(d):
+    _no_fallback(d)
     r = wrdata.read(d / "ac.dat")
     f = r["frequency"]
     mag = np.hypot(r["hr"], r["hi"])
@@ -186,12 +190,14 @@ def _pm(d, loop):
 
 
 def stab(d):
+    _no_fallback(d)
     conv = [_pm(d, f"conv{side}_c{code}") for side in "ab" for code in STAB_CODES]
     out("pm_conv_deg", min(conv))
     out("pm_reg_deg", _pm(d, "reg"))
 
 
 def idd(d):
+    _no_fallback(d)
     r = wrdata.read(d / "idd.dat")
     t, i = r["time"], r["idd"]
     if t[-1] - t[0] < 1e-6:

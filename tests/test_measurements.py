@@ -210,6 +210,7 @@ def test_ladder_post_known_answer(tmp_path, capsys):
     vn0 = 0.14 + 2e-4 * (k == 200)
     _write(tmp_path / "ladder.dat", {"v-sweep": k, "iout": iout, "ioutb": iin - iout, "iin": iin,
                                      "vn0": vn0, "vg": np.full(256, 0.7)})
+    (tmp_path / "run.log").write_text("")
     assert post.main(["post", "ladder", str(tmp_path)]) == 0
     got = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if line)
     lsb = (255 * 1e-5 / 256 + 2e-9) / 255
@@ -235,7 +236,26 @@ def test_ac_post_finds_a_known_pole(tmp_path, capsys):
     f = np.logspace(3, 9, 400)
     h = 0.996 / (1 + 1j * f / 7e6)
     _write(tmp_path / "ac.dat", {"frequency": f, "hr": h.real, "hi": h.imag})
+    (tmp_path / "run.log").write_text("")
     assert post.main(["post", "ac", str(tmp_path)]) == 0
     got = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if line)
     assert float(got["bw_mhz"]) == pytest.approx(7.0, rel=1e-2)
+    (tmp_path / "run.log").write_text("Transient op started\n")    # its operating point by fallback
+    assert post.main(["post", "ac", str(tmp_path)]) == 1
 
+
+def test_ratio_post_known_answer_and_refuses_a_fallback(tmp_path, capsys):
+    iin = np.array([2e-7, 1e-6, 5e-6, 1e-5, 2e-5] + list(np.logspace(-6.5, -4.8, 6)))
+    g = 0.5 * (1 + 0.004 * (iin == 2e-7))                          # 0.4 % high at 0.2 uA
+    _write(tmp_path / "ratio.dat", {"iin": iin, "iout": g * iin, "ioutb": (1 - g) * iin,
+                                    "viin": np.full(iin.size, 0.142),
+                                    "vg": np.linspace(0.3, 0.8, iin.size)})
+    (tmp_path / "run.log").write_text("")
+    assert post.main(["post", "ratio", str(tmp_path)]) == 0
+    got = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if line)
+    assert float(got["ratio_var_pct"]) == pytest.approx(0.4, rel=1e-3)
+    assert float(got["vin_err_mv"]) == pytest.approx(2.0, rel=1e-3)
+    (tmp_path / "run.log").write_text("Note: Transient op started\n")  # a point by fallback
+    assert post.main(["post", "ratio", str(tmp_path)]) == 1
+    (tmp_path / "run.log").unlink()                                   # no log
+    assert post.main(["post", "ratio", str(tmp_path)]) == 1
