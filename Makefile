@@ -47,12 +47,13 @@ check: test layout rules
 	if [ -n "$$failed" ]; then echo "== sign-off failed:$$failed"; exit 1; fi
 
 ratio-mc:
-	signoff sim $(CONFIG) ratio --corner typ --samples 30 | tee doc/runs/ratio_mc.txt
+	@echo "# make ratio-mc at commit $$(git rev-parse --short HEAD)" > doc/runs/ratio_mc.txt
+	signoff sim $(CONFIG) ratio --corner typ --samples 30 --out build/signoff/ratio-mc | tee -a doc/runs/ratio_mc.txt
 
 CROSS   := signoff/crossings/hacladderweight-crossings.toml
 XCORNERS := x_ss_cold_hiv x_ff_hot_lov x_ss_hot_lov x_ff_cold_hiv x_ss_cold_rbcs x_ff_hot_rwcs
 crossings: layout
-	@mkdir -p doc/runs; : > doc/runs/crossings.txt; \
+	@mkdir -p doc/runs; echo "# make crossings at commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- ip benches hlw signoff || echo " with uncommitted changes")" > doc/runs/crossings.txt; \
 	for c in $(XCORNERS); do for b in func stab driver_leak; do \
 	  echo "== $$b at $$c" | tee -a doc/runs/crossings.txt; \
 	  signoff sim $(CROSS) $$b --corner $$c --samples 0 --out build/signoff/crossings-$$b-$$c 2>&1 | tee -a doc/runs/crossings.txt; \
