@@ -199,14 +199,14 @@ XDB10 gb ed vss vss sg13_hv_nmos w=2u l=1u
 
 * ---- tracking replica: eight ladder units in series carry about Iin/8; PMOS mirrors give 2x it
 * (about Iin/4) to each conveyor's tail ----
-XR1 r1 vgs vr vss sg13_lv_nmos w=1.6u l=3.2u   $ a ladder unit's W/L (0.5) at 1/16 of its area (1.6u/3.2u), source at vr, held at vin; the eight in series act as one unit of 8x the length. Small: the replica's gates hang on vg with their channel held, and full-size units (655 um^2) cost 1 % of the gain at 1 MHz
-XR2 r2 vgs r1 vss sg13_lv_nmos w=1.6u l=3.2u   $ a ladder unit
-XR3 r3 vgs r2 vss sg13_lv_nmos w=1.6u l=3.2u   $ a ladder unit
-XR4 r4 vgs r3 vss sg13_lv_nmos w=1.6u l=3.2u   $ a ladder unit
-XR5 r5 vgs r4 vss sg13_lv_nmos w=1.6u l=3.2u   $ a ladder unit
-XR6 r6 vgs r5 vss sg13_lv_nmos w=1.6u l=3.2u   $ a ladder unit
-XR7 r7 vgs r6 vss sg13_lv_nmos w=1.6u l=3.2u   $ a ladder unit
-XR8 pd vgs r7 vss sg13_lv_nmos w=1.6u l=3.2u   $ a ladder unit, drain at the PMOS diode (0.36 V or more, at or above vx, so the replica is a little more saturated than the ladder)
+XR1 r1 vgs vr vss sg13_lv_nmos w=1.44u l=3.2u   $ a ladder unit's W/L (0.45) at 1/16 of its area (1.44u/3.2u), source at vr, held at vin; the eight in series act as one unit of 8x the length. Small: the replica's gates hang on vg with their channel held, and full-size units cost about 1 % of the gain at 1 MHz
+XR2 r2 vgs r1 vss sg13_lv_nmos w=1.44u l=3.2u   $ a ladder unit
+XR3 r3 vgs r2 vss sg13_lv_nmos w=1.44u l=3.2u   $ a ladder unit
+XR4 r4 vgs r3 vss sg13_lv_nmos w=1.44u l=3.2u   $ a ladder unit
+XR5 r5 vgs r4 vss sg13_lv_nmos w=1.44u l=3.2u   $ a ladder unit
+XR6 r6 vgs r5 vss sg13_lv_nmos w=1.44u l=3.2u   $ a ladder unit
+XR7 r7 vgs r6 vss sg13_lv_nmos w=1.44u l=3.2u   $ a ladder unit
+XR8 pd vgs r7 vss sg13_lv_nmos w=1.44u l=3.2u   $ a ladder unit, drain at the PMOS diode (0.36 V or more, at or above vx, so the replica is a little more saturated than the ladder)
 XPD pd pd vdd vdd sg13_lv_pmos w=4u l=4u   $ PMOS diode of the replica current (25 nA to 3 uA); the replica at Iin/8 rather than Iin/4 saves 0.15 Iin of supply
 XPTA1 itra pd vdd vdd sg13_lv_pmos w=4u l=4u $ tracking output A, unit 1 of 2
 XPTA2 itra pd vdd vdd sg13_lv_pmos w=4u l=4u $ tracking output A, unit 2 of 2
@@ -228,10 +228,11 @@ XCA gf vss cap_cmim w=44.7u l=44.7u        $ 3 pF: dominant pole of the replica-
 
 * ---- clamp: takes current from vin as vg rises past the value the ladder needs near 11 uA.
 * XQ is a vg sensor of the ladder's kind (NMOS, long, in strong inversion like the ladder at
-* high current), grounded: it passes 1 uA at vg of 0.73 V (typical). ick brings 1 uA from the
+* high current), grounded: its W/L is the ladder unit's over 25 (1/56 for W/L 0.45), which keeps
+* the onset near 11 uA of ladder current. ick brings 1 uA from the
 * bias; what XQ takes beyond it comes through the PMOS diode XCP and is copied 1:1 out of vin
 * (R3, 360 kOhm): vin falls while vx stays, so the ladder's drop grows and it needs less vg ----
-XQ ick vgs vss vss sg13_lv_nmos w=0.5u l=25u   $ vg sensor: W/L 1/50 sets the 1 uA onset near 0.73 V; 12.5 um^2 of gate on vg
+XQ ick vgs vss vss sg13_lv_nmos w=0.5u l=28u   $ vg sensor: W/L 1/56 (the ladder unit's 0.45 over 25) sets the 1 uA onset near 11 uA of ladder current; 14 um^2 of gate on vg
 XCP ick ick vdd vdd sg13_lv_pmos w=2u l=8u     $ PMOS diode: supplies what XQ takes beyond ick (nothing below the onset)
 XCP1 cd ick vdd vdd sg13_lv_pmos w=2u l=8u     $ copy to the NMOS diode, 1:1
 XCD cd cd vss vss sg13_lv_nmos w=2u l=8u       $ NMOS diode

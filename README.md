@@ -14,7 +14,7 @@ point").
         Iin (out of iin)                        iout ▲        ioutb ▲   (5 kΩ ‖ 1 pF to 0.6 V)
             │                                        │              │
    ┌────────┴───────────────────────────┐   ┌────────┴───┐  ┌───────┴────┐
-   │ hlw_ladder: 34 units, 6.4u/12.8u    │xo │ hlw_conveyor│  │hlw_conveyor│
+   │ hlw_ladder: 34 units, 5.76u/12.8u   │xo │ hlw_conveyor│  │hlw_conveyor│
    │ n0 … n7, legs to xo / xb            ├───┤ A: xo at vx │  │ B: xb at vx│
    └──────▲──────────────▲──────────────┘xb └──────▲──────┘  └─────▲──────┘
           │ vg            │ s, sb                   │ vx, tails     │

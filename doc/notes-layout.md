@@ -4,6 +4,10 @@ First cut of the drawn M-2M ladder: what was drawn, its figures with the run tha
 and the failures met on the way (cause, fix). Figures are from the branch `layout`; the GDS is
 made by `make layout` (layout/hlw_ladder.py) and is the same from commit 14df810 on.
 
+The unit later went to W = 5.76 um (ladder notes, attempt 3b): the same script builds a
+162.68 x 34.54 um array (5619 um^2), LU.b worst 15.52 um (`make layout`, `make rules`); the
+figures below are for the 6.4 um unit and were not rerun (DRC, LVS, extraction).
+
 ## What was drawn
 
 - **Unit.** The kit's `nmos` PCell (SG13_dev library, KLayout Python under `$PYTHON_EXE`) at
