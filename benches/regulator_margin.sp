@@ -1,16 +1,19 @@
 * regulator_margin: input node regulator and bias with the real ladder and bit drivers
 *
-* Block bench (not the whole cell): hlw_regulator + hlw_bias + hlw_ladder + 8 hlw_driver, with
-* the bench fixture's input source (ideal Iin || 10 MOhm || 0.5 pF to vin_nom), iref and bits.
+* Block bench (not the whole cell): hlw_regulator + hlw_bias + hlw_gatedrive + hlw_ladder +
+* 8 hlw_driver, with the bench fixture's input source (ideal Iin || 10 MOhm || 0.5 pF to vin_nom),
+* iref and bits.
 * Stand-ins of the bench only: the lines xo and xb are held at v(vx) by ideal VCVS (in place of
 * the conveyors, which hold them there in the cell), and each conveyor's itail pin is a kit NMOS
 * diode. One run is one point: .param iin and code.
 * Prints at that point (name = value):
 *   vg, vn0_err_mv (v(n0) - vin_nom, mV), vin_v, vx_v, vc_v (the integrator), vr_v (replica
 *   source), iline_err_pct (line currents against Iin), track_ratio (itra / Iin), itra_ua,
-*   itrb_ua; idd_reg_ua, idd_bias_ua, idd_drv_ua (vdd current of each block); vdd_minus_vg;
+*   itrb_ua; idd_reg_ua, idd_bias_ua, idd_drv_ua, idd_gd_ua (vdd current of each block);
+*   vdd_minus_vg;
 *   pm_reg_deg, ugf_hz and t_dc_db of the regulator loop, broken at vg between the regulator's
-*   output and everything vg drives (its own vgs sense pin, the ladder, the drivers), by
+*   output and everything vg drives (its own vgs sense pin, the ladder, the drivers; the gate
+*   drive's capacitor is on the regulator's side, as in hlw_core), by
 *   Middlebrook's double injection; with the loop closed, the source-to-line gain
 *   h_1k, h_10k, h_100k, h_1meg (|Ixo / Iin|, normalised to its value at 10 Hz) and vg_1meg
 *   (|vg / n0| at 1 MHz: how far the gates ride with the input node).
@@ -27,7 +30,9 @@
 .include ip/hlw_driver.sp
 .include ip/hlw_regulator.sp
 .include ip/hlw_bias.sp
+.include ip/hlw_gatedrive.sp
 .include benches/fixture.sp
+.include benches/bits.sp
 
 * supply and code (the fixture takes them from the bench); supply ammeters, one a block
 vdd vdd 0 {vdd}
@@ -35,9 +40,11 @@ vcode ncode 0 dc {code}
 vmr vdd vddr 0
 vmb vdd vddb 0
 vmd vdd vddd 0
+vmg vdd vddg 0
 
 * blocks: the cell's iin pin is the ladder's n0
-XB iref ib ta ick ifa ifb vddb 0 hlw_bias
+XB iref ib ta ick ifa ifb igd vddb 0 hlw_bias
+XG iin vga igd vddg 0 hlw_gatedrive
 XR iin vga vgl vx itra itrb ib ta ick vddr 0 hlw_regulator
 XL iin xo xb vgl s7 s6 s5 s4 s3 s2 s1 s0 sb7 sb6 sb5 sb4 sb3 sb2 sb1 sb0 0 hlw_ladder
 XD7 b7 s7 sb7 vgl vddd 0 hlw_driver
@@ -93,9 +100,10 @@ let track_ratio = i(vta)/iinv_a
 let idd_reg_ua = i(vmr)*1e6
 let idd_bias_ua = i(vmb)*1e6
 let idd_drv_ua = i(vmd)*1e6
+let idd_gd_ua = i(vmg)*1e6
 let vdd_minus_vg = v(vdd) - v(vga)
 print iinv_a vg vn0_err_mv vin_v vx_v vc_v vr_v iline_err_pct
-print itra_ua itrb_ua track_ratio idd_reg_ua idd_bias_ua idd_drv_ua vdd_minus_vg
+print itra_ua itrb_ua track_ratio idd_reg_ua idd_bias_ua idd_drv_ua idd_gd_ua vdd_minus_vg
 * Middlebrook double injection
 ac dec 20 0.1 100meg
 alter vt acmag = 0

@@ -1,6 +1,6 @@
 * hlw_bias: reference mirrors of the cell. The bench's 10 uA enters iref from its own node (not
 * from vdd); an NMOS diode takes it and PMOS mirrors source the blocks' bias currents.
-.subckt hlw_bias iref ib ita ick ifa ifb vdd vss
+.subckt hlw_bias iref ib ita ick ifa ifb igd vdd vss
 * NMOS reference: 5 composite units take the 10 uA (2 uA a unit)
 XN0A iref iref n0m vss sg13_lv_nmos w=8u l=2u    $ reference, upper device of unit 1 of 5: W/L 4, 32x the lower one's, so the lower device stays saturated
 XN0B iref iref n0m vss sg13_lv_nmos w=8u l=2u    $ reference, upper device of unit 2 of 5
@@ -24,4 +24,5 @@ XPA  ita pb vdd vdd sg13_lv_pmos w=2u l=32u $ replica-source amplifier tail, abo
 XPFA ifa pb vdd vdd sg13_lv_pmos w=2u l=8u  $ conveyor A floor, 1 uA (one unit)
 XPFB ifb pb vdd vdd sg13_lv_pmos w=2u l=8u  $ conveyor B floor, 1 uA (one unit)
 XPK  ick pb vdd vdd sg13_lv_pmos w=2u l=8u  $ clamp reference, 1 uA (one unit): the regulator's vg sensor takes it, in triode, until vg nears the onset
+XPG  igd pb vdd vdd sg13_lv_pmos w=2u l=8u  $ gate drive's bias, 1 uA (one unit); the gate drive copies it eight times for its follower
 .ends hlw_bias

@@ -2,7 +2,8 @@
 * so that the stability bench can put its probe there. hlw_cell ties each pair into one net.
 *   gaa/gca: conveyor A's amplifier output / cascode gate; gab/gcb: conveyor B's.
 *   vgr/vgl: the regulator's output / the ladder's gates, the drivers' vg rail and the regulator's
-*   own vg sense (replica and clamp), so that every loop through vg is in the break.
+*   own vg sense (replica and clamp), so that every loop through vg is in the break; the gate
+*   drive's capacitor is on vgr, so its loop (vg, ladder, n0, follower) is in the break too.
 * Pins: iin (the ladder's input node n0), iout/ioutb (outputs), iref (10 uA in), b7..b0, vdd, vss.
 .subckt hlw_core iin iout ioutb iref b7 b6 b5 b4 b3 b2 b1 b0 vdd vss gaa gca gab gcb vgr vgl
 xlad iin xo xb vgl s7 s6 s5 s4 s3 s2 s1 s0 sb7 sb6 sb5 sb4 sb3 sb2 sb1 sb0 vss hlw_ladder
@@ -17,7 +18,8 @@ xd0 b0 s0 sb0 vgl vdd vss hlw_driver
 xca xo iout vx ita gaa gca vdd vss hlw_conveyor
 xcb xb ioutb vx itb gab gcb vdd vss hlw_conveyor
 xreg iin vgr vgl vx ita itb ib ta ick vdd vss hlw_regulator
-xbias iref ib ta ick ita itb vdd vss hlw_bias
+xbias iref ib ta ick ita itb igd vdd vss hlw_bias
+xgd iin vgr igd vdd vss hlw_gatedrive
 * No estimated wire loads on xo, xb, n0 and vg: they were the ladder's own wiring, which the
 * drawn ladder's extracted netlist now carries (signoff/hacladderweight.toml, parasitics = "c").
 .ends hlw_core
