@@ -30,6 +30,10 @@ high-impedance drive can meet the 5 MHz bandwidth row, so the regulator drives v
 high-impedance output with no grounded capacitor, and the ladder's gate capacitance is its
 loop's dominant pole. Neither drive meets the 1 MHz amplitude row at this unit.
 
+A third drive, a follower of n0 that moves vg through MIM at about 0.28 of n0's swing, meets the
+THD row at the three corners and keeps the bandwidth, but not the amplitude row, since codes 32
+and 128 want other ratios than code 255: see the gate-drive notes ("Design failures met").
+
 ## Mismatch model and the ladder's operating point
 
 What was run: `python3 -m hlw.mismatch_bench` standalone (own header: kit `mos_tt|ss|ff_mismatch`,
