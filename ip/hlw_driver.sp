@@ -3,8 +3,8 @@
 .subckt hlw_driver b s sb vg vdd vss
 XP1 bn b vdd vdd sg13_lv_pmos w=0.5u l=0.13u   $ vdd inverter for bn: minimum-size, one gate load
 XN1 bn b vss vss sg13_lv_nmos w=0.3u l=0.13u   $ vdd inverter for bn
-XP2 s bn vg vg sg13_lv_pmos w=8u l=0.13u       $ s pull-up to vg, well at vg (no body effect): gate at 0 gives only |Vgs| = vg, so it is wide: at vg = 0.25 V, 85 C, fast, 2u left s 0.27 mV below vg, 8u leaves < 0.1 mV
-XN2 s bn vss vss sg13_lv_nmos w=0.15u l=40u    $ s pull-down: narrow and long: its off leakage at 85 C stays far below the pull-up's subthreshold on current, and while b crosses the switching point its current (the crowbar drawn from the vg rail, tens of nA) stays below what the regulator's output supplies; it discharges a switch gate (about 0.8 pF) in about 2 us
+XP2 s bn vg vg sg13_lv_pmos w=8u l=0.13u       $ s pull-up to vg, well at vg: wide, as a gate at 0 gives it only |Vgs| = vg
+XN2 s bn vss vss sg13_lv_nmos w=0.15u l=40u    $ s pull-down, narrow and long: small off leakage and small crowbar current from the vg rail
 XP3 sb b vg vg sg13_lv_pmos w=8u l=0.13u       $ sb pull-up to vg, well at vg, as XP2
 XN3 sb b vss vss sg13_lv_nmos w=0.15u l=40u    $ sb pull-down, as XN2
 .ends hlw_driver

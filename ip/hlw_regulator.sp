@@ -4,7 +4,7 @@
 
 * ---- bias: the bias block sources 2 uA into ib; ten self-cascode NMOS units take it (0.2 uA a
 * unit) and every NMOS tail of the block is one such unit on that line ----
-XNB0 ib ib nbm0 vss sg13_lv_nmos w=4u l=1u     $ bias diode, upper device of unit 1 of 10: W/L 32x the lower one's, so the lower device sits at about 0.1 V of Vds
+XNB0 ib ib nbm0 vss sg13_lv_nmos w=4u l=1u     $ bias diode, top of unit 1 of 10: W/L 32x the lower's, which then sits at ~0.1 V of Vds
 XNB0L nbm0 ib vss vss sg13_lv_nmos w=1u l=8u   $ lower device of unit 1: long (8 um^2) for matching of the tails
 XNB1 ib ib nbm1 vss sg13_lv_nmos w=4u l=1u     $ unit 2 of 10
 XNB1L nbm1 ib vss vss sg13_lv_nmos w=1u l=8u
@@ -26,9 +26,7 @@ XNB9 ib ib nbm9 vss sg13_lv_nmos w=4u l=1u     $ unit 10 of 10
 XNB9L nbm9 ib vss vss sg13_lv_nmos w=1u l=8u
 
 * ---- reference: vin and vx from a bandgap current (Banba): I = VEB/R1 + dVEB/R2 in each core
-* branch; vin = I x R3 and vx = I x R4 are ratios of one rhigh unit, so the sheet corner and the
-* resistor's drift cancel; the PNP's VEB (CTAT) and dVEB = UT ln 8 (PTAT) are weighed by R1/R2
-* = 9.3 for a flat vin over -40..85 C. Unit: rhigh w 0.5 um, l 30 um, about 89 kOhm ----
+* branch; vin = I x R3 and vx = I x R4, all ratios of one rhigh unit (w 0.5 um, l 30 um) ----
 * core PNPs: the kit's vertical PNP (p+ in n-well over the substrate), base and collector at vss
 XQ1 vss vss va pnpMPA a=2p p=6u     $ Q1: one unit
 XQN1 vss vss qb pnpMPA a=2p p=6u    $ QN: 8 units in parallel (dVEB = UT ln 8 = 54 mV at 27 C)
@@ -39,13 +37,11 @@ XQN5 vss vss qb pnpMPA a=2p p=6u
 XQN6 vss vss qb pnpMPA a=2p p=6u
 XQN7 vss vss qb pnpMPA a=2p p=6u
 XQN8 vss vss qb pnpMPA a=2p p=6u
-* R1 at each core node: 28 units in two pieces, the amplifier's tap at 3/4 (a piece of n units is
-* n x 30 um + (n - 1) x 0.108 um long: the contacts, 2 x 160 Ohm, of the units it stands for, so
-* that the ratios hold; the strings are single pieces, since series chains of many short pieces
-* left floating nodes that made the cell's operating point fail at two Iin of the ratio bench)
+* R1 at each core node: 28 units in two pieces, the amplifier's tap at 3/4; a piece of n units is
+* n x 30 um + (n - 1) x 0.108 um long (the contacts of the units it stands for), so ratios hold
 XR1A1 va ra1 vss rhigh w=0.5u l=210.65u  $ R1 (node A), upper piece: 7 units
 XR1A2 ra1 vss vss rhigh w=0.5u l=632.17u $ R1 (node A), lower piece: 21 units
-XR1B1 vb rb1 vss rhigh w=0.5u l=209.3u   $ R1 (node B): as R1 at A, 0.64 % shorter, so that below the PNPs' knee vb < va and the amplifier raises the current (start-up); it adds 0.6 % of CTAT current, in the sizes
+XR1B1 vb rb1 vss rhigh w=0.5u l=209.3u   $ R1 (node B): 0.64 % shorter than at A, so vb < va below the PNPs' knee (start-up)
 XR1B2 rb1 vss vss rhigh w=0.5u l=628.12u $ R1 (node B), lower piece
 XRP vb qb vss rhigh w=0.5u l=90.22u      $ R2, 3 units: dVEB/R2 is the PTAT part (about 0.2 uA)
 * PMOS sources on line pg (unit 2u/16u: long for its output resistance, so the branches at
@@ -69,30 +65,27 @@ XPX2 vx pg vdd vdd sg13_lv_pmos w=2u l=16u
 XPX3 vx pg vdd vdd sg13_lv_pmos w=2u l=16u
 XRV vin vss vss rhigh w=0.5u l=120.32u   $ R3, 4 units: vin = 4/5 I x 4 units = 0.14 V (360 kOhm)
 XRX vx vss vss rhigh w=0.5u l=391.3u     $ R4, 13 units: vx = 3/5 I x 13 units = 0.34 V (1.2 MOhm)
-XCX vx vss cap_cmim w=44.7u l=44.7u        $ 3 pF: vx is 1.2 MOhm of R4; the conveyors' input pairs couple their line's swing into it, and without this the conveyor loops keep 27 deg at 20 uA (78 deg with it)
+XCX vx vss cap_cmim w=44.7u l=44.7u        $ 3 pF: vx is 1.2 MOhm (R4); holds it against the conveyors' pairs (margin 27 -> 78 deg)
 * amplifier: holds va = vb through R1's 3/4 taps (equal ratios at both nodes); NMOS pair (inputs
 * at 0.47 to 0.62 V), PMOS mirror, output pg. vb rises faster than va with I (R2 in series with
 * QN), so B's tap is the non-inverting input.
-XBA1 bad rb1 bat vss sg13_lv_nmos w=4u l=8u   $ input at R1's 3/4 tap of node B (non-inverting, mirror side): the tap keeps the pair's drains saturated at vdd = 1.08 V with VEB = 0.83 V (-40 C); 32 um^2 for an offset of about 0.7 mV (1.6x that in vin)
+XBA1 bad rb1 bat vss sg13_lv_nmos w=4u l=8u   $ input at B's 3/4 tap (non-inverting, mirror side): 32 um^2 for an offset of about 0.7 mV
 XBA2 pg ra1 bat vss sg13_lv_nmos w=4u l=8u    $ input at R1's 3/4 tap of node A: matched to XBA1
-XBA3 bad bad vdd vdd sg13_lv_pmos w=1u l=16u   $ mirror diode: at 0.1 uA it has the current density of a reference unit, so bad sits near pg (no systematic offset)
+XBA3 bad bad vdd vdd sg13_lv_pmos w=1u l=16u   $ mirror diode at a reference unit's current density (0.1 uA): bad sits near pg, no offset
 XBA4 pg bad vdd vdd sg13_lv_pmos w=1u l=16u   $ mirror output: pg
 XBAT bat ib batm vss sg13_lv_nmos w=4u l=1u   $ tail, one bias unit (0.2 uA), upper device
 XBATL batm ib vss vss sg13_lv_nmos w=1u l=8u  $ tail, lower device
 * start-up: with the core off, va is near 0, XSU3 is off and XSU2 lifts su, so XSU1 pulls pg down
 * until va passes about 0.35 V; from there R1's 0.64 % imbalance leads the amplifier up to the
 * PNPs' knee
-XSU1 pg su vss vss sg13_hv_nmos w=1u l=1u      $ start-up pull-down of pg; thick oxide, so that with su near 0 V it leaks nothing into pg (a thin-oxide one leaks about 16 nA at 85 C: 3 mV of vin)
+XSU1 pg su vss vss sg13_hv_nmos w=1u l=1u      $ start-up pull-down of pg; thick oxide: leaks nothing into pg with su near 0 V
 XSU2 su vss vdd vdd sg13_lv_pmos w=0.15u l=100u $ weak pull-up of su (about 50 nA)
 XSU3 su va vss vss sg13_lv_nmos w=1u l=1u      $ releases the start-up once va rises
 
-* ---- error amplifier (integrator): PMOS pair on n0 and vin at 3 nA a side; each side's NMOS
-* diode is 4 units and its copy one unit, so the output currents are 1/4 of the pair's (gm of
-* about 20 nS at vc); vc integrates on 10 pF of MIM. Loop crossover gm x (dn0/dvg) / CI: 0.15 to
-* 0.55 kHz over 0.2 to 20 uA at the three corners (0.93 kHz at fast, -40 C, 20 uA, where the clamp
-* adds its share). Every device is thick-oxide: at nanoamperes a thin-oxide NMOS has no gate
-* voltage left at 85 C (it leaks 15 nA at VGS = 0), and thick oxide draws no gate current.
-XE1 e1 n0 te vdd sg13_hv_pmos w=8u l=8u      $ input, gate n0: weak inversion; 64 um^2 (0.56 mV of VT spread); bulk at vdd: the body effect lifts te so that the pair stays saturated over the loads (0.3 to 0.57 V) and with n0 near 0 V
+* ---- error amplifier (integrator): thick-oxide PMOS pair on n0 and vin at 3 nA a side; 4-unit
+* NMOS diodes with one-unit copies give 1/4 of the pair's current (gm about 20 nS) into vc, which
+* integrates on 10 pF of MIM ----
+XE1 e1 n0 te vdd sg13_hv_pmos w=8u l=8u      $ input, gate n0: weak inversion; 64 um^2 (0.56 mV of VT spread); bulk at vdd (body effect)
 XE2 e2 vin te vdd sg13_hv_pmos w=8u l=8u     $ input, gate vin: matched to XE1
 XET te pg vdd vdd sg13_lv_pmos w=0.5u l=70u  $ tail: about 1/16 of a reference unit's current, 6 nA
 XE1D1 e1 e1 vss vss sg13_hv_nmos w=4u l=16u  $ XE1-side diode, unit 1 of 4: 64 um^2, so a copy is within about 2 % (0.7 mV at the input)
@@ -110,12 +103,9 @@ XEUO vc pu vdd vdd sg13_hv_pmos w=4u l=16u   $ vc pull-up: XE1's current / 4
 XCI1 vc vss cap_cmim w=57.7u l=57.7u         $ integrator, 5 pF, 1 of 2 (10 pF sets the crossover with gm of about 20 nS)
 XCI2 vc vss cap_cmim w=57.7u l=57.7u         $ integrator, 5 pF, 2 of 2
 
-* ---- vg drive: a weak follower of vc. NMOS pair (inputs 0.25 to 1.1 V) with split tails of one
-* bias unit each and 3.5 MOhm between the sources: gm about 0.26 uS. Above the loop's crossover
-* vg rides at 0.22 of n0's swing, and whatever vg's driver conducts is taken from the signal:
-* 0.12 % of the gain at 1 MHz here (0.43 % at 1 uS). The pole with the ladder's 40 pF is near
-* 1 kHz at 20 uA, above the crossover there; the pair carries up to 0.2 uA, over the ladder's gate
-* current (0.11 uA at fast_hot, 20 uA, which sets vc 0.2 V above vg) ----
+* ---- vg drive: a weak follower of vc (gm about 0.26 uS): NMOS pair with split tails of one bias
+* unit each and 3.5 MOhm between the sources. Weak, since above the loop's crossover whatever vg's
+* driver conducts is taken from the signal ----
 XF1 fd vc f1 vss sg13_lv_nmos w=2u l=2u      $ input, gate vc (non-inverting, mirror side)
 XF2 vg vg f2 vss sg13_lv_nmos w=2u l=2u      $ input, gate vg (feedback; its drain is the output)
 XFT1 f1 ib ft1 vss sg13_lv_nmos w=4u l=1u    $ tail of XF1, one bias unit, upper
@@ -123,20 +113,18 @@ XFT1L ft1 ib vss vss sg13_lv_nmos w=1u l=8u  $ lower
 XFT2 f2 ib ft2 vss sg13_lv_nmos w=4u l=1u    $ tail of XF2, one bias unit, upper
 XFT2L ft2 ib vss vss sg13_lv_nmos w=1u l=8u  $ lower
 XRD f1 f2 vss rhigh w=0.5u l=1200u            $ degeneration, 3.5 MOhm
-XF3 fd fd vdd vdd sg13_lv_pmos w=8u l=2u     $ mirror diode: wide (weak inversion, VSG near |VT|), so that XF1 stays saturated with vc up to 1.05 V at vdd = 1.08 V (ss, 85 C needs vg of 0.93 V at 20 uA)
+XF3 fd fd vdd vdd sg13_lv_pmos w=8u l=2u     $ mirror diode, wide (weak inversion, VSG near |VT|): XF1 saturated with vc up to 1.05 V
 XF4 vg fd vdd vdd sg13_lv_pmos w=8u l=2u     $ vg pull-up
 * boost pair: undegenerated, its tail is the helper's current (none while the helper is idle),
 * so vg follows vc within microseconds while the helper moves vc
 XG1 fd vc gb vss sg13_lv_nmos w=2u l=2u      $ boost input, gate vc
 XG2 vg vg gb vss sg13_lv_nmos w=2u l=2u      $ boost input, gate vg
 
-* ---- start-up helper, keyed on the filtered error: n0 and vin through matched PMOS followers;
-* n0's copy through 2.1 MOhm onto 2.5 pF (5.2 us, 31 kHz: n0's swing at 1 MHz arrives at 3 %);
-* two NMOS pairs with a 2:1 width ratio compare the filtered n0 with vin's copy and give a
-* current only beyond about 23 mV (nUT ln 2; 19 to 28 mV over -40..85 C) either way: up to
-* 0.1 uA into or out of vc and up to 1 uA into the boost pair's tail ----
+* ---- start-up helper, keyed on the filtered error: matched PMOS followers copy n0 and vin; n0's
+* copy is low-passed (2.1 MOhm, 2.5 pF); two NMOS pairs at a 2:1 width ratio give a current into or
+* out of vc, and into the boost tail, only beyond about 23 mV (nUT ln 2) of error either way ----
 XS1 n0s n0 vss n0s sg13_lv_pmos w=2u l=2u     $ follower of n0: 4 um^2 of gate on n0, its source follows (bulk at source)
-XS1B n0s pg vdd vdd sg13_lv_pmos w=6u l=16u   $ its source current, three reference units' worth (about 0.27 uA): over twice what the filter draws on a start-up ramp, so the follower does not slew
+XS1B n0s pg vdd vdd sg13_lv_pmos w=6u l=16u   $ source current, three reference units (~0.27 uA): over 2x the filter's draw, no slewing
 XS2 vins vin vss vins sg13_lv_pmos w=2u l=2u  $ follower of vin, matched to XS1
 XS2B vins pg vdd vdd sg13_lv_pmos w=6u l=16u  $ its source current, as XS1B's
 XRF n0s nf vss rhigh w=0.5u l=700u           $ filter resistor, 2.1 MOhm
@@ -155,7 +143,7 @@ XUQ1 hun hun vdd vdd sg13_lv_pmos w=2u l=4u   $ PMOS diode of the two units' cur
 XUQ2 nu hun vdd vdd sg13_lv_pmos w=2u l=4u    $ its copy to an NMOS diode
 XUN1 nu nu vss vss sg13_lv_nmos w=1u l=4u     $ NMOS diode of the two units' current
 XUN2 eu nu vss vss sg13_lv_nmos w=1u l=4u     $ the two units' current out of eu
-XUE eu eu vss vss sg13_hv_nmos w=2u l=1u      $ excess diode (2 units): what XU2 takes beyond the two units. Thick oxide (VT near 0.5 V): with eu near 0 V it and its copies leak femtoamperes into vc (a thin-oxide device leaks 0.1 to 4 nA there, against the 1.5 nA of the integrator's own output)
+XUE eu eu vss vss sg13_hv_nmos w=2u l=1u      $ excess diode (2 units); thick oxide (VT ~0.5 V): femtoamperes into vc with eu near 0 V
 XUE2 eu eu vss vss sg13_hv_nmos w=2u l=1u
 * down pair: a current at ed when nf > vins + 23 mV, as the up pair with the inputs swapped
 XD1 hdd nf hdt vss sg13_lv_nmos w=1u l=2u     $ gate nf, one unit
@@ -174,7 +162,7 @@ XDE2 ed ed vss vss sg13_hv_nmos w=2u l=1u
 * outputs: half the excess into (up) or out of (down) vc; five times it into the boost tail
 XUO upp eu vss vss sg13_hv_nmos w=2u l=1u     $ copy of the up excess / 2
 XUPD upp upp vdd vdd sg13_hv_pmos w=2u l=1u   $ PMOS diode of the up output (thick oxide, as its copy)
-XUPO vc upp vdd vdd sg13_hv_pmos w=2u l=1u    $ up current into vc (0.1 uA at most: vc at 10 mV/us, slow enough that the filter's 5 us lag leaves n0 within the dead zone); thick oxide: a thin-oxide PMOS here leaks 0.1 nA into vc at 85 C
+XUPO vc upp vdd vdd sg13_hv_pmos w=2u l=1u    $ up current into vc, 0.1 uA at most (vc at 10 mV/us); thick oxide: thin leaks 0.1 nA at 85 C
 XDO vc ed vss vss sg13_hv_nmos w=2u l=1u      $ down current out of vc (0.1 uA at most)
 XUB1 gb eu vss vss sg13_hv_nmos w=2u l=1u     $ boost tail from the up excess, unit 1 of 10 (5x the excess)
 XUB2 gb eu vss vss sg13_hv_nmos w=2u l=1u
@@ -199,15 +187,15 @@ XDB10 gb ed vss vss sg13_hv_nmos w=2u l=1u
 
 * ---- tracking replica: eight ladder units in series carry about Iin/8; PMOS mirrors give 2x it
 * (about Iin/4) to each conveyor's tail ----
-XR1 r1 vgs vr vss sg13_lv_nmos w=1.44u l=3.2u   $ a ladder unit's W/L (0.45) at 1/16 of its area (1.44u/3.2u), source at vr, held at vin; the eight in series act as one unit of 8x the length. Small: the replica's gates hang on vg with their channel held, and full-size units cost about 1 % of the gain at 1 MHz
+XR1 r1 vgs vr vss sg13_lv_nmos w=1.44u l=3.2u   $ a ladder unit's W/L (0.45) at 1/16 of its area: full-size units cost ~1 % of gain at 1 MHz
 XR2 r2 vgs r1 vss sg13_lv_nmos w=1.44u l=3.2u   $ a ladder unit
 XR3 r3 vgs r2 vss sg13_lv_nmos w=1.44u l=3.2u   $ a ladder unit
 XR4 r4 vgs r3 vss sg13_lv_nmos w=1.44u l=3.2u   $ a ladder unit
 XR5 r5 vgs r4 vss sg13_lv_nmos w=1.44u l=3.2u   $ a ladder unit
 XR6 r6 vgs r5 vss sg13_lv_nmos w=1.44u l=3.2u   $ a ladder unit
 XR7 r7 vgs r6 vss sg13_lv_nmos w=1.44u l=3.2u   $ a ladder unit
-XR8 pd vgs r7 vss sg13_lv_nmos w=1.44u l=3.2u   $ a ladder unit, drain at the PMOS diode (0.36 V or more, at or above vx, so the replica is a little more saturated than the ladder)
-XPD pd pd vdd vdd sg13_lv_pmos w=4u l=4u   $ PMOS diode of the replica current (25 nA to 3 uA); the replica at Iin/8 rather than Iin/4 saves 0.15 Iin of supply
+XR8 pd vgs r7 vss sg13_lv_nmos w=1.44u l=3.2u   $ a ladder unit; drain at the PMOS diode (0.36 V or more, at or above vx)
+XPD pd pd vdd vdd sg13_lv_pmos w=4u l=4u   $ PMOS diode of the replica current (25 nA to 3 uA); Iin/8, not Iin/4, saves 0.15 Iin
 XPTA1 itra pd vdd vdd sg13_lv_pmos w=4u l=4u $ tracking output A, unit 1 of 2
 XPTA2 itra pd vdd vdd sg13_lv_pmos w=4u l=4u $ tracking output A, unit 2 of 2
 XPTB1 itrb pd vdd vdd sg13_lv_pmos w=4u l=4u $ tracking output B, unit 1 of 2
@@ -223,16 +211,13 @@ XA5 a5 a2 vss vss sg13_lv_nmos w=2u l=16u  $ 1:1 copy of XA2's current to the PM
 XA7 a5 a5 vdd vdd sg13_lv_pmos w=2u l=16u  $ PMOS diode of the pull-up mirror
 XA8 gf a5 vdd vdd sg13_lv_pmos w=2u l=16u  $ gf pull-up: copy of XA2's current
 XA6 gf a1 vss vss sg13_lv_nmos w=2u l=16u  $ gf pull-down: copy of XA1's current
-XMF vr gf vss vss sg13_lv_nmos w=1u l=4u   $ vr sink: long, so its gate stays above 0.11 V at 50 nA (fast, 85 C); triode at 5 uA, where gf is still below vdd - 0.4 V
-XCA gf vss cap_cmim w=44.7u l=44.7u        $ 3 pF: dominant pole of the replica-source loop, its crossover (under 150 kHz) below the vr node's pole at 0.2 uA (the replica's source capacitance over its 50 nA)
+XMF vr gf vss vss sg13_lv_nmos w=1u l=4u   $ vr sink: long, so its gate stays above 0.11 V at 50 nA (fast, 85 C)
+XCA gf vss cap_cmim w=44.7u l=44.7u        $ 3 pF: dominant pole of the replica-source loop, crossover under 150 kHz, below vr's pole
 
-* ---- clamp: takes current from vin as vg rises past the value the ladder needs near 11 uA.
-* XQ is a vg sensor of the ladder's kind (NMOS, long, in strong inversion like the ladder at
-* high current), grounded: its W/L is the ladder unit's over 25 (1/56 for W/L 0.45), which keeps
-* the onset near 11 uA of ladder current. ick brings 1 uA from the
-* bias; what XQ takes beyond it comes through the PMOS diode XCP and is copied 1:1 out of vin
-* (R3, 360 kOhm): vin falls while vx stays, so the ladder's drop grows and it needs less vg ----
-XQ ick vgs vss vss sg13_lv_nmos w=0.5u l=28u   $ vg sensor: W/L 1/56 (the ladder unit's 0.45 over 25) sets the 1 uA onset near 11 uA of ladder current; 14 um^2 of gate on vg
+* ---- clamp: takes current from vin as vg rises past what the ladder needs near 11 uA. XQ, a
+* grounded vg sensor of the ladder's kind, takes current beyond the 1 uA that ick brings from the
+* bias; the excess comes through XCP and is copied 1:1 out of vin: vin falls while vx stays ----
+XQ ick vgs vss vss sg13_lv_nmos w=0.5u l=28u   $ vg sensor: W/L 1/56 (ladder unit's 0.45 / 25) sets the onset near 11 uA; 14 um^2 on vg
 XCP ick ick vdd vdd sg13_lv_pmos w=2u l=8u     $ PMOS diode: supplies what XQ takes beyond ick (nothing below the onset)
 XCP1 cd ick vdd vdd sg13_lv_pmos w=2u l=8u     $ copy to the NMOS diode, 1:1
 XCD cd cd vss vss sg13_lv_nmos w=2u l=8u       $ NMOS diode

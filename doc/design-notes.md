@@ -420,3 +420,17 @@ The sweep's figures with the merged conveyor (nominal, 10 uA): INL 0.036 / DNL 0
 typical; INL 0.258 / DNL 0.423 at fast_hot; (slow_cold with 3 mismatch samples: INL 0.16 to
 0.29, DNL 0.15 to 0.28; fast_hot with 2: INL 0.27 to 0.33, DNL 0.34 to 0.38; fast_hot at 20 uA
 with 2: DNL 0.58 to 0.67 LSB).
+
+## Bit driver
+
+### Sizes: detail from the netlist
+
+The netlist keeps one short line of reason beside each device; the figures behind them are
+these (moved from the comments).
+
+- **XP2, XP3** (8u/0.13u, well at vg, no body effect): at vg = 0.25 V, 85 C, fast, 2u left s
+  0.27 mV below vg; 8u leaves < 0.1 mV.
+- **XN2, XN3** (0.15u/40u): the off leakage at 85 C stays far below the pull-up's subthreshold on
+  current; while b crosses the switching point, the current (the crowbar drawn from the vg rail,
+  tens of nA) stays below what the regulator's output supplies. It discharges a switch gate
+  (about 0.8 pF) in about 2 us.

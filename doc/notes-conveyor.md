@@ -205,3 +205,38 @@ back at its DC value (within 0.001 mV) 40 us after the step.
   20 uA; the step bench with the real ladder (the func runs are the whole-cell check).
 - Area added: C_s 10 pF (82 x 82 um), C_b 1.35 pF, C_c 0.26 pF, two 220 kOhm rhigh, the 960 um^2
   of slow mirror; no layout yet.
+
+## Sizes: detail from the netlist
+
+The netlist keeps one short line of reason beside each device; the figures and alternatives
+behind those lines are these (moved from the device comments).
+
+- **XC** (60u/0.5u): weak inversion up to 20 uA (IC < 0.25), so Vdsat ~0.12 V fits the 0.16 V
+  from x (0.34 V) to out (0.5 V), and gm/I is the highest.
+- **XS** (1u/0.5u, W/L 2, XQ at 5x): I(XS)/I(XQ) ~0.2 at full line (10 uA), so the sense stays
+  near linear; it is compressed 17 %.
+- **XCB** (1.35 pF): the bias node's pole is its diode's gm over this capacitance; it stays below
+  the loop crossover at every line current, as both scale with the current.
+- **XPZ** (I_tail/9, A_p ~4): I_tail/4 (A_p ~2) had 7 deg less margin.
+- **XPFL** (I_T/12): 0.09 to 0.5 uA; the mirror's leakage it stays above is the one at fast_hot.
+- **XF1** (40u/0.5u): well at vdd: the body effect lifts tf ~0.08 V, which leaves room for ga up
+  to 0.71 V at slow_cold.
+- **XFM1** (6u/1.5u): the leakage is the zero-bias leakage at fast_hot; W/L 10 latched the loop
+  off. Mirror pole ~100 MHz.
+- **XFM2**: ga reaches ~0.1 V because gc is 0.27 V at fast_hot, lowest code; its gds and XF1's
+  set the fast gain (~30) that bounds the 1 MHz impedance.
+- **XMZ** (W/L 20): in weak inversion its gm follows its current as gm_F does, so A_p holds at
+  every line current.
+- **XCC** (0.26 pF): 0.30 pF gave 158 Ohm; 0.22 pF gave 6 deg less margin.
+- **XP1A..XP2B** (two 40u x 8u in series a side): W/L 2.5 gives ~50 mV more Vsg than W/L 10,
+  which keeps XP2 saturated at fast_hot (DC gain 61 -> 71 dB at 0.2 uA); well at the tail node,
+  which bootstraps the gate capacitance.
+- **XM1A** (16u/4u): the self-cascode holds the stack's drain as a cascode would; 64 um^2 so that
+  its own mismatch stays small.
+- **XM1B..XM1I** (8 x 6u/10u): moderate inversion, gm/I ~13 /V against ~27 at the pair; 90 um^2
+  gave 0.29 mV per conveyor.
+- **XM2A**: the worst DC loop gain with a plain stack was 63 dB (typical); the self-cascode
+  raised it by ~7 dB.
+- **XCS** (10 pF): slow-path unity gain 27 kHz at 0.2 uA to 95 kHz at 10 uA; the fast loop's
+  lowest crossover (0.33 MHz) is at fast_hot, 0.2 uA, Iin/256.
+- **XPBB** (I_T/32): the 8-unit stacks carry 65 / 180 / 280 nA at Iin 0.2 / 10 / 20 uA.

@@ -81,3 +81,21 @@ gate.
   and at the crossings (not run).
 - The follower's 16 uA were not reduced; a smaller current raises fs's output resistance, which
   moves the drive's phase and the null, and was not tried.
+
+## Sizes: detail from the netlist
+
+The netlist keeps one short line of reason beside each device; the figures behind them are
+these (moved from the comments).
+
+- **Block**: at signal frequencies vg rides at about 0.27 of n0's swing (the floating gate's own
+  ratio is about 0.22). Below about 1 kHz Ca and Cb are only load on vg; the drive's own loop
+  (n0, follower, vg, ladder, n0) lies inside the regulator's loop break at vgr.
+- **XGP** (2u/8u): its copies stay saturated with fs up to about 0.8 V at vdd = 1.08 V.
+- **XGS1..XGS8** (16 uA): the drive current into Ca is about 3.5 uA peak at 1 MHz.
+- **XF** (40u/0.5u, four 10 um fingers): gate only on n0; no body effect. Its 3 kOhm is a tenth
+  of Ca's 26 kOhm at 1 MHz, so the drive lags by a few degrees only.
+- **XCA** (Ca, 6.3 pF): bottom plate on the follower's low-impedance output. The code-200 THD
+  null lies near 6.2 to 6.5 pF at typical, above 6.9 at slow_cold and below 5.7 at fast_hot (Ca
+  swept with Cb 13.1 pF); 6.3 pF gives both ends about equal margin. Ca/(Ca+Cb) = 0.33.
+- **XCB1, XCB2** (Cb, 13.1 pF): with Ca, about half the ladder's gate capacitance at 10 uA.
+  Without Cb, at the same code-255 error, THD at code 200 was 2 dB worse.

@@ -277,3 +277,54 @@ Peak-to-peak of each over 0.2 to 20 uA at code 128, 10 points:
 | 33 | idd typ | bd2853e | idd_ua 24.10 |
 
 (`signoff sim ... func` runs the bench at 10 uA and at both function_range points: three runs.)
+
+## Sizes: detail from the netlist
+
+The netlist keeps one short line of reason beside each device and a few lines over each
+block; the figures and alternatives behind them are these (moved from the comments).
+
+- **Reference**: vin and vx are ratios of one rhigh unit, so the sheet corner and the
+  resistor's drift cancel; the PNP's VEB (CTAT) and dVEB = UT ln 8 (PTAT) are weighed by
+  R1/R2 = 9.3 for a flat vin over -40..85 C. The unit (w 0.5 um, l 30 um) is about 89 kOhm.
+- **R1 strings** (XR1A1..XR1B2): the contacts of the units a piece stands for are 2 x 160 Ohm.
+  The strings are single pieces, since series chains of many short pieces left floating nodes
+  that made the cell's operating point fail at two Iin of the ratio bench.
+- **XR1B1**: below the PNPs' knee vb < va and the amplifier raises the current; the 0.64 %
+  adds 0.6 % of CTAT current, which is in the sizes.
+- **XCX** (3 pF): the conveyors' input pairs couple their line's swing into vx; without it the
+  conveyor loops keep 27 deg at 20 uA (78 deg with it).
+- **XBA1** (4u/8u): R1's 3/4 tap keeps the pair's drains saturated at vdd = 1.08 V with
+  VEB = 0.83 V (-40 C); the 0.7 mV offset appears at 1.6x in vin.
+- **XSU1** (thick oxide): a thin-oxide one leaks about 16 nA at 85 C: 3 mV of vin.
+- **Error amplifier**: loop crossover gm x (dn0/dvg) / CI is 0.15 to 0.55 kHz over 0.2 to 20 uA
+  at the three corners (0.93 kHz at fast, -40 C, 20 uA, where the clamp adds its share). Every
+  device is thick-oxide: at nanoamperes a thin-oxide NMOS has no gate voltage left at 85 C (it
+  leaks 15 nA at VGS = 0), and thick oxide draws no gate current.
+- **XE1** (8u/8u): bulk at vdd: the body effect lifts te so that the pair stays saturated over
+  the loads (0.3 to 0.57 V) and with n0 near 0 V.
+- **vg drive**: inputs at 0.25 to 1.1 V. Above the loop's crossover vg rides at 0.22 of n0's
+  swing; what vg's driver conducts costs 0.12 % of the gain at 1 MHz here (0.43 % at 1 uS). The
+  pole with the ladder's 40 pF is near 1 kHz at 20 uA, above the crossover there; the pair
+  carries up to 0.2 uA, over the ladder's gate current (0.11 uA at fast_hot, 20 uA, which sets
+  vc 0.2 V above vg).
+- **XF3** (8u/2u): vc up to 1.05 V at vdd = 1.08 V; ss, 85 C needs vg of 0.93 V at 20 uA.
+- **Start-up helper**: the filter is 5.2 us, 31 kHz (n0's swing at 1 MHz arrives at 3 %); the
+  dead zone is 19 to 28 mV over -40..85 C; the outputs give up to 0.1 uA into or out of vc and
+  up to 1 uA into the boost pair's tail.
+- **XS1B** (6u/16u): about 0.27 uA, over twice what the filter draws on a start-up ramp, so the
+  follower does not slew.
+- **XUE** (thick oxide): it takes what XU2 takes beyond the two units; a thin-oxide device leaks
+  0.1 to 4 nA into vc there, against the 1.5 nA of the integrator's own output.
+- **XUPO**: 0.1 uA moves vc at 10 mV/us, slow enough that the filter's 5 us lag leaves n0 within
+  the dead zone.
+- **XR1..XR8** (1.44u/3.2u): source at vr, held at vin; the eight in series act as one unit of
+  8x the length. Small because the replica's gates hang on vg with their channel held.
+- **XR8**: its drain at 0.36 V or more makes the replica a little more saturated than the ladder.
+- **XPD**: the replica at Iin/8 rather than Iin/4 saves 0.15 Iin of supply.
+- **XMF** (1u/4u): triode at 5 uA, where gf is still below vdd - 0.4 V.
+- **XCA** (3 pF): the vr node's pole at 0.2 uA is the replica's source capacitance over its
+  50 nA.
+- **Clamp**: XQ is a vg sensor of the ladder's kind (NMOS, long, in strong inversion like the
+  ladder at high current), grounded. The copy out of vin works into R3 (360 kOhm): vin falls
+  while vx stays, so the ladder's drop grows and it needs less vg. XQ's W/L 1/56 sets the 1 uA
+  onset near 11 uA of ladder current.
