@@ -10,10 +10,10 @@ rb0 0 b0 2k
 xd1 b1 s1 sb1 vg vdd 0 hlw_driver
 xd0 b0 s0 sb0 vg vdd 0 hlw_driver
 * loads: the gate of one ladder unit on each output, source and drain at the ladder's potentials
-XL1 xo s1 a 0 sg13_lv_nmos w=5.76u l=12.8u
-XL2 xb sb1 a 0 sg13_lv_nmos w=5.76u l=12.8u
-XL3 xo s0 a 0 sg13_lv_nmos w=5.76u l=12.8u
-XL4 xb sb0 a 0 sg13_lv_nmos w=5.76u l=12.8u
+XL1 xo s1 a 0 sg13_lv_nmos w=6.4u l=12.8u
+XL2 xb sb1 a 0 sg13_lv_nmos w=6.4u l=12.8u
+XL3 xo s0 a 0 sg13_lv_nmos w=6.4u l=12.8u
+XL4 xb sb0 a 0 sg13_lv_nmos w=6.4u l=12.8u
 vxo xo 0 0.34
 vxb xb 0 0.34
 va a 0 0.3

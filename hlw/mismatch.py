@@ -523,8 +523,8 @@ def gate_levels(point, vin):
 
 CANDIDATES = {
     "first cut": {"w": 8.0, "l": 8.0, "dv": 0.20, "vin": 0.14, "grouped": 0},
-    "second cut": {"w": 6.4, "l": 12.8, "dv": 0.20, "vin": 0.14, "grouped": 0},
-    "on the bound (chosen)": {"w": 4.2, "l": 12.0, "dv": 0.20, "vin": 0.14, "grouped": 0},
+    "second cut (chosen)": {"w": 6.4, "l": 12.8, "dv": 0.20, "vin": 0.14, "grouped": 0},
+    "on the bound (tried, not kept)": {"w": 5.76, "l": 12.8, "dv": 0.20, "vin": 0.14, "grouped": 0},
 }
 LIMITS = {"inl_p90": 0.7, "dnl_p90": 0.72, "pole_mhz": 15.0, "vg_max": 1.08 - 0.2, "vg_min": 0.25}
 

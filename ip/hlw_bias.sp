@@ -2,7 +2,7 @@
 * from vdd); an NMOS diode takes it and PMOS mirrors source the blocks' bias currents.
 .subckt hlw_bias iref ib ita ick ifa ifb igd vdd vss
 * NMOS reference: 5 composite units take the 10 uA (2 uA a unit)
-XN0A iref iref n0m vss sg13_lv_nmos w=8u l=2u    $ reference, upper device of unit 1 of 5: W/L 4, 32x the lower one's, so the lower device stays saturated
+XN0A iref iref n0m vss sg13_lv_nmos w=8u l=2u    $ reference, unit 1 of 5, upper: W/L 32x the lower one's, so that one stays saturated
 XN0B iref iref n0m vss sg13_lv_nmos w=8u l=2u    $ reference, upper device of unit 2 of 5
 XN0C iref iref n0m vss sg13_lv_nmos w=8u l=2u    $ reference, upper device of unit 3 of 5
 XN0D iref iref n0m vss sg13_lv_nmos w=8u l=2u    $ reference, upper device of unit 4 of 5
@@ -23,6 +23,6 @@ XPN2 ib pb vdd vdd sg13_lv_pmos w=2u l=8u   $ regulator's bias line, unit 2 of 2
 XPA  ita pb vdd vdd sg13_lv_pmos w=2u l=32u $ replica-source amplifier tail, about 0.25 uA (a unit 4x as long; its ratio need not be exact)
 XPFA ifa pb vdd vdd sg13_lv_pmos w=2u l=8u  $ conveyor A floor, 1 uA (one unit)
 XPFB ifb pb vdd vdd sg13_lv_pmos w=2u l=8u  $ conveyor B floor, 1 uA (one unit)
-XPK  ick pb vdd vdd sg13_lv_pmos w=2u l=8u  $ clamp reference, 1 uA (one unit): the regulator's vg sensor takes it, in triode, until vg nears the onset
+XPK  ick pb vdd vdd sg13_lv_pmos w=2u l=8u  $ clamp reference, 1 uA: the vg sensor takes it in triode until vg nears the onset
 XPG  igd pb vdd vdd sg13_lv_pmos w=2u l=8u  $ gate drive's bias, 1 uA (one unit); the gate drive copies it eight times for its follower
 .ends hlw_bias

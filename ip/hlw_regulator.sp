@@ -187,14 +187,14 @@ XDB10 gb ed vss vss sg13_hv_nmos w=2u l=1u
 
 * ---- tracking replica: eight ladder units in series carry about Iin/8; PMOS mirrors give 2x it
 * (about Iin/4) to each conveyor's tail ----
-XR1 r1 vgs vr vss sg13_lv_nmos w=1.44u l=3.2u   $ a ladder unit's W/L (0.45) at 1/16 of its area: full-size units cost ~1 % of gain at 1 MHz
-XR2 r2 vgs r1 vss sg13_lv_nmos w=1.44u l=3.2u   $ a ladder unit
-XR3 r3 vgs r2 vss sg13_lv_nmos w=1.44u l=3.2u   $ a ladder unit
-XR4 r4 vgs r3 vss sg13_lv_nmos w=1.44u l=3.2u   $ a ladder unit
-XR5 r5 vgs r4 vss sg13_lv_nmos w=1.44u l=3.2u   $ a ladder unit
-XR6 r6 vgs r5 vss sg13_lv_nmos w=1.44u l=3.2u   $ a ladder unit
-XR7 r7 vgs r6 vss sg13_lv_nmos w=1.44u l=3.2u   $ a ladder unit
-XR8 pd vgs r7 vss sg13_lv_nmos w=1.44u l=3.2u   $ a ladder unit; drain at the PMOS diode (0.36 V or more, at or above vx)
+XR1 r1 vgs vr vss sg13_lv_nmos w=1.6u l=3.2u   $ a ladder unit's W/L (0.5) at 1/16 of its area: full-size units cost ~1 % of gain at 1 MHz
+XR2 r2 vgs r1 vss sg13_lv_nmos w=1.6u l=3.2u   $ a ladder unit
+XR3 r3 vgs r2 vss sg13_lv_nmos w=1.6u l=3.2u   $ a ladder unit
+XR4 r4 vgs r3 vss sg13_lv_nmos w=1.6u l=3.2u   $ a ladder unit
+XR5 r5 vgs r4 vss sg13_lv_nmos w=1.6u l=3.2u   $ a ladder unit
+XR6 r6 vgs r5 vss sg13_lv_nmos w=1.6u l=3.2u   $ a ladder unit
+XR7 r7 vgs r6 vss sg13_lv_nmos w=1.6u l=3.2u   $ a ladder unit
+XR8 pd vgs r7 vss sg13_lv_nmos w=1.6u l=3.2u   $ a ladder unit; drain at the PMOS diode (0.36 V or more, at or above vx)
 XPD pd pd vdd vdd sg13_lv_pmos w=4u l=4u   $ PMOS diode of the replica current (25 nA to 3 uA); Iin/8, not Iin/4, saves 0.15 Iin
 XPTA1 itra pd vdd vdd sg13_lv_pmos w=4u l=4u $ tracking output A, unit 1 of 2
 XPTA2 itra pd vdd vdd sg13_lv_pmos w=4u l=4u $ tracking output A, unit 2 of 2
@@ -217,7 +217,7 @@ XCA gf vss cap_cmim w=44.7u l=44.7u        $ 3 pF: dominant pole of the replica-
 * ---- clamp: takes current from vin as vg rises past what the ladder needs near 11 uA. XQ, a
 * grounded vg sensor of the ladder's kind, takes current beyond the 1 uA that ick brings from the
 * bias; the excess comes through XCP and is copied 1:1 out of vin: vin falls while vx stays ----
-XQ ick vgs vss vss sg13_lv_nmos w=0.5u l=28u   $ vg sensor: W/L 1/56 (ladder unit's 0.45 / 25) sets the onset near 11 uA; 14 um^2 on vg
+XQ ick vgs vss vss sg13_lv_nmos w=0.5u l=25u   $ vg sensor: W/L 1/50 (the ladder unit's 0.5 / 25) sets the onset near 11 uA; 12.5 um^2 on vg
 XCP ick ick vdd vdd sg13_lv_pmos w=2u l=8u     $ PMOS diode: supplies what XQ takes beyond ick (nothing below the onset)
 XCP1 cd ick vdd vdd sg13_lv_pmos w=2u l=8u     $ copy to the NMOS diode, 1:1
 XCD cd cd vss vss sg13_lv_nmos w=2u l=8u       $ NMOS diode

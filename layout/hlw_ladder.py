@@ -36,7 +36,7 @@ try:
 except ImportError:   # the PCell step runs under $PYTHON_EXE, which needs only klayout
     gdstk = None
 
-W_UNIT = 5.76   # um, ladder unit width: as ip/hlw_ladder.sp
+W_UNIT = 6.4    # um, ladder unit width: as ip/hlw_ladder.sp
 L_UNIT = 12.8   # um, ladder unit length: as ip/hlw_ladder.sp
 
 ROOT = Path(os.path.abspath(__file__)).parent.parent   # no symlink resolution: a copied tree writes its own build/

@@ -72,8 +72,8 @@ at the step into 128. These three agree with the design review's hand figures (5
 | 6.4u/12.8u, high impedance | 5.10 MHz (slow_cold 4.63) | 5.98 MHz (slow_cold 5.84) | 0.976 / 0.980 |
 
 ### Operating point (recommended)
-(The unit is now 5.76u/12.8u, from the bound in the ladder notes, "The ladder's bound"; the
-figures of this section are those of the second cut's 6.4u/12.8u unit.)
+(A 5.76u/12.8u unit on the bound in the ladder notes, "The ladder's bound", was tried and not
+kept: doc/attempts.md. The unit is this section's 6.4u/12.8u.)
 Unit W = 6.4u, L = 12.8u (WL 81.9 um^2, W/L 0.5), dV = 0.2 V, vin = 0.14 V (vx = 0.34 V), no 2x2
 groups, vg from a high-impedance output, sigma(delta) <= 0.3 mV. From the model (90th percentile
 of the worst of 30 samples, sigma(delta) 0.3 mV included):

@@ -4,9 +4,10 @@ First cut of the drawn M-2M ladder: what was drawn, its figures with the run tha
 and the failures met on the way (cause, fix). Figures are from the branch `layout`; the GDS is
 made by `make layout` (layout/hlw_ladder.py) and is the same from commit 14df810 on.
 
-The unit later went to W = 5.76 um (ladder notes, attempt 3b): the same script builds a
-162.68 x 34.54 um array (5619 um^2), LU.b worst 15.52 um (`make layout`, `make rules`); the
-figures below are for the 6.4 um unit and were not rerun (DRC, LVS, extraction).
+A 5.76 um unit was tried (ladder notes, attempt 3b): the same script built a 162.68 x 34.54 um
+array (5619 um^2), LU.b worst 15.52 um, DRC and LVS clean (`signoff run signoff/hlw_ladder.toml`
+at eacb432). It was not kept (systematic DNL at fast_hot, doc/attempts.md); the unit is 6.4 um
+again and the figures below are the 6.4 um unit's.
 
 ## What was drawn
 
