@@ -3,25 +3,45 @@
 hacladderweight scales an input current by an 8-bit digital weight: Iout = Iin·code/256 and
 Ioutb = Iin·(256 − code)/256, for Iin from 0.2 to 20 uA, on IHP SG13G2 sg13_lv MOS at 1.2 V
 (1.08 to 1.32 V, −40 to 85 C). It is the tap multiplier of an analog interference-cancelling
-combiner. An all-MOSFET M-2M ladder of 34 identical NMOS units divides the current; its switches
-are ladder units whose gates go to vg or to ground. Two regulated-cascode conveyors hold the
-ladder's lines at one potential vx; an input node regulator holds the input node at vin by moving
-vg; a bias generator takes a 10 uA reference. The ladder is sized from an inversion-level mismatch
-model fitted to the kit (see `doc/design-notes.md`, "Mismatch model and the ladder's operating
-point").
+combiner. An all-MOSFET M-2M ladder of 34 identical NMOS units (6.4u/12.8u) divides the current;
+its switches are ladder units whose gates go to vg or to ground. Two regulated-cascode conveyors
+hold the ladder's lines at one potential vx; an input node regulator holds the input node at vin
+by moving vg; a gate drive moves vg with a fixed share of the input node's swing at the signal
+frequency; a bias generator takes a 10 uA reference. The ladder is sized from an
+inversion-level mismatch model fitted to the kit (`doc/design-notes.md`, "Mismatch model and the
+ladder's operating point"; the bound in `doc/notes-ladderpoint.md`).
+
+Potentials inside the cell:
+- **vin**: the input node's set point, 0.14 V (a bandgap current through ratios of one rhigh unit);
+  the input pin `iin` is the ladder's input node n0 and sits at vin. Above about 15 uA a clamp
+  lowers it (to about 0.07 V at 20 uA) so that vg stays within its range.
+- **vx**: the lines' potential, 0.34 V, made the same way; the ladder's drop is vx − vin.
+- **vg**: the ladder's common gate and the bit drivers' rail, set by the regulator so that n0 sits
+  at vin: about 0.35 V at 0.2 uA and 0.82 V at 20 uA (typical).
+
+| pin | direction | what |
+|---|---|---|
+| iin | current out | the input current Iin, 0.2 to 20 uA, drawn out of the pin (the pin sits at vin) |
+| iout | current in | Iout = Iin·code/256, into the pin from a load at 0.5 to 0.7 V |
+| ioutb | current in | Ioutb = Iin·(256 − code)/256, likewise |
+| iref | current in | the 10 uA reference |
+| b7 … b0 | logic in | the weight, b7 the MSB; 0 / vdd levels |
+| vdd, vss | supply | 1.08 to 1.32 V |
 
 ```
-        Iin (out of iin)                        iout ▲        ioutb ▲   (5 kΩ ‖ 1 pF to 0.6 V)
-            │                                        │              │
-   ┌────────┴───────────────────────────┐   ┌────────┴───┐  ┌───────┴────┐
-   │ hlw_ladder: 34 units, 5.76u/12.8u   │xo │ hlw_conveyor│  │hlw_conveyor│
-   │ n0 … n7, legs to xo / xb            ├───┤ A: xo at vx │  │ B: xb at vx│
-   └──────▲──────────────▲──────────────┘xb └──────▲──────┘  └─────▲──────┘
-          │ vg            │ s, sb                   │ vx, tails     │
-   ┌──────┴──────────┐ ┌──┴──────────┐ b7..b0 ┌─────┴───────────────┴──┐ iref 10 uA
-   │ hlw_regulator:  │ │ hlw_driver  │◄────── │ hlw_bias                │◄──────────
-   │ n0 at vin via vg│ │ ×8 (vg rail)│        │ mirrors to every block  │
-   └─────────────────┘ └─────────────┘        └─────────────────────────┘
+      Iin (out of iin)                          iout ▲           ioutb ▲  (loads 5 kΩ ‖ 1 pF to 0.6 V)
+          │                                          │                 │
+ ┌────────┴─────────────────────────────┐ xo ┌───────┴──────┐  ┌───────┴──────┐
+ │ hlw_ladder: 34 units 6.4u/12.8u       ├────┤ hlw_conveyor │  │ hlw_conveyor │
+ │ n0 … n7, each leg switched to xo / xb ├────┤ A: xo at vx  │  │ B: xb at vx  │
+ └────▲──────────▲───────────────▲──────┘ xb └───────▲──────┘  └───────▲──────┘
+      │ vg       │ s7…s0, sb7…sb0 │ n0               │ vx, tails       │
+ ┌────┴────────┐ ┌┴────────────┐ ┌┴──────────────┐ ┌─┴─────────────────┴─┐  iref 10 uA
+ │hlw_regulator│ │ hlw_driver  │ │ hlw_gatedrive │ │ hlw_bias            │◄──────────
+ │ n0 at vin   │ │ ×8, vg rail │ │ n0's swing    │ │ mirrors to every    │
+ │ by moving vg│ │             │ │ into vg       │ │ block               │
+ └─────────────┘ └──────▲──────┘ └───────────────┘ └─────────────────────┘
+                        │ b7 … b0
 ```
 
 ## Results
@@ -71,33 +91,31 @@ predicts σ(INL at code 128) = 0.105 LSB at typical (the `mismatch` bench, sim 4
 ## Tools the project needs
 
 - `signoff` (the machine's sign-off command; `signoff help`): the project's sign-off. It runs the
-  benches at the typical, slow_cold and fast_hot corners with fixed-seed mismatch and holds each
-  figure to the locked specification. Its last line is the verdict, and only **SIGNOFF PASS** is
-  signed off; SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
-- ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy, scipy, matplotlib and
-  pytest (`requirements.txt`).
+  benches at the typical, slow_cold and fast_hot corners with fixed-seed mismatch, runs DRC, LVS
+  and extraction of the drawn ladder, and holds each figure to the locked specification. Its last
+  line is the verdict, and only **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that everything
+  that failed is listed in `signoff/pending`.
+- ngspice 45 and KLayout's Python with the IHP SG13G2 kit under `$PDK_ROOT`; Python 3 with numpy,
+  scipy, matplotlib, pytest and gdstk (`requirements.txt`).
 
 ## Commands
 
-    make          # set up, then run the whole-cell benches at the typical corner (signoff sim)
-    make check    # the tests, then `signoff run` whole on each configuration in signoff/
+    make            # set up, then the whole-cell benches at the typical corner, nominal (signoff sim);
+                    # prints every bench's figures; a missed row is printed, not fatal
+    make check      # the tests, the layout and its rule script, then `signoff run` on each configuration
+    make layout     # build/gds/hlw_ladder.gds from layout/hlw_ladder.py
+    make crossings  # func, stab and driver_leak at six crossings of the ranges (outside CI; doc/runs/crossings.txt)
+    make ratio-mc   # the ratio bench on the 30 mismatch samples (outside CI; doc/runs/ratio_mc.txt)
 
-`make check` is the test command that CI (`.ci/run`) calls.
+`make check` is the test command that CI (`.ci/run`) calls; CI prints `signoff/pending` first and
+its own wall time last.
 
 ## Layout of the repository
 
 `ip/` one subcircuit a file (`hlw_ladder`, `hlw_driver`, `hlw_conveyor`, `hlw_regulator`,
-`hlw_bias`; the levels above: `hlw_core`, `hlw_cell`) · `benches/` plain ngspice decks and their
-fixture · `hlw/` measurements (INL/DNL, coherent DFT, loop gain), the posts of the benches and the
-mismatch model · `signoff/` the configuration, the locked limits, `pending` · `tests/` pytest ·
-`docs/` design notes, the review table, runs and plots · `doc/` the review cases that held for
-the plan.
-
-## What a whole sign-off run costs
-
-`signoff run` whole takes well over the 30 minutes aimed at: at slow_cold every DC operating point
-of the dc bench needs gmin stepping, and so does every point at Iin = 0.2 uA (20 to 30 minutes a
-mismatch sample with eight at once; the cause is traced to the bit drivers' outputs and not found
-yet; design notes, "Open: every DC operating point at slow_cold needs gmin stepping"). The dc
-bench's 13-minute run limit stops those samples, so the rows there are not measured and stand in
-`signoff/pending`; the whole run is estimated at 70 to 100 minutes on 8 cores (not timed whole).
+`hlw_gatedrive`, `hlw_bias`; the levels above: `hlw_core`, `hlw_cell`) · `benches/` plain ngspice
+decks and their fixture · `layout/` the ladder's gdstk script and the rule script · `hlw/`
+measurements (INL/DNL, coherent DFT, loop gain), the posts of the benches, the mismatch model and
+its studies · `signoff/` the configurations, the locked limits, `pending` · `tests/` pytest and the
+planted fault · `doc/` design notes, the block notes, the attempts record (`doc/attempts.md`), the
+review table (`doc/design_review.rst`), runs and plots.

@@ -1,0 +1,82 @@
+# Attempts at the missed rows
+
+Each attempt is a distinct design change on a row that the first cut missed, with its figures and
+the run that made them. Whole-cell runs are `signoff sim signoff/hacladderweight.toml BENCH
+--corner C --samples 0 [--at iin=...]` (schematic blocks; the ladder extracted with its
+capacitance once drawn); the block records named in each line hold every run, its folder and
+its commit. Figures are typical unless a corner is named.
+
+## amplitude (<= 1 LSB at codes 32, 128, 255; 1 MHz), thd (<= -50 dBc, code 200), bandwidth (>= 5 MHz)
+
+| # | change | amplitude c32 / c128 / c255 (LSB) | thd (dBc) | bw (MHz) | record |
+|---|---|---|---|---|---|
+| 0 | first cut (commit 56cf826) | 2.4 / 6.0 / 20.0 | -33.1 | 3.55 | design notes, "Where the first cut stands" |
+| 1 | conveyors: line held to 141 Ohm at 1 MHz, bias following the line's own current; regulator: integrator (crossover 0.15 to 0.54 kHz) and a 0.26 uS follower on vg | 2.27 / 4.04 / 6.36 (fast_hot c255 6.73) | -38.0 (slow_cold -38.4, fast_hot -38.5) | 5.84 (slow_cold 5.31) | doc/attempts-conveyor.md, doc/attempts-regulator.md (commit d9af196) |
+| 2 | gate drive: a follower of n0 drives vg through 6.3 pF against 13.1 pF to vss (vg at about 0.28 of n0's swing) | 1.01 / 3.01 / 9.29 (slow_cold c255 2.53, fast_hot 12.25) | **-59.6** (slow_cold -51.3, fast_hot -51.2) | 7.93 | doc/attempts-gatedrive.md (commit 3bf0347, 6.4u unit) |
+| 3a | ladder unit 4.2u/12u (dropped: out of regulation at fast_hot 20 uA) | 0.94 / 2.23 / 4.22 | -41.2 | 7.74 | doc/attempts-ladder.md |
+| 3b | ladder unit 5.76u/12.8u, on the mismatch model's bound | 1.90 / 3.58 / 5.86 | -38.7 | 6.29 | doc/attempts-ladder.md (commit ae6614b) |
+| 3b+2 | 3b and 2 together (commit c00681e; not kept) | 0.58 / 2.50 / 10.10 (slow_cold 1.09 / 2.98 / 4.50, fast_hot 0.26 / 2.54 / 12.64) | -60.3 (slow_cold -52.8, fast_hot -51.7) | 8.75 | runs m2_sine_{typ,slow_cold,fast_hot}, m2_ac_typ; CI's whole run at 2c9108a: dnl 0.786 LSB at fast_hot (sample 11), over its 0.75 limit |
+| now | 2 on the 6.4u/12.8u unit (commit bd2bd8e) | 1.01 / 3.01 / 9.29 (slow_cold 1.47 / 3.49 / 2.53, fast_hot 0.69 / 3.10 / 12.25) | **-59.6** (slow_cold -51.3, fast_hot -51.2) | see CI | runs m3_sine_{typ,slow_cold,fast_hot} |
+
+The mismatch model's figure at slow_cold (`OMP_NUM_THREADS=1 python3 -m hlw.mismatch`, 10 uA,
+90th percentile of the worst of 30 samples; the model has no gate drive, so attempt 2 keeps the
+ladder's figure): attempts 1 and 2 (unit 6.4u/12.8u) INL 0.57, DNL 0.72 LSB; attempt 3a (4.2u/12u)
+front point of the bound's first scan, M 0.963; attempt 3b and now (5.76u/12.8u) INL 0.58, DNL
+0.71 LSB (limits 1.0 and 0.75; doc/attempts-gatedrive.md, doc/attempts-ladder.md).
+
+Why 3b was not kept: with the 5.76u unit vg sits higher, and at fast_hot the switch units'
+gate tunnelling (about 2 nA a unit) adds a current to each leg's line whatever the code, which
+reads as bit weights of 2^j - 0.06 LSB and a systematic DNL of 0.52 LSB at the major carry (dc,
+fast_hot, nominal, c00681e), against 0.42 with the 6.4u unit (bd2bd8e); with mismatch the worst
+of 30 samples went past the dnl row. With the gate drive the 6.4u unit is also the better one
+at 1 MHz (code 255 at slow_cold 2.53 against 4.50 LSB).
+
+Result: thd met at the three corners and bandwidth met; amplitude missed after three attempts
+(pending). The bound (doc/notes-ladderpoint.md, doc/plots/ladder_bound.png): over 226 ladder
+units the mismatch model finds none with a 1 MHz error of 1 LSB or less whose INL and DNL (90th
+percentile of the worst of 30 samples, every corner) stay within their rows: 1.26 times the
+mismatch budget at least, 1.51 times with vg's range at fast_hot 20 uA. The gate drive moves the
+error between codes (a common drive nulls code 200's distortion and over-drives code 255, while
+codes 32 and 128 hardly move), so it does not close the amplitude row either. The source's
+10 MOhm and 0.5 pF take 0.4 LSB at code 255 through the pin's 164 mVpp swing (design review
+R10).
+
+## gain_flatness (<= 1.5 %)
+
+| # | change | figures | record |
+|---|---|---|---|
+| 0 | first cut: vin from a resistor's sheet value | slow_cold 2.08 % | doc/attempts-regulator.md |
+| 1 | vin and vx from a bandgap current through rhigh ratios | slow_cold 1.38 %, fast_hot 1.15 % | doc/attempts-regulator.md |
+| 2, 3 | resistors as single pieces; final regulator | 1.06 / 1.38 / 1.14 % (typ / slow_cold / fast_hot) | doc/attempts-regulator.md |
+| 3b+2 | with the 5.76u unit and the gate drive (c00681e, not kept) | 0.99 / 1.34 / 0.99 % | runs m2_ratio_{typ,slow_cold,fast_hot} |
+| now | the 6.4u unit with the gate drive (bd2bd8e) | CI's whole run (README) | |
+
+Met at every corner.
+
+## function_range (<= 1 LSB at 0.2 and 20 uA), inl_range and dnl_range (the dc rows at 0.2 and 20 uA)
+
+| # | change | figures | record |
+|---|---|---|---|
+| 0 | d9af196 | func 0.2 uA 1.22 LSB; dc 0.2 uA nominal INL 1.07, DNL 2.15 | design notes, "dc bench" |
+| 1 | ladder unit 5.76u/12.8u (attempt 3b above) | func 0.2 uA 1.12, slow_cold 3.15; fast_hot 20 uA 1.27 | doc/attempts-ladder.md |
+| 2 | the ladder's drop lowered to about 0.08 V below 2 uA (cause: channel-length modulation below threshold on the line-side switches) | func 0.2 uA 0.965; dc (study) nominal INL 0.23, DNL 0.45 | doc/attempts-lowcurrent.md, attempt 3 |
+| 3 | 2 with the conveyor's cancel cascode held at the line's potential, with a start-up | func 0.2 uA 1.38 / 3.58 / 1.25 (typ / slow_cold / fast_hot); dc at 0.2 uA refused by the settle check | doc/attempts-lowcurrent.md, attempts 5 and 6 (not taken: doc/attempts/lowcurrent.patch) |
+| 3b+2 | c00681e (not kept) | func 0.2 uA 1.61 / 1.89 / 2.07, fast_hot 20 uA 1.31; dc 0.2 uA with 8 samples INL to 1.71, DNL to 2.93 (CI at 2c9108a) | runs m2_func_* |
+| now | bd2bd8e | func 0.2 uA 1.71 typical (gate-drive record), 2.05 fast_hot; fast_hot 20 uA 1.08 | run m3_func_fast_hot; CI |
+
+Missed after three attempts (pending). The mismatch model puts inl_range and dnl_range out of
+reach at 0.2 uA within the area budget even without the nominal error.
+
+## Runs of the current design (commit bd2bd8e)
+
+`signoff sim signoff/hacladderweight.toml BENCH --corner C --samples 0 --out build/signoff/m3_BENCH_C`:
+sine (above); dc fast_hot nominal INL / DNL 0.260 / 0.425 LSB; func fast_hot 0.61 / 2.05 / 1.08
+LSB at 10 / 0.2 / 20 uA. The gate-drive record (doc/attempts-gatedrive.md, same netlist as
+commit 3bf0347) holds func, stab, ac and idd of this design at typical; CI's whole run holds
+every row at every corner (README).
+
+Runs named m2_BENCH_C were made the same way at commit c00681e (`--out build/signoff/m2_BENCH_C`):
+besides the sine, ac and ratio figures above, stab typ pm_conveyor 79.6 / 71.0 deg and
+pm_regulator 85.2 / 81.1 deg at 0.2 / 20 uA; func typ 0.33 / 1.61 / 0.27 LSB, slow_cold 0.16 /
+1.89 / 0.17, fast_hot 0.68 / 2.07 / 1.31 at 10 / 0.2 / 20 uA; idd 56.2 uA; dc nominal INL / DNL
+0.042 / 0.069 (typ), 0.079 / 0.157 (slow_cold), 0.326 / 0.524 LSB (fast_hot).
