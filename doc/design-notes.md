@@ -434,3 +434,48 @@ these (moved from the comments).
   current; while b crosses the switching point, the current (the crowbar drawn from the vg rail,
   tens of nA) stays below what the regulator's output supplies. It discharges a switch gate
   (about 0.8 pF) in about 2 us.
+
+## DNL at the corners with mismatch (third round)
+
+CI's whole run at commit 8f734de (6.4u/12.8u unit with the gate drive) put 88 of the 90 dnl
+samples within 0.75 LSB and two past it: slow_cold sample 23, 0.898 LSB, and fast_hot sample 5,
+0.807 LSB, both at the major carry (127 to 128). Means over 30 samples: 0.20 (typical), 0.30
+(slow_cold), 0.43 LSB (fast_hot).
+- slow_cold sample 23 is the ladder's mismatch: its MSB weight reads 127.58 LSB (0.33 % low)
+  while the lower bits sit within 0.1 LSB of theirs. The mismatch model put the 90th percentile
+  of the worst of 30 at slow_cold at 0.72 LSB against the 0.75 limit (doc/notes-ladderpoint.md):
+  the unit sits on the bound, and this run drew a worse set than the 90th percentile.
+- fast_hot carries a systematic 0.42 LSB (nominal, `signoff sim ... dc --corner fast_hot
+  --samples 0` at bd2bd8e: bit weights 2^j - 0.06 LSB up to the MSB's +0.26). The on switch of
+  each leg passes its gate's tunnelling current (about 2 nA at 85 C) into the line it is on,
+  whatever the bit's weight. A study with a dummy unit per switch, gated alike and tied to the
+  other line (so that each line gets one leg's gate current whatever the code), lowered the
+  nominal DNL to 0.32 and INL from 0.26 to 0.19 LSB (worktree on 8f734de, `--out
+  build/signoff/tc1`, not committed): tunnelling is about a quarter of it and the rest is
+  not traced. The dummies are no fix: they would hang about 5 pF more from vg's swing onto the
+  lines at 1 MHz. A unit with less gate area has a higher vg and more tunnelling (the 5.76u
+  unit: 0.52 LSB nominal, 0.786 worst of 30).
+The row stands in signoff/pending with these figures; no attempt aimed at it yet.
+
+## ratio bench at fast_hot (third round)
+
+With the gate drive the ratio bench's operating point at Iin = 0.356 uA, fast_hot, needs
+ngspice's transient fallback after gmin and source stepping fail (CI's whole run at 8f734de,
+run.log of ratio/fast_hot); the post refuses such a point, so gain_flatness has no figure at
+fast_hot. A staircase of Iin in time (20 us ramps, 4 ms plateaus, as the dc bench) stopped with
+"Timestep too small" at its first step at typical and fast_hot, with reltol 1e-4 or 1e-3 and
+with or without truncation-error control (worktree on 8f734de, `--out build/signoff/rt_C`, not
+committed). Open (signoff/pending).
+
+## Crossings (third round)
+
+`make crossings` at 8f734de (doc/runs/crossings.txt): func, stab and driver_leak at six
+crossings of the ranges (slow and cold at 1.32 V; fast and hot at 1.08 V; slow and hot at
+1.08 V; fast and cold at 1.32 V; slow transistors with fast passives, cold; fast transistors
+with slow passives, hot). Every block works at five of them: function (10 uA) at most 0.76 LSB,
+pm_conveyor at least 65.4 deg, pm_regulator at least 66.4 deg, the on gap at most 0.017 mV;
+function_range is missed at 0.2 uA at each, as at the sign-off corners. At fast transistors,
+85 C and 1.08 V the regulator leaves regulation at 20 uA: its loop gain is 0.80 at 0.1 Hz (no
+crossover to judge) and func reads 1.02 LSB there. vg would have to rise past what the
+regulator's follower reaches with the ladder's gate tunnelling current at 85 C (the same wall
+that the ladder's bound meets, doc/notes-ladderpoint.md). Listed in signoff/pending; not mended.
