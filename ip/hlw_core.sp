@@ -1,10 +1,5 @@
-* hlw_core: the weight cell's blocks, wired; every feedback loop's break point is a pair of ports
-* so that the stability bench can put its probe there. hlw_cell ties each pair into one net.
-*   gaa/gca: conveyor A's amplifier output / cascode gate; gab/gcb: conveyor B's.
-*   vgr/vgl: the regulator's output / the ladder's gates, the drivers' vg rail and the regulator's
-*   own vg sense (replica and clamp), so that every loop through vg is in the break; the gate
-*   drive's capacitor is on vgr, so its loop (vg, ladder, n0, follower) is in the break too.
-* Pins: iin (the ladder's input node n0), iout/ioutb (outputs), iref (10 uA in), b7..b0, vdd, vss.
+* hlw_core: the weight cell's blocks, wired, with each feedback loop's break point as a port pair
+* (gaa/gca, gab/gcb, vgr/vgl; design notes, "Whole cell") that hlw_cell ties into one net.
 .subckt hlw_core iin iout ioutb iref b7 b6 b5 b4 b3 b2 b1 b0 vdd vss gaa gca gab gcb vgr vgl
 xlad iin xo xb vgl s7 s6 s5 s4 s3 s2 s1 s0 sb7 sb6 sb5 sb4 sb3 sb2 sb1 sb0 vss hlw_ladder
 xd7 b7 s7 sb7 vgl vdd vss hlw_driver

@@ -14,10 +14,11 @@ ladder's operating point"; the bound in `doc/notes-ladderpoint.md`).
 Potentials inside the cell:
 - **vin**: the input node's set point, 0.14 V (a bandgap current through ratios of one rhigh unit);
   the input pin `iin` is the ladder's input node n0 and sits at vin. Above about 15 uA a clamp
-  lowers it (to about 0.07 V at 20 uA) so that vg stays within its range.
+  lowers it (to about 0.07 V at 20 uA: vin_err_mv 67.8, ratio typ, CI at 8f734de) so that vg
+  stays within its range.
 - **vx**: the lines' potential, 0.34 V, made the same way; the ladder's drop is vx − vin.
 - **vg**: the ladder's common gate and the bit drivers' rail, set by the regulator so that n0 sits
-  at vin: about 0.35 V at 0.2 uA and 0.82 V at 20 uA (typical).
+  at vin: 0.35 V at 0.2 uA and 0.78 V at 20 uA (vg_lo, vg_hi of ratio typ, CI at 8f734de).
 
 | pin | direction | what |
 |---|---|---|
@@ -98,7 +99,8 @@ extraction, SIGNOFF PASS):
 <!-- end of generated table -->
 
 Ladder area 6035 um² (`signoff run signoff/hlw_ladder.toml`, figure hlw_ladder.area_um2). The
-other blocks are not drawn. Supply current at typical 55.4 uA of the 140 uA limit.
+other blocks are not drawn. Supply current at typical 55.4 uA of the 140 uA limit (idd typ, same
+run, schematic).
 
 ## Tools the project needs
 

@@ -280,6 +280,11 @@ was drawn or extracted.
 
 ## Whole cell (first cut)
 
+hlw_core's loop breaks: gaa/gca are conveyor A's amplifier output and cascode gate, gab/gcb
+conveyor B's; vgr is the regulator's output and vgl the ladder's gates, the drivers' vg rail and
+the regulator's own vg sense (replica and clamp), so that every loop through vg is in the break;
+the gate drive's capacitor is on vgr, so its loop (vg, ladder, n0, follower) is in the break too.
+
 Runs: `signoff sim signoff/hacladderweight.toml BENCH --corner C` on the blocks above, first at
 typical while the cell was put together, then at each corner (the README's table names the
 commits). Schematic only.
@@ -479,3 +484,10 @@ function_range is missed at 0.2 uA at each, as at the sign-off corners. At fast 
 crossover to judge) and func reads 1.02 LSB there. vg would have to rise past what the
 regulator's follower reaches with the ladder's gate tunnelling current at 85 C (the same wall
 that the ladder's bound meets, doc/notes-ladderpoint.md). Listed in signoff/pending; not mended.
+
+## Bench posts without the fallback check (third round)
+
+Only the dc post refused an operating point that ngspice had solved by its transient fallback;
+the ratio, sine, ac, stab, idd and ladder posts read such points as good (cause: the check was
+written for the dc sweep alone). Fix: every post of a bench that solves an operating point
+refuses one (commit 3ef3005). It is what now leaves gain_flatness without a figure at fast_hot.

@@ -1,5 +1,8 @@
 # Ladder unit on the bound: notes
 
+Not kept: with the gate drive this unit missed dnl at fast_hot over 30 samples (0.786 LSB, CI at
+2c9108a) and was no better at 1 MHz; the cell's unit is 6.4u/12.8u again (doc/attempts.md).
+
 The third attempt at the 1 MHz rows (amplitude, thd) from the ladder's unit: the bound that the
 mismatch model finds between matching and stored charge, the unit chosen on it, the whole-cell
 figures, and the design failures met (cause, fix). Runs are listed in the ladder attempts
@@ -41,7 +44,7 @@ What the scan shows:
   Without the tunnelling wall it would run to 1.8u/12u (E 1.82, M 0.942), whose vg is out of
   any supply's reach at 20 uA.
 
-## The chosen unit: 5.76u/12.8u (W/L 0.45, WL 73.7 um^2), dV 0.2 V
+## The unit chosen on the bound (tried, not kept): 5.76u/12.8u (W/L 0.45, WL 73.7 um^2), dV 0.2 V
 
 From `python3 -m hlw.ladder_bound point 5.76 12.8 0.2` (doc/runs/ladder_point.txt; 30,000
 samples, seed 1, sigma(delta) 0.3 mV):
