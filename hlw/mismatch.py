@@ -69,7 +69,8 @@ LAWS = {
 # Operating point of the ladder (the design notes, "Operating point"): input potential vin,
 # drop dv = vx - vin, the conveyors' line offset sigma(delta), and how many of the top
 # sections build each unit as a 2x2 group of units.
-OPERATING_POINT = {"vin": 0.14, "dv": 0.20, "sigma_delta": 0.3e-3, "grouped": 0, "iin": 10e-6}
+OPERATING_POINT = {"vin": 0.14, "dv": 0.20, "sigma_delta": 0.3e-3, "grouped": 3, "iin": 10e-6}
+# grouped = 3: the tapered ladder of ip/hlw_ladder.sp, 2x2 groups of its base device in sections 0 to 2
 
 
 def _finite(*values):
@@ -237,13 +238,23 @@ class Ladder:
         return u, i0, float(out @ i0), d_iout_d_j, float(d_iout_d_uxo)
 
     def levels(self, i_f, i_r):
-        """(i_s, i_d) of every device from the nominal network at code 255 (which puts every
-        node at its Eq. 3.5 to 3.7 level; the potentials do not depend on the code)."""
-        u = self.response(CODES - 1)[0]
-        pot = lambda n: 0.0 if n in ("xo", "xb") else u[self.index[n]]
-        i_s = np.array([i_r + (i_f - i_r) * pot(dev.s) for dev in self.devices])
-        i_d = np.array([i_r + (i_f - i_r) * pot(dev.d) for dev in self.devices])
-        return i_s, i_d
+        """(i_s, i_d) of every device from the nominal network at a code at which it conducts:
+        code 255 (which puts every node at its Eq. 3.5 to 3.7 level; those potentials do not
+        depend on the code), and code 0 for the switches to xb. The inner nodes of a grouped
+        switch sit at their levels only while the group conducts (at code 255 a group to xb
+        is off and its inner nodes float)."""
+        on_full = self.on(CODES - 1)
+        u_full, u_zero = self.response(CODES - 1)[0], self.response(0)[0]
+
+        def pot(n, u):
+            return 0.0 if n in ("xo", "xb") else u[self.index[n]]
+
+        i_s, i_d = [], []
+        for j, dev in enumerate(self.devices):
+            u = u_full if on_full[j] or dev.switch == "off" else u_zero
+            i_s.append(i_r + (i_f - i_r) * pot(dev.s, u))
+            i_d.append(i_r + (i_f - i_r) * pot(dev.d, u))
+        return np.array(i_s), np.array(i_d)
 
 
 @dataclass
@@ -523,8 +534,9 @@ def gate_levels(point, vin):
 
 CANDIDATES = {
     "first cut": {"w": 8.0, "l": 8.0, "dv": 0.20, "vin": 0.14, "grouped": 0},
-    "second cut (chosen)": {"w": 6.4, "l": 12.8, "dv": 0.20, "vin": 0.14, "grouped": 0},
+    "second cut": {"w": 6.4, "l": 12.8, "dv": 0.20, "vin": 0.14, "grouped": 0},
     "on the bound (tried, not kept)": {"w": 5.76, "l": 12.8, "dv": 0.20, "vin": 0.14, "grouped": 0},
+    "tapered (chosen)": {"w": 3.6, "l": 6.4, "dv": 0.20, "vin": 0.14, "grouped": 3},
 }
 LIMITS = {"inl_p90": 0.7, "dnl_p90": 0.72, "pole_mhz": 15.0, "vg_max": 1.08 - 0.2, "vg_min": 0.25}
 

@@ -65,6 +65,11 @@ def unit_size(netlist):
                 body[1])}
             if len(sizes) != 1:
                 raise BenchError(f"hlw_ladder in {path} has units of {len(sizes)} sizes; the model takes one")
+            count = len(re.findall(r"(?im)^x\S*\s.*\bsg13_lv_nmos\b", body[1]))
+            want = len(mismatch.Ladder(mismatch.OPERATING_POINT["grouped"]).devices)
+            if count != want:
+                raise BenchError(f"hlw_ladder in {path} has {count} devices; the model's ladder "
+                                 f"(2x2 groups in {mismatch.OPERATING_POINT['grouped']} sections) has {want}")
             return sizes.pop()
     raise BenchError("no hlw_ladder subcircuit found to read the unit size from")
 

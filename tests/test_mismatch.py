@@ -127,6 +127,23 @@ def test_zero_mismatch_is_exactly_linear():
         assert np.max(np.abs(mm.end_point_inl(common))) < 1e-9
 
 
+def test_grouped_switches_to_xb_sit_at_their_conducting_levels():
+    """A 2x2 group acts as one unit of four times the area (Section 3.2): its sub-devices split the
+    unit's level range, for the switches to xb too, whose inner nodes float at code 255."""
+    ladder = mm.Ladder(3)
+    i_s, i_d = ladder.levels(100.0, 5.0)
+    level = {dev.name: (s, d) for dev, s, d in zip(ladder.devices, i_s, i_d)}
+    for k in range(3):
+        for part in ("p1", "p2", "q1", "q2"):
+            assert level[f"SB{k}.{part}"] == pytest.approx(level[f"SO{k}.{part}"], rel=1e-12)
+        assert level[f"SB{k}.p2"][1] == pytest.approx(5.0, rel=1e-12)
+    # a ladder grouped in every section matches one of single units of four times the area
+    grouped = mm.inl_dnl_sigma(mm.Point(UNIT, LAW, 2.0, 4.0, 10e-6, 0.2, 0.0, 8))
+    flat = mm.inl_dnl_sigma(mm.Point(UNIT, LAW, 4.0, 8.0, 10e-6, 0.2, 0.0, 0))
+    assert grouped["dnl_units"] == pytest.approx(flat["dnl_units"], rel=2e-3)
+    assert grouped["inl_units"] == pytest.approx(flat["inl_units"], rel=2e-3)
+
+
 def _planted(name, eps=0.01):
     ladder = mm.Ladder(0)
     errors = np.zeros(len(ladder.devices))
