@@ -67,9 +67,10 @@ figures. "Not covered yet" is written where no run covers a finding.
      - vin and vx from a bandgap current through ratios of one rhigh unit (sheet value and
        drift cancel).
      - ``ratio`` prints vin_err_mv at every corner; row ``gain_flatness``.
-     - gain_flatness 1.01 % typical, 1.37 % slow_cold (CI at 8f734de), met; at fast_hot no
-       figure (an operating point by ngspice's fallback, refused), pending. vin_err_mv 67.8 at
-       typical is the clamp's intended lowering at 20 uA.
+     - gain_flatness 1.01 % typical, 1.37 % slow_cold (CI at 8f734de), met; at fast_hot 0.96 %
+       with the ratio bench as one dc sweep (``signoff sim ... ratio --corner fast_hot --samples
+       0``, commit 6eef17f), met. vin_err_mv 67.8 at typical is the clamp's intended lowering at
+       20 uA.
    * - R6 off-switch leakage against the on gate
      - At fast_hot, 0.2 uA, vg near 0.15 to 0.25 V: off/on current ratio up to 2 %; a leaky
        vg-rail inverter holds an on gate below vg.
@@ -94,9 +95,10 @@ figures. "Not covered yet" is written where no run covers a finding.
      - Top sections' units kept whole (the ladder unit's area was raised instead).
      - ``make ratio-mc``: ``ratio`` on 30 samples at typical, outside CI, recorded in
        doc/runs/ratio_mc.txt.
-     - At 8f734de: 28 samples with a figure, gain flatness 0.15 to 1.68 % (median 0.89 %), four
-       over the 1.5 % of gain_flatness; two samples without one (operating point by ngspice's
-       fallback). The finding holds: mismatch moves the ratio over the range. Not fixed.
+     - At 3a32963 (the ratio bench as one dc sweep): all 30 samples with a figure, gain
+       flatness 0.15 to 1.68 % (median 0.85 %), four over the 1.5 % of gain_flatness (at
+       8f734de 28 samples had a figure; two needed ngspice's fallback). The finding holds:
+       mismatch moves the ratio over the range. Not fixed.
    * - R9 X-node and offset budgets
      - 300 to 600 um² input pairs put 1.5 to 4 pF on each line; the 40 MHz X pole was out of
        reach.

@@ -69,8 +69,7 @@ LAWS = {
 # Operating point of the ladder (the design notes, "Operating point"): input potential vin,
 # drop dv = vx - vin, the conveyors' line offset sigma(delta), and how many of the top
 # sections build each unit as a 2x2 group of units.
-OPERATING_POINT = {"vin": 0.14, "dv": 0.20, "sigma_delta": 0.3e-3, "grouped": 3, "iin": 10e-6}
-# grouped = 3: the tapered ladder of ip/hlw_ladder.sp, 2x2 groups of its base device in sections 0 to 2
+OPERATING_POINT = {"vin": 0.14, "dv": 0.20, "sigma_delta": 0.3e-3, "grouped": 0, "iin": 10e-6}
 
 
 def _finite(*values):
@@ -534,9 +533,9 @@ def gate_levels(point, vin):
 
 CANDIDATES = {
     "first cut": {"w": 8.0, "l": 8.0, "dv": 0.20, "vin": 0.14, "grouped": 0},
-    "second cut": {"w": 6.4, "l": 12.8, "dv": 0.20, "vin": 0.14, "grouped": 0},
+    "second cut (chosen)": {"w": 6.4, "l": 12.8, "dv": 0.20, "vin": 0.14, "grouped": 0},
     "on the bound (tried, not kept)": {"w": 5.76, "l": 12.8, "dv": 0.20, "vin": 0.14, "grouped": 0},
-    "tapered (chosen)": {"w": 3.6, "l": 6.4, "dv": 0.20, "vin": 0.14, "grouped": 3},
+    "tapered (tried, not kept)": {"w": 3.6, "l": 6.4, "dv": 0.20, "vin": 0.14, "grouped": 3},
 }
 LIMITS = {"inl_p90": 0.7, "dnl_p90": 0.72, "pole_mhz": 15.0, "vg_max": 1.08 - 0.2, "vg_min": 0.25}
 

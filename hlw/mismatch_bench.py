@@ -65,7 +65,9 @@ def unit_size(netlist):
                 body[1])}
             if len(sizes) != 1:
                 raise BenchError(f"hlw_ladder in {path} has units of {len(sizes)} sizes; the model takes one")
-            count = len(re.findall(r"(?im)^x\S*\s.*\bsg13_lv_nmos\b", body[1]))
+            # devices of the ladder; a drawn ladder's dummies (drain, gate and source on one net) aside
+            count = sum(1 for d, g, s in re.findall(r"(?im)^x\S*\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+\s+sg13_lv_nmos\b", body[1])
+                        if not d == g == s)
             want = len(mismatch.Ladder(mismatch.OPERATING_POINT["grouped"]).devices)
             if count != want:
                 raise BenchError(f"hlw_ladder in {path} has {count} devices; the model's ladder "

@@ -256,9 +256,14 @@ def test_transfer_charge_slows_and_hiz_gate_helps_at_full_scale():
 
 def test_unit_size_is_read_from_the_ladder(tmp_path):
     cell = tmp_path / "cells.spice"
+    units = "".join(f"X{k} d{k} vg s{k} vss sg13_lv_nmos w=6u l=9u\n" for k in range(34))
+    dummies = "X99 vss vss vss vss sg13_lv_nmos w=6u l=9u\n"   # a drawn ladder's dummy: not counted
     cell.write_text(".subckt other a b\nX1 a b a b sg13_lv_nmos w=1u l=1u\n.ends\n"
-                    ".subckt hlw_ladder n0 xo xb vg vss\nXV0 a0 vg n0 vss sg13_lv_nmos w=6u l=9u\n"
+                    ".subckt hlw_ladder n0 xo xb vg vss\n" + units + dummies +
                     "XM0 n1 vg n0 vss sg13_lv_nmos w=6u l=9u   $ series\n.ends hlw_ladder\n")
+    with pytest.raises(bench.BenchError, match="35 devices"):   # one more than the model's 34
+        bench.unit_size(cell)
+    cell.write_text(".subckt hlw_ladder n0 xo xb vg vss\n" + units + dummies + ".ends hlw_ladder\n")
     assert bench.unit_size(cell) == (6.0, 9.0)
     cell.write_text(".subckt hlw_ladder n0 vg vss\nXV0 a vg n0 vss sg13_lv_nmos w=6u l=9u\n"
                     "XV1 b vg n0 vss sg13_lv_nmos w=4u l=9u\n.ends\n")

@@ -83,9 +83,11 @@ whole-cell bench is the drawn one, extracted with its capacitance. The table is 
 | function_range | <= 1 | LSB | 1.714 | 2.051 (fast_hot iin=2e-07) | missed | schematic | CI 8f734de |
 <!-- end of generated table -->
 
-gain_flatness has no figure in the table because its fast_hot run failed (the operating point at
-0.356 uA fell back to ngspice's transient solve, which the bench refuses); its typical and
-slow_cold runs read 1.01 % and 1.37 % (met). inl_range, dnl_range and function_range are the
+gain_flatness has no figure in the table because its fast_hot run in that CI run failed (the
+operating point at 0.356 uA fell back to ngspice's transient solve, which the bench refuses).
+The ratio bench is now one dc sweep in which each point starts from the last: 1.01 % (typ),
+1.37 % (slow_cold) and 0.96 % (fast_hot), met, from `signoff sim signoff/hacladderweight.toml
+ratio --corner C --samples 0` at commit 6eef17f. inl_range, dnl_range and function_range are the
 project's own rows (linearity over the whole input range).
 
 The drawn ladder alone (`signoff/hlw_ladder.toml`, same run: DRC clean, LVS match, capacitance

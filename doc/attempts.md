@@ -49,9 +49,35 @@ R10).
 | 1 | vin and vx from a bandgap current through rhigh ratios | slow_cold 1.38 %, fast_hot 1.15 % | doc/attempts-regulator.md |
 | 2, 3 | resistors as single pieces; final regulator | 1.06 / 1.38 / 1.14 % (typ / slow_cold / fast_hot) | doc/attempts-regulator.md |
 | 3b+2 | with the 5.76u unit and the gate drive (c00681e, not kept) | 0.99 / 1.34 / 0.99 % | runs m2_ratio_{typ,slow_cold,fast_hot} |
-| now | the 6.4u unit with the gate drive (bd2bd8e) | CI's whole run (README) | |
+| now | the 6.4u unit with the gate drive (bd2bd8e); the ratio bench as one dc sweep (6eef17f) | 1.01 / 1.37 / 0.96 % | `signoff sim ... ratio --corner C --samples 0` with the deck of 6eef17f (design notes, "ratio bench: one dc sweep") |
 
-Met at every corner.
+Met at every corner. (CI's whole run at 8f734de had no fast_hot figure: its operating point at
+0.356 uA needed ngspice's transient fallback, which the post refuses; the bench now sweeps.)
+
+## dnl (<= 0.75 LSB, worst of the 30-sample run at each corner)
+
+Missed at two of 90 samples in CI's whole run at 8f734de: 0.898 LSB at slow_cold (sample 23:
+the MSB weight 0.33 % low, mismatch) and 0.807 at fast_hot (sample 5; 0.42 LSB of it systematic).
+The systematic part is the units' gate tunnelling at 85 C (design notes, "Gate current at
+fast_hot, traced"): ladder alone, nominal, fast_hot DNL 0.464 LSB, 0.034 with the kit's gate
+current switched off. Figures are nominal unless named; "model p90" is the mismatch model's 90th
+percentile of the worst of 30 samples at slow_cold, 10 uA (`hlw.mismatch`, with the fix for
+groups of the fourth round).
+
+| # | change | figures | record |
+|---|---|---|---|
+| 0 | 6.4u/12.8u unit with the gate drive (bd2bd8e) | ladder alone DNL 0.061 / 0.176 / 0.464 LSB (typ / slow_cold / fast_hot); whole-cell dc fast_hot 0.425; model p90 DNL 0.72, INL 0.57; CI 8f734de worst of 30: 0.48 / 0.898 / 0.807 | design notes, "DNL at the corners with mismatch" |
+| 1 | a dummy unit beside each switch, gated alike and tied to the other line, so that each line takes one leg's gate current whatever the code | whole-cell dc fast_hot 0.32 LSB (INL 0.19); the dummies hang about 5 pF more from vg onto the lines at 1 MHz; not kept | same section (`--out build/signoff/tc1`, worktree on 8f734de) |
+| 2 | tapered ladder: one 3.6u/6.4u base device, 2x2 groups in sections 0 to 2, single devices below (less gate area where mismatch hardly counts) | ladder alone DNL 0.045 / 0.032 / 0.229; model p90 DNL 0.73, INL 0.61; drawn, DRC and LVS clean, 4273.5 um^2; but bandwidth 3.97 MHz at slow_cold (extracted; limit 5) and no gate drive found that meets bandwidth and THD together; the dc staircase stops at bit 5's first edge; not kept | design notes, "Tapered ladder (tried, not kept)"; doc/attempts/taper.patch |
+| 3 | the MSB section as 2x2 groups of the unit (four times the area at the major carry's split) | model p90 DNL 0.49 (typ 0.39, fast_hot 0.36); gate-current model 0.34 at fast_hot; bandwidth 2.77 MHz typ, 2.25 slow_cold (schematic); not kept | design notes, "MSB section in 2x2 groups (tried, not kept)" |
+
+Missed after three attempts (pending). The bound: the mismatch model puts the 6.4u/12.8u unit
+at a 90th percentile of 0.72 LSB against 0.75 at slow_cold, so about one 30-sample run in ten
+misses there, and the gate current adds about 0.4 LSB at fast_hot that grows with the gate area
+that matching needs. Each lever that cuts either (more area at the MSB split; less area in the
+low legs) moves channel charge or stack nodes where the 1 MHz rows have no margin left
+(bandwidth 5.88 MHz at its worst corner, thd -51.2 dBc). Over 226 ladder units the bound's scan
+found none that meets the static and 1 MHz rows together (the amplitude section above).
 
 ## function_range (<= 1 LSB at 0.2 and 20 uA), inl_range and dnl_range (the dc rows at 0.2 and 20 uA)
 

@@ -456,11 +456,12 @@ samples within 0.75 LSB and two past it: slow_cold sample 23, 0.898 LSB, and fas
   whatever the bit's weight. A study with a dummy unit per switch, gated alike and tied to the
   other line (so that each line gets one leg's gate current whatever the code), lowered the
   nominal DNL to 0.32 and INL from 0.26 to 0.19 LSB (worktree on 8f734de, `--out
-  build/signoff/tc1`, not committed): tunnelling is about a quarter of it and the rest is
-  not traced. The dummies are no fix: they would hang about 5 pF more from vg's swing onto the
+  build/signoff/tc1`, not committed). The rest is the gate current of the other units (fourth
+  round, "Gate current at fast_hot, traced"). The dummies are no fix: they would hang about 5 pF more from vg's swing onto the
   lines at 1 MHz. A unit with less gate area has a higher vg and more tunnelling (the 5.76u
   unit: 0.52 LSB nominal, 0.786 worst of 30).
-The row stands in signoff/pending with these figures; no attempt aimed at it yet.
+The row stands in signoff/pending with these figures; the attempts at it are in the fourth
+round and doc/attempts.md.
 
 ## ratio bench at fast_hot (third round)
 
@@ -470,7 +471,7 @@ run.log of ratio/fast_hot); the post refuses such a point, so gain_flatness has 
 fast_hot. A staircase of Iin in time (20 us ramps, 4 ms plateaus, as the dc bench) stopped with
 "Timestep too small" at its first step at typical and fast_hot, with reltol 1e-4 or 1e-3 and
 with or without truncation-error control (worktree on 8f734de, `--out build/signoff/rt_C`, not
-committed). Open (signoff/pending).
+committed). Mended in the fourth round ("ratio bench: one dc sweep").
 
 ## Crossings (third round)
 
@@ -490,4 +491,96 @@ that the ladder's bound meets, doc/notes-ladderpoint.md). Listed in signoff/pend
 Only the dc post refused an operating point that ngspice had solved by its transient fallback;
 the ratio, sine, ac, stab, idd and ladder posts read such points as good (cause: the check was
 written for the dc sweep alone). Fix: every post of a bench that solves an operating point
-refuses one (commit 3ef3005). It is what now leaves gain_flatness without a figure at fast_hot.
+refuses one (commit 3ef3005). It is what left gain_flatness without a figure at fast_hot until
+the ratio bench became one dc sweep (fourth round).
+
+## ratio bench: one dc sweep (fourth round)
+
+Cause of the missing fast_hot figure: each of the bench's 18 points was a fresh operating point
+(`op` after `alter`), and at 0.356 uA, fast_hot, Newton, gmin and source stepping all failed from
+scratch. Fix: one `dc` sweep of a point index from 20 uA down to 0.2 uA, the current set by a
+table (`pwl`) of the index, so that each point starts from the last point's solution; the
+fixture's own source is set to 0 A and the swept source sits beside it with the same sense. The
+record and the post are unchanged. `signoff sim signoff/hacladderweight.toml ratio --corner C
+--samples 0` with this deck (commit 6eef17f): gain_flatness 1.01 % (typ), 1.37 % (slow_cold),
+0.96 % (fast_hot), no point by the transient fallback; typ and slow_cold read as before (1.01
+and 1.37 % in CI's whole run at 8f734de). A first version named the vector of the swept
+current `iin` before reading `v(iin)`, so vin_err_mv read 140 mV; the node's potential is now
+read first.
+
+## Gate current at fast_hot, traced (fourth round)
+
+The ladder alone at fast_hot, nominal (`signoff sim signoff/hlw_ladder.toml ladder --corner
+fast_hot --samples 0`, commit 4b22441, extracted ladder): INL 0.283, DNL 0.464 LSB, Iout + Ioutb
+0.307 % above Iin. The same deck run by hand on copies of the kit's model files with one PSP
+switch turned off (study only, nothing committed): gate current off (swigate = 0) gives INL
+0.017 and DNL 0.034 LSB and a sum error of 0.0001 %; junction currents off (swjuncap = 0) or
+GIDL off (swgidl = 0) change nothing. So the whole systematic error at fast_hot is the units'
+gate tunnelling: 30.7 nA over the 26 conducting units, about 1.2 nA an 82 um^2 unit at vg =
+0.73 V, 85 C, and next to none from an off switch. A linear model of it (the mismatch model's
+ladder with 0.9 nA entering each conducting unit's channel, half at each end; study script, not
+committed) gives DNL 0.39 and INL 0.26 LSB, and 0.32 LSB
+with the switch dummies of the third round (simulated 0.32). Every leg receives about the same
+current whatever its weight, so the error is a count of the bits that are on, and the major
+carry (one bit against seven) takes the most. Levers: less gate area in the low legs (their
+mismatch hardly counts), lower vg (the kit's oxide tunnels about twice as much per 0.1 V), or
+more current per unit of gate area (Iin is the specification's).
+
+## Tapered ladder (tried, not kept; fourth round)
+
+Change: every device of the ladder one base device, 3.6u/6.4u; in sections 0 to 2 (legs of 128,
+64 and 32 LSB) each element a 2x2 group of it (two strings of two in series: the base's W/L,
+four times its area, 92 um^2), in sections 3 to 7 and the termination single base devices
+(23 um^2). A group and a single then differ only in the stack, not in the geometry of any device:
+single 3.2u/6.4u devices beside 6.4u/12.8u units (study) read DNL 3.0 (typ), 6.3 (slow_cold) and
+1.6 LSB (fast_hot), nominal, from the kit's geometry terms. W = 3.6u rather than 3.2u puts vg
+where the 6.4u/12.8u unit had it (0.851 V at slow_cold, 20 uA, against 0.851). Record:
+doc/attempts/taper.patch (netlist, layout script, planted fault).
+- Ladder alone, nominal (the ladder bench run by hand on the schematic, study copies of
+  4b22441's run folders): DNL 0.045 / 0.032 / 0.229 LSB at typ / slow_cold / fast_hot (was
+  0.061 / 0.176 / 0.464), INL 0.023 / 0.016 / 0.115 (was 0.036 / 0.088 / 0.283). The slow_cold
+  gain is not explained.
+- Mismatch model (fixed for groups, below): 90th percentile of the worst of 30 at slow_cold INL
+  0.61, DNL 0.73 LSB (the 6.4u/12.8u unit: 0.57, 0.72).
+- Drawn (branch ladder-layout at 4439cea): 4 x 20 array of 70 devices and 10 dummies, 165.00 x
+  25.90 um, 4273.5 um^2 (6035.4 before), DRC clean, LVS match, LU.b worst 11.20 um, the planted
+  switch-row fault caught by LVS (`signoff run signoff/hlw_ladder.toml --only drc,lvs,pex`).
+- Whole cell, gate drive as it is (Ca 6.3 pF), `signoff sim ... BENCH --corner C --samples 0` on
+  the taper branch: with the schematic ladder (commit f91fd65 and a copy of the configuration
+  without the ladder's layout key, not committed) sine at typ amplitude 0.86 / 3.02 / 5.15
+  LSB at codes 32 / 128 / 255 (was 1.01 / 3.01 / 9.29), THD -53.6 dBc (was -59.6), ac 5.26 MHz typ; with the
+  drawn ladder extracted (commit 20a52c9) ac 5.21 MHz typ, **3.97 MHz slow_cold**, 6.03 MHz fast_hot (was 7.93 and
+  5.88 at its worst corner).
+- Gate drive retuned (schematic ladder, typical): Ca 5.0 / 7.6 / 9.0 pF give bandwidth 4.53 /
+  5.84 / 6.30 MHz and, at 7.6 and 9.0 pF, THD -44.5 and -39.7 dBc (amplitude 2.70 and 2.17
+  LSB). The drive that puts code 200's distortion at its null leaves code 255 without the
+  over-drive that carried the bandwidth row before; more drive loses THD first. Two milder
+  forms, at Ca 6.3 pF: groups in sections 0 to 4 and single devices below, 5.98 MHz typ and
+  4.27 MHz slow_cold; base 3.4u/6.0u (groups of 81.6 um^2, as the unit now), 4.39 MHz slow_cold,
+  THD -54.5 dBc and amplitude 4.02 LSB typ. A group is slower than one unit of its area: each
+  string adds a middle node with its own junction and overlap capacitance.
+- The dc staircase stops with "Timestep too small" at 4.8626 ms, the first edge of bit 5 (the
+  last grouped section's switches), at fast_hot and slow_cold, schematic and extracted, with
+  Gear or trapezoidal integration, itl4 = 100, gmin = 1e-11 or rshunt = 1e12; not traced.
+Not kept: the bandwidth row fails at slow_cold, and no drive found keeps both it and THD.
+
+## MSB section in 2x2 groups (tried, not kept; fourth round)
+
+Change: the four elements of section 0 (V, both switches, series) each a 2x2 group of the
+6.4u/12.8u unit, four times its area, the rest as it is. The mismatch model (fixed for groups)
+gives the 90th percentile of the worst of 30 DNL at 0.49 / 0.39 / 0.36 LSB at slow_cold / typ /
+fast_hot (0.72 / 0.55 / 0.48 now), INL 0.49 / 0.58 / 0.69; the linear gate-current model 0.34
+LSB at fast_hot (0.39 now). Whole cell with the schematic ladder (study copy of 4b22441, `ac
+--corner C --samples 0`): bandwidth 2.77 MHz typ, 2.25 MHz slow_cold: the MSB section's four
+times larger channel charge sits where n0 swings most. Not kept.
+
+## Mismatch model: grouped switches to xb (fourth round)
+
+- **A group's switch to xb read at the wrong levels.** The model took every device's levels from
+  the network at code 255, where every switch group to xb is off and its inner nodes float (held
+  at 0 by the solver's pin), so the group's lower device read the line's level over its whole
+  length: its sigma came out 1.5 times too large and the 2x2 groups looked 10 to 15 % worse
+  than single units of their area. Fix: a switch to xb takes its levels from code 0 (commit
+  with the test `test_grouped_switches_to_xb_sit_at_their_conducting_levels`). The chosen ladder
+  has no groups, so none of its figures move; the earlier scans with groups ("2x2 groups in the
+  top section" above, the bound's scan) read groups about 10 % too poor.

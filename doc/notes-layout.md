@@ -9,6 +9,14 @@ array (5619 um^2), LU.b worst 15.52 um, DRC and LVS clean (`signoff run signoff/
 at eacb432). It was not kept (systematic DNL at fast_hot, doc/attempts.md); the unit is 6.4 um
 again and the figures below are the 6.4 um unit's.
 
+A tapered ladder was drawn too (one 3.6u/6.4u base device; sections 0 to 2 as 2x2 groups laid as
+four adjacent devices in their element's row, sections 3 to 7 and the termination single; branch
+ladder-layout at 4439cea): a 4 x 20 array of 70 devices and 10 dummies, 165.00 x 25.90 um, CELL
+area 4273.5 um^2, wiring 348.8 fF, DRC clean, LVS match, LU.b worst 11.20 um, the planted
+switch-row fault caught by LVS (`signoff run signoff/hlw_ladder.toml --only drc,lvs,pex` and
+`make rules`). It was not kept (bandwidth at slow_cold; design notes, "Tapered ladder (tried,
+not kept)"); its script is in doc/attempts/taper.patch.
+
 ## What was drawn
 
 - **Unit.** The kit's `nmos` PCell (SG13_dev library, KLayout Python under `$PYTHON_EXE`) at
