@@ -1,6 +1,7 @@
 // hlw_cell: behavioural model of the 8-bit multiplying M-2M weight cell, for OpenVAF.
-// Same pins as the transistor cell (ip/hlw_cell.sp). Its parameters come from block runs at one
-// corner (hlw.model_bench); defaults are the ideal cell at 10 uA.
+// Same pins as the transistor cell (ip/hlw_cell.sp). Its parameters come from runs of the
+// transistor cell at one corner (hlw.model_bench, hlw.model_fit; cards in model/params_<corner>.sp);
+// defaults are the ideal cell at 10 uA.
 //
 //   input:      the cell sources the input current out of pin iin; the pin sits at vin0 and
 //               gives way by rin:            i_in = (vin0 - V(iin)) / rin
@@ -30,9 +31,9 @@ module hlw_cell(iin, iout, ioutb, iref, b7, b6, b5, b4, b3, b2, b1, b0, vdd, vss
     parameter real w2 = 0.015625 from (-1:1);
     parameter real w1 = 0.0078125 from (-1:1);
     parameter real w0 = 0.00390625 from (-1:1);    // LSB
-    parameter real gsum = 1.0 from (0:2);          // (Iout + Ioutb) / Iin at the offsets' removal
-    parameter real i0o = 0.0;                      // A, Iout at code 0 apart from the signal
-    parameter real i0b = 0.0;                      // A, Ioutb at code 255 apart from the signal
+    parameter real gsum = 1.0 from (0:2);          // (Iout + Ioutb - i0o - i0b) / (Iin F) at code 0
+    parameter real i0o = 0.0;                      // A, Iout at code 0 (no bit steers Iin to iout)
+    parameter real i0b = 0.0;                      // A, Ioutb at code 255 at no input current
     parameter real vin0 = 0.14 from (0:1.2);       // V, input pin potential at no current
     parameter real rin = 100.0 from (0:inf);       // Ohm, input resistance at DC
     parameter real fp = 10e6 from (0:inf);         // Hz, pole from Iin to Iout
