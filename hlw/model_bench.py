@@ -7,12 +7,14 @@ only folder written) and SIGNOFF_CORNER set, after `make model` (build/model/hlw
 
 1. The transistor cell (ip/hlw_cell.sp over the given blocks) in the bench fixture
    (benches/fixture.sp), three runs:
-   - extract: a staircase in time (each step a 2 us ramp, then 150 us held; read at the end of
+   - extract: a staircase in time (each step a 2 us ramp, then 400 us held; read at the end of
      each plateau, which must have settled): the single-bit codes 0, 1, 2, 4, ..., 128 and 255 at
-     Iin = 10 uA, then at code 255 the input current stepped over 5 .. 15 uA;
+     Iin = 10 uA;
+   - sweep: at code 255, a DC sweep of Iin from 15 down to 5 uA in 1 uA steps, each point
+     starting from the last (as benches/ratio.sp);
    - ac: benches/ac.sp as it is (Iin to Iout, code 255, 10 uA);
    - gray: benches/dc.sp as it is (the dc bench's Gray-ordered staircase through all 256 codes).
-2. hlw.model_fit extracts the parameters from extract and ac; the model card goes to
+2. hlw.model_fit extracts the parameters from extract, sweep and ac; the model card goes to
    $SIGNOFF_DIR/hlw_cell_model.sp.
 3. The compiled model in the same fixture: a DC sweep through codes 0 .. 255 (benches/bits.sp)
    and an AC run at code 255.
@@ -42,9 +44,12 @@ SOURCE = ROOT / "model" / "hlw_cell.va"
 MODEL = "hlw_model"                     # the card's model name
 INOM = model_fit.INOM
 LSB = INOM / 256                        # A, the row's LSB: Iin / 256 at the row's 10 uA
-TPLAT, TRAMP = 150e-6, 2e-6             # s, the extraction staircase: plateau and edge
+TPLAT, TRAMP = 400e-6, 2e-6             # s, the extraction staircase: plateau and edge (the edge
+                                        # from 128 to 255 moves seven bits: after 150 us Iout still
+                                        # moved by 0.009 LSB in 20 us at typical)
 SETTLE_S, SETTLE_LSB = 20e-6, 0.01      # a plateau's end against this much earlier, in LSB
-SWEEP_UA = (11, 12, 13, 14, 15, 9, 8, 7, 6, 5)   # after code 255 at 10 uA: the input steps
+SWEEP_UA = tuple(range(15, 4, -1))     # uA, the input sweep at code 255: 15 down to 5
+SWEEP_OPTIONS = ".option method=gear reltol=1e-5"    # as benches/ratio.sp
 VIN_NOM = 0.14
 BITS_OPTIONS = ".option method=gear maxord=2 trtol=1000 reltol=1e-3 chgtol=1e-16"   # as benches/dc.sp
 ERRORS = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|interrupted due to error|timestep too small|"
@@ -59,7 +64,7 @@ class BenchError(RuntimeError):
 
 def plan():
     """The extraction staircase: (code, Iin) of each plateau in time order."""
-    return [(c, INOM) for c in model_fit.BIT_CODES] + [(model_fit.FULL, ua * 1e-6) for ua in SWEEP_UA]
+    return [(c, INOM) for c in model_fit.BIT_CODES]
 
 
 def _pwl(levels):
@@ -102,11 +107,10 @@ def extraction_deck(header, netlist, steps):
     for k in reversed(range(model_fit.BITS)):
         levels = ["{vdd}" if (c >> k) & 1 else "0" for c in codes]
         bits.append(f"vb{k} nb{k} 0 pwl({_pwl(levels)})")
-    extra = [f"{i - INOM:.6g}" for _, i in steps]
     tstop = plateau_ends(len(steps))[-1]
     code_expr = " + ".join(f"{1 << k}*(v(nb{k}) gt v(vdd)/2)" for k in reversed(range(model_fit.BITS)))
     return "\n".join([
-        "* hacladderweight model bench: extraction staircase (single-bit codes at 10 uA, then Iin at code 255)",
+        "* hacladderweight model bench: staircase through the single-bit codes at 10 uA",
         *_includes(header, netlist),
         f".param iin={INOM:g} code=0 vin_nom={VIN_NOM} iamp=0 fsig=1meg",
         BITS_OPTIONS,
@@ -114,9 +118,6 @@ def extraction_deck(header, netlist, steps):
         "xdut iin iout ioutb iref b7 b6 b5 b4 b3 b2 b1 b0 vdd 0 hlw_cell",
         f'.include "{ROOT / "benches" / "fixture.sp"}"',
         *bits,
-        "* the input's steps about the fixture's 10 uA, of the same sense; vst reads them",
-        f"istep iin nst pwl({_pwl(extra)})",
-        "vst nst vnom 0",
         "vdd vdd 0 {vdd}",
         ".control",
         "set num_threads=1",
@@ -125,10 +126,44 @@ def extraction_deck(header, netlist, steps):
         f"tran 1u {tstop:.9g} 0 25u",
         "let iout = -i(vlo)",
         "let ioutb = -i(vlb)",
-        "let ipin = @isrc[dc] + i(vst) + (v(iin) - v(vnom))/10e6",
+        "let ipin = @isrc[dc] + (v(iin) - v(vnom))/10e6",
         "let vpin = v(iin)",
         f"let code = {code_expr}",
         "wrdata extract.dat code iout ioutb ipin vpin",
+        ".endc",
+        ".end", ""])
+
+
+def sweep_deck(header, netlist):
+    """The transistor cell at code 255, a DC sweep of Iin from 15 down to 5 uA in which each point
+    starts from the last (as benches/ratio.sp): the fixture's own source at 0 A and a current
+    source of the same sense beside it, its value a table of the sweep's index."""
+    table = ", ".join(f"{k},{ua * 1e-6:.6g}" for k, ua in enumerate(SWEEP_UA))
+    return "\n".join([
+        "* hacladderweight model bench: Iin sweep at code 255",
+        *_includes(header, netlist),
+        f".param iin=0 code={model_fit.FULL} vin_nom={VIN_NOM} iamp=0 fsig=1meg",
+        SWEEP_OPTIONS,
+        f'.include "{ROOT / "ip" / "hlw_cell.sp"}"',
+        "xdut iin iout ioutb iref b7 b6 b5 b4 b3 b2 b1 b0 vdd 0 hlw_cell",
+        f'.include "{ROOT / "benches" / "fixture.sp"}"',
+        f'.include "{ROOT / "benches" / "bits.sp"}"',
+        "vdd vdd 0 {vdd}",
+        "vcode ncode 0 dc {code}",
+        "vidx nidx 0 dc 0",
+        f"bsw iin nsw i = pwl(v(nidx), {table})",
+        "vpt nsw vnom 0",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"dc vidx 0 {len(SWEEP_UA) - 1} 1",
+        "let vpin = v(iin)",
+        "let ipin = i(vpt) + (vpin - v(vnom))/10e6",
+        "let iout = -i(vlo)",
+        "let ioutb = -i(vlb)",
+        f"let code = {model_fit.FULL} + 0*vpin",
+        "wrdata sweep.dat code iout ioutb ipin vpin",
         ".endc",
         ".end", ""])
 
@@ -186,30 +221,35 @@ def run(folder, name, deck, minutes=20):
 # ---- records ---------------------------------------------------------------------------------
 
 def read_staircase(record, steps):
-    """The extraction records at the end of each plateau: bits (the single-bit codes at 10 uA)
-    and sweep (code 255, each input current). Each plateau's end must show its planned code and
-    lie within SETTLE_LSB of the point SETTLE_S earlier."""
+    """The bits record at the end of each plateau of the staircase `steps`. Each plateau's end
+    must show its planned code and input current and lie within SETTLE_LSB of the point
+    SETTLE_S earlier."""
     t = record["time"]
     ends = plateau_ends(len(steps))
     if t[0] > 0 or t[-1] < ends[-1] * (1 - 1e-9):
-        raise BenchError("extraction record does not span the staircase")
+        raise BenchError("staircase record does not span the staircase")
     at = {k: np.interp(ends - 1e-9, t, record[k]) for k in model_fit.BITS_COLUMNS}
     early = {k: np.interp(ends - SETTLE_S, t, record[k]) for k in ("iout", "ioutb")}
     codes = np.array([c for c, _ in steps])
     if not np.array_equal(np.rint(at["code"]).astype(int), codes):
-        raise BenchError(f"extraction record holds codes {np.rint(at['code']).astype(int).tolist()} at its plateaus, "
+        raise BenchError(f"staircase record holds codes {np.rint(at['code']).astype(int).tolist()} at its plateaus, "
                          f"not {codes.tolist()}")
     iin = np.array([i for _, i in steps])
     if np.any(np.abs(at["ipin"] / iin - 1) > 1e-3):
-        raise BenchError("extraction record: the pin's current is not the planned input current")
+        raise BenchError("staircase record: the pin's current is not the planned input current")
     drift = max(float(np.max(np.abs(at[k] - early[k]))) for k in early) / LSB
     if drift > SETTLE_LSB:
-        raise BenchError(f"extraction record: a current still moves by {drift:.3g} LSB over the last "
+        raise BenchError(f"staircase record: a current still moves by {drift:.3g} LSB over the last "
                          f"{SETTLE_S * 1e6:g} us of a plateau")
-    nbits = len(model_fit.BIT_CODES)
-    bits = {k: v[:nbits] for k, v in at.items()}
-    sweep = {k: v[nbits - 1:] for k, v in at.items()}   # code 255 at 10 uA, then the steps
-    return bits, sweep, drift
+    return at, drift
+
+
+def read_input_sweep(record):
+    """The sweep record: each of SWEEP_UA once, in order."""
+    want = np.array(SWEEP_UA) * 1e-6
+    if record["ipin"].size != want.size or np.any(np.abs(record["ipin"] / want - 1) > 1e-3):
+        raise BenchError(f"sweep record does not hold the input currents {SWEEP_UA} uA")
+    return record
 
 
 def read_gray(record):
@@ -277,7 +317,9 @@ def main():
             raise BenchError(f"{OSDI} is missing or older than {SOURCE}: run `make model`")
         steps = plan()
         run(folder, "extract", extraction_deck(header, netlist, steps))
-        bits, sweep, drift = read_staircase(wrdata.read(folder / "extract.dat"), steps)
+        bits, drift = read_staircase(wrdata.read(folder / "extract.dat"), steps)
+        run(folder, "sweep", sweep_deck(header, netlist))
+        sweep = read_input_sweep(wrdata.read(folder / "sweep.dat"))
         run(folder, "ac", bench_deck("ac", header, netlist))
         ac = wrdata.read(folder / "ac.dat")
         params = model_fit.extract(bits, sweep, ac)

@@ -16,7 +16,7 @@ Each parameter comes from one record of the transistor cell at one corner:
            w_k = (Iout(2^k) - i0o) / (i F(i))
            gsum = (Ioutb(0) - i0b) / (i F(i))               (i0b from the sweep)
     sweep  DC at code 255 with i stepped about inom (5 to 15 uA):
-           V(iin) against i, a straight line:               vin0, rin
+           V(iin) against i at i <= inom, a straight line:  vin0, rin
            g(i) = (Iout - i0o) / i = g0 F(i), a quadratic in x:    a2 = c1 / c0, a3 = c2 / c0
            Ioutb = i0b + s i F(i), a straight line in i F(i):      i0b (its value at i = 0)
     ac     Iout / Iin from 1 kHz up, code 255: 1 / |H|^2 = (1 + (f / fp)^2) / H0^2 is a straight
@@ -168,10 +168,15 @@ def _sweep(sweep):
 
 # ---- extraction ------------------------------------------------------------------------------
 
-def fit_input(sweep):
-    """vin0 and rin: V(iin) = vin0 - rin i, least squares over the sweep."""
+def fit_input(sweep, inom=INOM):
+    """vin0 and rin: V(iin) = vin0 - rin i, least squares over the sweep's points at i <= inom,
+    where the regulator holds the pin (above about inom the cell's input clamp lowers it, which
+    the model leaves out)."""
     c = _sweep(sweep)
-    slope, icpt = np.polyfit(c["ipin"], c["vpin"], 1)
+    held = c["ipin"] <= inom * (1 + 1e-3)
+    if np.unique(np.round(c["ipin"][held] / inom, 6)).size < 3:
+        raise ValueError("sweep record holds fewer than three input currents at or below inom")
+    slope, icpt = np.polyfit(c["ipin"][held], c["vpin"][held], 1)
     return float(icpt), float(-slope)
 
 
@@ -234,7 +239,7 @@ def extract(bits, sweep, ac, inom=INOM):
     a2, a3 = fit_terms(sweep, i0o, inom)
     i0b = fit_ioutb_offset(sweep, inom, a2, a3)
     i0o, w, gsum = fit_bits(bits, i0b, inom, a2, a3)
-    vin0, rin = fit_input(sweep)
+    vin0, rin = fit_input(sweep, inom)
     fp, _ = fit_pole(ac)
     values = {f"w{k}": float(w[k]) for k in range(BITS)}
     values.update(gsum=gsum, i0o=i0o, i0b=i0b, vin0=vin0, rin=rin, fp=fp, inom=inom, a2=a2, a3=a3)

@@ -159,10 +159,11 @@ def staircase_record(steps, p=TRUE, settle_tau=5e-6, glitch=None):
 
 def test_staircase_reading_gives_the_records_that_the_fit_needs():
     steps = model_bench.plan()
-    bits, sweep, drift = model_bench.read_staircase(staircase_record(steps), steps)
+    bits, drift = model_bench.read_staircase(staircase_record(steps), steps)
     assert drift < 1e-6
     assert bits["code"].tolist() == list(model_fit.BIT_CODES)
-    assert np.all(sweep["code"] == 255) and sweep["ipin"].size == 11
+    i = np.array(model_bench.SWEEP_UA) * 1e-6
+    sweep = model_bench.read_input_sweep(_dc_record(TRUE, [255] * i.size, i))
     got = model_fit.extract(bits, sweep, ac_record())
     for name, want in TRUE.items():
         assert getattr(got, name) == pytest.approx(want, rel=1e-5, abs=1e-15), name
@@ -178,6 +179,9 @@ def test_staircase_reading_refuses_unsettled_or_wrong_codes():
     rec["code"] = np.where(rec["code"] == 64, 2.0, rec["code"])      # a bit driven in the wrong place
     with pytest.raises(model_bench.BenchError):
         model_bench.read_staircase(rec, steps)
+    i = np.array(model_bench.SWEEP_UA[:-1]) * 1e-6                   # a sweep cut short
+    with pytest.raises(model_bench.BenchError):
+        model_bench.read_input_sweep(_dc_record(TRUE, [255] * i.size, i))
 
 
 def test_gray_reading_orders_codes_and_superposition_of_a_linear_cell_is_exact():
@@ -193,3 +197,11 @@ def test_gray_reading_orders_codes_and_superposition_of_a_linear_cell_is_exact()
     assert model_bench.superposition_error(got["iout"]) < 1e-9
     bent = got["iout"] + 0.3 * model_bench.LSB * (np.arange(256) == 3)
     assert model_bench.superposition_error(bent) == pytest.approx(0.3, rel=1e-6)
+
+
+def test_input_fit_leaves_out_the_clamp_above_inom():
+    sweep = sweep_record()
+    clamp = 3000.0 * np.maximum(sweep["ipin"] - TRUE.inom, 0)      # the input clamp lowers the pin
+    vin0, rin = model_fit.fit_input({**sweep, "vpin": sweep["vpin"] - clamp})
+    assert vin0 == pytest.approx(TRUE.vin0, rel=1e-9)
+    assert rin == pytest.approx(TRUE.rin, rel=1e-6)
