@@ -7,9 +7,9 @@ only folder written) and SIGNOFF_CORNER set, after `make model` (build/model/hlw
 
 1. The transistor cell (ip/hlw_cell.sp over the given blocks) in the bench fixture
    (benches/fixture.sp), three runs:
-   - extract: a staircase in time (each step a 2 us ramp, then 400 us held; read at the end of
-     each plateau, which must have settled): the single-bit codes 0, 1, 2, 4, ..., 128 and 255 at
-     Iin = 10 uA;
+   - extract: a staircase in time at Iin = 10 uA, one bit moving a step (each step a 2 us ramp,
+     then 200 us held; read at the end of each plateau, which must have settled), through the
+     single-bit codes 0, 1, 2, 4, ..., 128 and on to 255;
    - sweep: at code 255, a DC sweep of Iin from 15 down to 5 uA in 1 uA steps, each point
      starting from the last (as benches/ratio.sp);
    - ac: benches/ac.sp as it is (Iin to Iout, code 255, 10 uA);
@@ -44,9 +44,7 @@ SOURCE = ROOT / "model" / "hlw_cell.va"
 MODEL = "hlw_model"                     # the card's model name
 INOM = model_fit.INOM
 LSB = INOM / 256                        # A, the row's LSB: Iin / 256 at the row's 10 uA
-TPLAT, TRAMP = 400e-6, 2e-6             # s, the extraction staircase: plateau and edge (the edge
-                                        # from 128 to 255 moves seven bits: after 150 us Iout still
-                                        # moved by 0.009 LSB in 20 us at typical)
+TPLAT, TRAMP = 200e-6, 2e-6             # s, the extraction staircase: plateau and edge
 SETTLE_S, SETTLE_LSB = 20e-6, 0.01      # a plateau's end against this much earlier, in LSB
 SWEEP_UA = tuple(range(15, 4, -1))     # uA, the input sweep at code 255: 15 down to 5
 SWEEP_OPTIONS = ".option method=gear reltol=1e-5"    # as benches/ratio.sp
@@ -63,8 +61,22 @@ class BenchError(RuntimeError):
 # ---- decks -----------------------------------------------------------------------------------
 
 def plan():
-    """The extraction staircase: (code, Iin) of each plateau in time order."""
-    return [(c, INOM) for c in model_fit.BIT_CODES]
+    """The extraction staircase: (code, Iin) of each plateau in time order. Each step moves one
+    bit (a seven-bit edge from 128 to 255 stopped ngspice at slow_cold): up a bit, down the one
+    below, 0, 1, 3, 2, 6, 4, ..., 192, 128, then the bits below the MSB on one at a time to 255."""
+    path = [0]
+    for k in range(1, model_fit.BITS):
+        path += [(1 << k) | (1 << (k - 1)), 1 << k]
+    path.insert(1, 1)
+    for k in reversed(range(model_fit.BITS - 1)):
+        path.append(path[-1] | (1 << k))
+    return [(c, INOM) for c in path]
+
+
+def read_points(steps):
+    """The plateaus that hold the bits record: the first of each of the single-bit codes."""
+    codes = [c for c, _ in steps]
+    return [codes.index(c) for c in model_fit.BIT_CODES]
 
 
 def _pwl(levels):
@@ -241,7 +253,8 @@ def read_staircase(record, steps):
     if drift > SETTLE_LSB:
         raise BenchError(f"staircase record: a current still moves by {drift:.3g} LSB over the last "
                          f"{SETTLE_S * 1e6:g} us of a plateau")
-    return at, drift
+    pick = read_points(steps)
+    return {k: v[pick] for k, v in at.items()}, drift
 
 
 def read_input_sweep(record):
