@@ -88,7 +88,10 @@ operating point at 0.356 uA fell back to ngspice's transient solve, which the be
 The ratio bench is now one dc sweep in which each point starts from the last: 1.01 % (typ),
 1.37 % (slow_cold) and 0.96 % (fast_hot), met, from `signoff sim signoff/hacladderweight.toml
 ratio --corner C --samples 0` at commit 6eef17f. inl_range, dnl_range and function_range are the
-project's own rows (linearity over the whole input range).
+project's own rows (linearity over the whole input range). model_dc has no figure in the table
+because its bench came after that run: 0.0047 LSB (typ), 0.0025 (slow_cold) and 0.0194
+(fast_hot), met, from `signoff sim signoff/hacladderweight.toml model --corner C --samples 0` at
+commit d81e62f (design notes, "Verilog-A model and its agreement").
 
 The drawn ladder alone (`signoff/hlw_ladder.toml`, same run: DRC clean, LVS match, capacitance
 extraction, SIGNOFF PASS):
@@ -111,7 +114,8 @@ run, schematic).
   and extraction of the drawn ladder, and holds each figure to the locked specification. Its last
   line is the verdict, and only **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that everything
   that failed is listed in `signoff/pending`.
-- ngspice 45 and KLayout's Python with the IHP SG13G2 kit under `$PDK_ROOT`; Python 3 with numpy,
+- ngspice 45, OpenVAF (the Verilog-A model) and KLayout's Python with the IHP SG13G2 kit under
+  `$PDK_ROOT`; Python 3 with numpy,
   scipy, matplotlib, pytest and gdstk (`requirements.txt`).
 
 ## Commands
@@ -120,6 +124,8 @@ run, schematic).
                     # prints every bench's figures; a missed row is printed, not fatal
     make check      # the tests, the layout and its rule script, then `signoff run` on each configuration
     make layout     # build/gds/hlw_ladder.gds from layout/hlw_ladder.py
+    make model      # build/model/hlw_cell.osdi from model/hlw_cell.va (OpenVAF); make and make check build it
+    make model-params  # model/params_<corner>.sp: the model bench's cards at typ, slow_cold, fast_hot (outside CI)
     make crossings  # func, stab and driver_leak at six crossings of the ranges (outside CI; doc/runs/crossings.txt)
     make ratio-mc   # the ratio bench on the 30 mismatch samples (outside CI; doc/runs/ratio_mc.txt)
 
@@ -129,11 +135,12 @@ its own wall time last.
 ## Layout of the repository
 
 `ip/` one subcircuit a file (`hlw_ladder`, `hlw_driver`, `hlw_conveyor`, `hlw_regulator`,
-`hlw_gatedrive`, `hlw_bias`; the levels above: `hlw_core`, `hlw_cell`) · `benches/` plain ngspice
-decks and their fixture · `layout/` the ladder's gdstk script and the rule script · `hlw/`
-measurements (INL/DNL, coherent DFT, loop gain), the posts of the benches, the mismatch model and
-its studies · `signoff/` the configurations, the locked limits, `pending` · `tests/` pytest and the
-planted fault · `doc/` design notes, the block notes, the attempts record (`doc/attempts.md`), the
+`hlw_gatedrive`, `hlw_bias`; the levels above: `hlw_core`, `hlw_cell`) · `model/` the Verilog-A
+model of the cell and its cards at each corner · `benches/` plain ngspice decks and their fixture
+· `layout/` the ladder's gdstk script and the rule script · `hlw/` measurements (INL/DNL, coherent
+DFT, loop gain), the posts of the benches, the mismatch model and its studies, the Verilog-A
+model's bench and parameter fit · `signoff/` the configurations, the locked limits, `pending` ·
+`tests/` pytest and the planted fault · `doc/` design notes, the block notes, the attempts record (`doc/attempts.md`), the
 review table (`doc/design_review.rst`), runs and plots.
 
 ## What a whole sign-off run costs
@@ -141,4 +148,6 @@ review table (`doc/design_review.rst`), runs and plots.
 CI's whole run (`.ci/run` on a clean clone with an empty HOME: install, tests, layout and rules,
 `signoff run` of both configurations) took 26 min 54 s on 8 cores at commit 8f734de; it prints its
 wall time on its last line. The dc bench (a staircase through the 256 codes in time, about 1.5
-CPU minutes a run) runs 106 times: 30 samples at each corner and 8 at each end of the input range.
+CPU minutes a run) runs 106 times: 30 samples at each corner and 8 at each end of the input range. The
+model bench (its own records, the same staircase and the compiled model, 1.6 to 2 CPU minutes a
+run at commit d81e62f) came after that run and adds one run at each corner.

@@ -584,3 +584,80 @@ times larger channel charge sits where n0 swings most. Not kept.
   with the test `test_grouped_switches_to_xb_sit_at_their_conducting_levels`). The chosen ladder
   has no groups, so none of its figures move; the earlier scans with groups ("2x2 groups in the
   top section" above, the bound's scan) read groups about 10 % too poor.
+
+## Verilog-A model and its agreement
+
+The model (`model/hlw_cell.va`, compiled by `make model` with OpenVAF into
+build/model/hlw_cell.osdi) has the transistor cell's pins and these equations:
+
+    input pin   V(iin) = vin0 - rin i                          i: the current out of pin iin
+    pole        i_f + (1 / (2 pi fp)) di_f/dt = i
+    weight      G = sum_k w_k b_k                              b_k: bit k, a smooth step about vdd/2
+    terms       F = 1 + a2 x + a3 x^2,  x = (i_f - inom) / inom
+    outputs     Iout = i0o + G i_f F,   Ioutb = i0b + (gsum - G) i_f F
+
+The command bench `model` (`hlw/model_bench.py`, row model_dc) simulates the transistor cell
+(schematic blocks, the drawn ladder extracted with its capacitance) in the bench fixture, fits
+the parameters (`hlw/model_fit.py`), writes the model card, then runs the compiled model in the
+same fixture. The bench loads the model with `pre_osdi` in its own deck, so no other bench needs
+the compiled file; `make check` and `make` build it first. Where each parameter comes from, all
+at Iin = 10 uA unless said:
+
+- **w0 .. w7, i0o**: a staircase in time through the single-bit codes, one bit moving a step (0,
+  1, 3, 2, 6, 4, ..., 192, 128, then on to 255; 200 us a plateau, read at its end after a settle
+  check). i0o = Iout(0), since at code 0 no bit steers Iin to iout; w_k = (Iout(2^k) - i0o) / (i F).
+- **a2, a3, i0b, vin0, rin**: a dc sweep of Iin at code 255 from 15 down to 5 uA in 1 uA steps,
+  each point from the last (as the ratio bench). (Iout - i0o) / i = g0 F(i) is a quadratic in x:
+  a2 and a3. Ioutb = i0b + (gsum - G) i F is a line in i F: i0b is its value at no input. V(iin)
+  against i, a line over the points at or below 10 uA, where the regulator holds the pin: vin0, rin.
+- **gsum**: (Ioutb(0) - i0b) / (i F) from the staircase's code 0.
+- **fp**: the ac bench's run (Iin to Iout, code 255): 1/|H|^2 = (1 + (f/fp)^2) / H0^2, a least-squares
+  line in f^2 over the points from 1 kHz to the last one above the -3 dB edge.
+
+The figure dc_err_lsb is the largest |Iout(model) - Iout(transistors)| over the 256 codes, the
+transistors read from the dc bench's own Gray staircase (`benches/dc.sp` as it is), the model from
+a dc sweep of the code; the LSB is Iin / 256 with Iin the fixture's ideal 10 uA (39.06 nA).
+`signoff sim signoff/hacladderweight.toml model --corner C --samples 0` at commit d81e62f (runs
+mdl_5, mdl_6, mdl_7), about 1.6 to 2 CPU minutes a corner:
+
+| corner | dc_err_lsb (code) | Ioutb's | superposition of the bits | bw: transistors / model | w7, w0 (x 256) | a2, a3 | rin |
+|---|---|---|---|---|---|---|---|
+| typ | **0.0047** (245) | 0.0076 | 0.0032 | 7.93 / 8.76 MHz | 127.99, 0.994 | -2.2e-4, 1.7e-4 | 39 Ohm |
+| slow_cold | **0.0025** (224) | 0.0046 | 0.0020 | 5.88 / 6.02 MHz | 127.90, 1.000 | -1.4e-5, 1.0e-5 | 5.7 Ohm |
+| fast_hot | **0.0194** (255) | 0.033 | 0.023 | 8.88 / 10.08 MHz | 127.87, 0.949 | -2.5e-3, 1.1e-3 | 763 Ohm |
+
+model_dc (limit 0.2 LSB) is met at every corner with the first form of the model. The error is
+what the sum of the single-bit steps misses: the transistors' own Iout departs from that sum by
+0.002 to 0.023 LSB ("superposition"), most at fast_hot (not traced further; the units' gate
+tunnelling is largest there). The cards at each
+corner are in `model/params_<corner>.sp` (`make model-params`).
+
+What the model leaves out (no row holds them; they matter for records taken with the model):
+
+- **The input clamp.** V(iin) against Iin at code 255 (sweep record): at typical 0.141 V up to
+  10 uA, then 0.138, 0.130, 0.122, 0.114 and 0.106 V at 11 to 15 uA; at slow_cold it holds 0.142 V
+  to 11 uA and falls to 0.136 V at 12 uA and 0.114 V at 15 uA; at fast_hot it already sags below 10 uA (0.139 V at 5 uA, 0.135 V
+  at 10 uA, 0.099 V at 15 uA). The clamp thus acts from about 10 uA, not from 15 uA. The model's
+  pin is the line of the regulated branch; the row does not see the pin (the source's 10 MOhm
+  takes 0.1 nA per 1 mV).
+- **The gate drive's peaking and the regulator's loop.** |Iout/Iin| at code 255 rises to 1.062
+  at 1.9 MHz at typical (1.008 at slow_cold, 1.097 at fast_hot); at 1 MHz the transistors give
+  1.028 against the model's 0.989 at typical. Below 100 kHz the regulator's loop moves the gain
+  by up to 0.5 % (a dip near 50 kHz), and at 1 kHz the small-signal gain is 0.99406 against the
+  dc sweep's slope of 0.99543. One pole fitted below the edge lies above the -3 dB frequency
+  because the peaking lifts the band (8.76 against 7.93 MHz at typical).
+
+### Failures met on the way (cause, fix)
+
+- **Input steps in time stalled.** The first extraction record stepped Iin in time at code 255
+  after the bit codes; at typical ngspice stopped on the step from 6 to 5 uA ("timestep too
+  small" at a pnp of the regulator; run mdl_1, commit d041663). Fix: one dc sweep of Iin from 15
+  down to 5 uA, each point from the last, as the ratio bench.
+- **The pin's line over the whole sweep.** Fitted over 5 to 15 uA, the line took the clamp in:
+  rin 3.35 kOhm and vin0 0.166 V, the model's pin 8.5 mV low at 10 uA, so the source's 10 MOhm
+  took 0.85 nA more and Iout at code 255 read 0.022 LSB low (dc_err_lsb 0.032, run mdl_2). Fix:
+  the line over the points at or below 10 uA (rin 39 Ohm; dc_err_lsb 0.0037, run mdl_3).
+- **A seven-bit edge.** The staircase went from code 128 straight to 255: at typical Iout still
+  moved 0.009 LSB in the last 20 us of a 150 us plateau (the settle check allows 0.01), and at
+  slow_cold ngspice stopped on that edge ("timestep too small" at the line xo; run mdl_4). Fix:
+  one bit a step, as the dc bench's Gray staircase (runs mdl_5 to mdl_7).
