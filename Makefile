@@ -7,6 +7,10 @@
 #   make ratio-mc the code-128 ratio over Iin on the 30 mismatch samples (outside CI; recorded)
 #   make crossings  the shortest benches at the crossings of the ranges (outside CI; recorded):
 #                 func (every block at work, start-up), stab (both loops), driver_leak (the driver)
+#   make model    build/model/hlw_cell.osdi from model/hlw_cell.va (OpenVAF)
+#   make two-tone / model-linearity / combiner   the model's records (outside CI; the Verilog-A
+#                 model with the card of model/params_typ.sp; doc/runs/<record>.txt)
+#   make model-plots  the datasheet's model curves in doc/plots from those records' runs
 CONFIG  := signoff/hacladderweight.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL := func dc ratio sine ac stab idd mismatch
@@ -14,7 +18,7 @@ PYTHON  ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 GDS     := build/gds/hlw_ladder.gds
 
-.PHONY: all setup typ test layout rules check ratio-mc crossings clean
+.PHONY: all setup typ test layout rules check ratio-mc crossings model two-tone model-linearity combiner model-plots clean
 
 all: setup typ
 
@@ -58,6 +62,42 @@ crossings: layout
 	  echo "== $$b at $$c" | tee -a doc/runs/crossings.txt; \
 	  signoff sim $(CROSS) $$b --corner $$c --samples 0 --out build/signoff/crossings-$$b-$$c 2>&1 | tee -a doc/runs/crossings.txt; \
 	done; done
+
+OSDI    := build/model/hlw_cell.osdi
+REC     := build/records
+# the commit that a record names, and whether its sources differed from it
+REV      = $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- model benches hlw Makefile || echo " with uncommitted changes")
+
+model: $(OSDI)
+
+$(OSDI): model/hlw_cell.va
+	@mkdir -p $(dir $@)
+	openvaf $< -o $@
+
+two-tone: $(OSDI)
+	@rm -rf $(REC)/two_tone; mkdir -p $(REC)/two_tone doc/runs
+	ngspice -b benches/model_two_tone.sp > $(REC)/two_tone/run.log 2>&1
+	$(PYTHON) -m hlw.twotone $(REC)/two_tone > $(REC)/two_tone/figures.txt
+	@{ echo "# make two-tone at commit $(REV) (ngspice -b benches/model_two_tone.sp; python3 -m hlw.twotone $(REC)/two_tone)"; \
+	  cat $(REC)/two_tone/figures.txt; } > doc/runs/two_tone.txt; cat doc/runs/two_tone.txt
+
+model-linearity: $(OSDI)
+	@rm -rf $(REC)/model_linearity; mkdir -p $(REC)/model_linearity doc/runs
+	ngspice -b benches/model_linearity.sp > $(REC)/model_linearity/run.log 2>&1
+	$(PYTHON) -m hlw.model_linearity $(REC)/model_linearity > $(REC)/model_linearity/figures.txt
+	@{ echo "# make model-linearity at commit $(REV) (ngspice -b benches/model_linearity.sp; python3 -m hlw.model_linearity $(REC)/model_linearity)"; \
+	  cat $(REC)/model_linearity/figures.txt; } > doc/runs/model_linearity.txt; cat doc/runs/model_linearity.txt
+
+combiner: $(OSDI)
+	@rm -rf $(REC)/combiner; mkdir -p $(REC)/combiner doc/runs
+	$(PYTHON) -m hlw.combiner search benches/model_combiner.sp $(REC)/combiner/codes.sp
+	ngspice -b benches/model_combiner.sp > $(REC)/combiner/run.log 2>&1
+	$(PYTHON) -m hlw.combiner post benches/model_combiner.sp $(REC)/combiner > $(REC)/combiner/figures.txt
+	@{ echo "# make combiner at commit $(REV) (python3 -m hlw.combiner search benches/model_combiner.sp $(REC)/combiner/codes.sp; ngspice -b benches/model_combiner.sp; python3 -m hlw.combiner post benches/model_combiner.sp $(REC)/combiner)"; \
+	  cat $(REC)/combiner/figures.txt; } > doc/runs/combiner.txt; cat doc/runs/combiner.txt
+
+model-plots:
+	$(PYTHON) -m hlw.model_plots doc/plots
 
 clean:
 	rm -rf build
