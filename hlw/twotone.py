@@ -2,8 +2,9 @@
 
 Both tones f1 < f2 are whole multiples of a base frequency fb, so a span of whole base periods
 holds whole periods of every tone and product (no window). The record is resampled on N uniform
-points of that span by a cubic spline (linear interpolation of a variable-step record leaves
-spurs near -70 dBc, too close to the products), and the amplitude of a component at f = m·fb is
+points of that span by a cubic spline (on two clean tones sampled at random times 5 ns apart on
+average, linear interpolation left -88 dBc in the IM3 bins, the spline -148 dBc; on the deck's
+fixed 2 ns step both read the same), and the amplitude of a component at f = m·fb is
 
     A(f) = (2/N) · |Σ_n y_n · exp(-j·2π·m·P·n/N)|,   P base periods in the span
 

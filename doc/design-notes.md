@@ -584,3 +584,83 @@ times larger channel charge sits where n0 swings most. Not kept.
   with the test `test_grouped_switches_to_xb_sit_at_their_conducting_levels`). The chosen ladder
   has no groups, so none of its figures move; the earlier scans with groups ("2x2 groups in the
   top section" above, the bound's scan) read groups about 10 % too poor.
+
+## Model records
+
+Three records that are too long for CI's transistor runs, run on the Verilog-A model
+(`model/hlw_cell.va`, compiled by `make model`) with the card of `model/params_typ.sp`. Until the
+block runs at typical write that card, it is a placeholder of the model's own defaults (its first
+line says so): the ideal cell, binary weights, no offsets, no second- or third-order terms, a
+10 MHz pole and 100 Ohm at the input pin. Every record's second line says which kind of card it
+ran on; the figures below are from the placeholder and show the records' floor and the
+combiner's quantisation, not the cell. Each target takes seconds.
+
+- **`make two-tone`** (benches/model_two_tone.sp, hlw.twotone; doc/runs/two_tone.txt). Code 200,
+  10 uA, two equal tones at 0.95 and 1.05 MHz beside the fixture's source (both and every product
+  to order 3 on a 50 kHz grid), tone amplitude 0.5 to 4 uA, 2.5 uA the headline (5 uA peak in all,
+  as the sine bench). Coherent DFT of Iout over the last 20 us after a cubic-spline resampling;
+  IM3 (worst of 2f1-f2, 2f2-f1), IM2 (worst of f2-f1, f1+f2) and H2 in dBc against the smaller
+  tone, the input-referred IP3, and beside each the closed form of the card's a2, a3
+  (`hlw.twotone.predicted`). Placeholder, commit 15cf4f0: IM3 -153.3 dBc and IM2 -171.4 dBc at
+  2.5 uA, the run's numerical floor (reltol 1e-7, fixed 2 ns step). With a trial card (a2 = 0.02,
+  a3 = -0.01, not committed) the run read IM3 -66.82 dBc against -66.83 in closed form, IM2
+  -52.24 against -52.25, and the same within 0.03 dB at every amplitude from 0.5 to 4 uA.
+- **`make model-linearity`** (benches/model_linearity.sp, hlw.model_linearity;
+  doc/runs/model_linearity.txt). A dc sweep of the code (0 .. 255) at Iin = 0.2, 1, 5, 10 and
+  20 uA; end-point INL and DNL (hlw.linearity), Iout(255)/Iin and the sum error at each; and a dc
+  sweep of the source from 0.2 to 20 uA in 0.1 uA steps at code 128 for Iout/Iin (peak-to-peak
+  as % of its 10 uA value, the ratio bench's figure). Placeholder, 15cf4f0: INL and DNL 0.0000
+  LSB at every current, Iout/Iin at code 128 0.499995 (the 10 MOhm beside the source takes
+  1e-5 of it), ratio_var_pct 0.0000.
+- **`make combiner`** (benches/model_combiner.sp, hlw.combiner; doc/runs/combiner.txt). Four
+  model cells, each with its own input (the fixture's source: 10 uA, 10 MOhm || 0.5 pF to
+  0.14 V) holding a wanted tone (1 MHz, 1 uA, 30 degrees more a tap) and an interferer (1.25 MHz,
+  3 uA x 1.0 / 0.95 / 1.05 / 0.9, 100 degrees more a tap), every Iout into one line and every
+  Ioutb into the other of a shared differential load (1.25 kOhm || 4 pF to 0.6 V each: the
+  fixture's load seen by four cells). A tap's signed weight is (Iout - Ioutb)/Iin = 2 G(c) - gsum,
+  (c - 128)/128 ideal, so the code's MSB is the sign. `hlw.combiner search` takes the card's
+  weight law and the deck's scenario, finds the continuous weights that null the interferer with
+  the most wanted tone left (linear programs), then judges every code combination near that
+  solution scaled by 0.5 to 1 and near a quarter-LSB grid on the plane of nulling weights, by
+  |interferer|/|wanted| with at least half the continuous wanted tone kept. A reference run puts
+  tap 1 alone at code 255 and the others at 128. Placeholder, 15cf4f0: codes 32, 37, 19, 69
+  (weights -0.750, -0.711, -0.852, -0.461); the interferer falls by 80.74 dB against the
+  reference and the wanted tone rises by 7.57 dB (the four taps add it), output SIR 78.8 dB from
+  -9.5 dB at one tap's input; the search's linear prediction reads the same to 0.01 dB. With a
+  second trial card (weight errors of 0.1 to 0.3 %, gsum 0.998, offsets of 2 and 3 nA, a2 =
+  0.004, a3 = -0.003, rin 150 Ohm, a 7.9 MHz pole; not committed) the search chose other codes
+  (47, 19, 26, 44) and the run reached 85.86 dB (predicted 85.76).
+
+Not done: plots of the model's curves (`make model-plots` writes them from the records) are
+not committed while the card is the placeholder, whose INL and spectrum are flat or at the floor.
+
+### What the records can't show (the model's limits)
+
+- The model's weights do not depend on Iin, and F multiplies every code alike, so its end-point
+  INL and DNL are the same at every input current by construction; the transistor cell's grow at
+  0.2 uA (inl_range 1.67 LSB, dnl_range 3.12 LSB in CI's run at 8f734de). The record at 0.2 and
+  1 uA shows the card's weights only. A weight error that depends on Iin (an offset current per
+  bit, or weights taken at more than one current) would be a change to the model.
+- F = 1 + a2 x + a3 x^2 is memoryless after the pole, so the model's IM2 and IM3 do not change
+  with the tones' frequency; the cell's H2 comes from stored charge and grows with it. The
+  two-tone record holds at the frequency at which the terms were taken.
+- x runs from -0.98 at 0.2 uA to +1 at 20 uA, so Iout/Iin at code 128 over the range is the card's
+  a2, a3 carried far outside the +/-0.5 of a 5 uA sine about 10 uA: the second trial card gave
+  1.64 %.
+- The model's iref is a resistance, so the four cells' shared bias of the later combiner is not
+  modelled; each cell gets its own 10 uA.
+
+### Failures met (cause, fix)
+
+- **The code search missed a known null.** The first search looked only at the 7 codes nearest
+  each tap's weight of the continuous optimum, scaled by 0.5 to 1; on a four-tap case built to
+  be nulled exactly by known codes it left the interferer at 1e-4 of the wanted tone, and on the
+  record's scenario it reached 66.2 dB. Cause: with four real weights and a complex null the
+  nulling weights form a plane, and the codes that lie closest to it are anywhere on it, not near
+  the point with the most wanted tone. Fix: the plane scan (a quarter-LSB grid on it, each point
+  rounded to its nearest codes, some 10^5 combinations, about 8 s): the known case is nulled
+  exactly and the record reaches 80.7 dB.
+- **A search with no wanted-tone floor chose nothing.** With the floor at zero, all four codes
+  at 128 (no wanted tone, no interferer) scored 0 and the ratio divided by zero. Fix: a
+  combination must pass some wanted tone (more than 1e-9 of the continuous optimum).
+- **IIP3 printed in amperes** under a microampere heading; fixed before the records were run.
