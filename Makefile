@@ -77,27 +77,27 @@ $(OSDI): model/hlw_cell.va
 two-tone: $(OSDI)
 	@rm -rf $(REC)/two_tone; mkdir -p $(REC)/two_tone doc/runs
 	ngspice -b benches/model_two_tone.sp > $(REC)/two_tone/run.log 2>&1
-	$(PYTHON) -m hlw.twotone $(REC)/two_tone > $(REC)/two_tone/figures.txt
+	OMP_NUM_THREADS=1 $(PYTHON) -m hlw.twotone $(REC)/two_tone > $(REC)/two_tone/figures.txt
 	@{ echo "# make two-tone at commit $(REV) (ngspice -b benches/model_two_tone.sp; python3 -m hlw.twotone $(REC)/two_tone)"; \
 	  cat $(REC)/two_tone/figures.txt; } > doc/runs/two_tone.txt; cat doc/runs/two_tone.txt
 
 model-linearity: $(OSDI)
 	@rm -rf $(REC)/model_linearity; mkdir -p $(REC)/model_linearity doc/runs
 	ngspice -b benches/model_linearity.sp > $(REC)/model_linearity/run.log 2>&1
-	$(PYTHON) -m hlw.model_linearity $(REC)/model_linearity > $(REC)/model_linearity/figures.txt
+	OMP_NUM_THREADS=1 $(PYTHON) -m hlw.model_linearity $(REC)/model_linearity > $(REC)/model_linearity/figures.txt
 	@{ echo "# make model-linearity at commit $(REV) (ngspice -b benches/model_linearity.sp; python3 -m hlw.model_linearity $(REC)/model_linearity)"; \
 	  cat $(REC)/model_linearity/figures.txt; } > doc/runs/model_linearity.txt; cat doc/runs/model_linearity.txt
 
 combiner: $(OSDI)
 	@rm -rf $(REC)/combiner; mkdir -p $(REC)/combiner doc/runs
-	$(PYTHON) -m hlw.combiner search benches/model_combiner.sp $(REC)/combiner/codes.sp
+	OMP_NUM_THREADS=1 $(PYTHON) -m hlw.combiner search benches/model_combiner.sp $(REC)/combiner/codes.sp
 	ngspice -b benches/model_combiner.sp > $(REC)/combiner/run.log 2>&1
-	$(PYTHON) -m hlw.combiner post benches/model_combiner.sp $(REC)/combiner > $(REC)/combiner/figures.txt
+	OMP_NUM_THREADS=1 $(PYTHON) -m hlw.combiner post benches/model_combiner.sp $(REC)/combiner > $(REC)/combiner/figures.txt
 	@{ echo "# make combiner at commit $(REV) (python3 -m hlw.combiner search benches/model_combiner.sp $(REC)/combiner/codes.sp; ngspice -b benches/model_combiner.sp; python3 -m hlw.combiner post benches/model_combiner.sp $(REC)/combiner)"; \
 	  cat $(REC)/combiner/figures.txt; } > doc/runs/combiner.txt; cat doc/runs/combiner.txt
 
 model-plots:
-	$(PYTHON) -m hlw.model_plots doc/plots
+	OMP_NUM_THREADS=1 $(PYTHON) -m hlw.model_plots doc/plots
 
 clean:
 	rm -rf build

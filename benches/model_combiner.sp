@@ -61,10 +61,10 @@ xb2 b72 b62 b52 b42 b32 b22 b12 b02 tapbits code={c2}
 xb3 b73 b63 b53 b43 b33 b23 b13 b03 tapbits code={c3}
 xb4 b74 b64 b54 b44 b34 b24 b14 b04 tapbits code={c4}
 * the four cells: every Iout into the shared line sp, every Ioutb into sn
-N1 in1 sp sn ir1 b71 b61 b51 b41 b31 b21 b11 b01 vdd 0 hlwva
-N2 in2 sp sn ir2 b72 b62 b52 b42 b32 b22 b12 b02 vdd 0 hlwva
-N3 in3 sp sn ir3 b73 b63 b53 b43 b33 b23 b13 b03 vdd 0 hlwva
-N4 in4 sp sn ir4 b74 b64 b54 b44 b34 b24 b14 b04 vdd 0 hlwva
+N1 in1 sp sn ir1 b71 b61 b51 b41 b31 b21 b11 b01 vdd 0 hlw_model
+N2 in2 sp sn ir2 b72 b62 b52 b42 b32 b22 b12 b02 vdd 0 hlw_model
+N3 in3 sp sn ir3 b73 b63 b53 b43 b33 b23 b13 b03 vdd 0 hlw_model
+N4 in4 sp sn ir4 b74 b64 b54 b44 b34 b24 b14 b04 vdd 0 hlw_model
 ir1 nrs ir1 dc 10u
 ir2 nrs ir2 dc 10u
 ir3 nrs ir3 dc 10u

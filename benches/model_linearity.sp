@@ -9,7 +9,7 @@
 .param iin=10u code=0 vin_nom=0.14 iamp=0 fsig=1meg vdd=1.2
 .option reltol=1e-7 abstol=1e-15
 .include model/params_typ.sp
-N1 iin iout ioutb iref b7 b6 b5 b4 b3 b2 b1 b0 vdd 0 hlwva
+N1 iin iout ioutb iref b7 b6 b5 b4 b3 b2 b1 b0 vdd 0 hlw_model
 .include benches/fixture.sp
 .include benches/bits.sp
 vdd vdd 0 {vdd}

@@ -2,12 +2,14 @@
 
 The card is one `.model NAME hlw_cell name=value ...` statement, with `+` continuation lines and
 `*` comments. Parameters that the card leaves out take the model's defaults (model/hlw_cell.va).
-A card whose first line says PLACEHOLDER holds the model's defaults, not extracted values; every
+The card's model must be named hlw_model (NAME), the name that the model decks instance and that
+the model bench's generated cards carry. A card whose first line says PLACEHOLDER holds the model's defaults, not extracted values; every
 model record says which kind of card it ran on.
 """
 from pathlib import Path
 
 CARD = Path("model/params_typ.sp")
+NAME = "hlw_model"      # the model name that the model decks instance (the model bench's cards use it)
 
 # The model's defaults, as model/hlw_cell.va declares them.
 DEFAULTS = {
@@ -87,6 +89,8 @@ def read(path=CARD):
     words = models[0].split()
     if len(words) < 3 or words[2].lower().split("(")[0] != "hlw_cell":
         raise ValueError(f"{path}: the .model card is not of type hlw_cell")
+    if words[1].lower() != NAME:
+        raise ValueError(f"{path}: the card's model is named {words[1]}, the model decks instance {NAME}")
     given = assignments(" ".join(words[3:]))
     unknown = sorted(set(given) - set(DEFAULTS))
     if unknown:

@@ -63,6 +63,8 @@ def main(argv):
     a1.legend(fontsize=8)
     for a in (a1, a2):
         a.grid(alpha=0.3)
+        lo, hi = a.get_ylim()                      # at least +/-0.5 LSB, so that a flat curve reads flat
+        a.set_ylim(min(lo, -0.5), max(hi, 0.5))
     fig.suptitle(f"Verilog-A model, {kind}: end-point INL and DNL", fontsize=9)
     fig.tight_layout()
     fig.savefig(out / "model_inl_dnl.png")

@@ -591,7 +591,8 @@ Three records that are too long for CI's transistor runs, run on the Verilog-A m
 (`model/hlw_cell.va`, compiled by `make model`) with the card of `model/params_typ.sp`. Until the
 block runs at typical write that card, it is a placeholder of the model's own defaults (its first
 line says so): the ideal cell, binary weights, no offsets, no second- or third-order terms, a
-10 MHz pole and 100 Ohm at the input pin. Every record's second line says which kind of card it
+10 MHz pole and 100 Ohm at the input pin. The card's model is named hlw_model, as in the model
+bench's generated cards; the decks instance that name and the posts refuse a card of another. Every record's second line says which kind of card it
 ran on; the figures below are from the placeholder and show the records' floor and the
 combiner's quantisation, not the cell. Each target takes seconds.
 
