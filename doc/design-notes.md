@@ -602,7 +602,7 @@ combiner's quantisation, not the cell. Each target takes seconds.
   as the sine bench). Coherent DFT of Iout over the last 20 us after a cubic-spline resampling;
   IM3 (worst of 2f1-f2, 2f2-f1), IM2 (worst of f2-f1, f1+f2) and H2 in dBc against the smaller
   tone, the input-referred IP3, and beside each the closed form of the card's a2, a3
-  (`hlw.twotone.predicted`). Placeholder, commit 15cf4f0: IM3 -153.3 dBc and IM2 -171.4 dBc at
+  (`hlw.twotone.predicted`). Placeholder, commit a219531: IM3 -153.3 dBc and IM2 -171.4 dBc at
   2.5 uA, the run's numerical floor (reltol 1e-7, fixed 2 ns step). With a trial card (a2 = 0.02,
   a3 = -0.01, not committed) the run read IM3 -66.82 dBc against -66.83 in closed form, IM2
   -52.24 against -52.25, and the same within 0.03 dB at every amplitude from 0.5 to 4 uA.
@@ -610,7 +610,7 @@ combiner's quantisation, not the cell. Each target takes seconds.
   doc/runs/model_linearity.txt). A dc sweep of the code (0 .. 255) at Iin = 0.2, 1, 5, 10 and
   20 uA; end-point INL and DNL (hlw.linearity), Iout(255)/Iin and the sum error at each; and a dc
   sweep of the source from 0.2 to 20 uA in 0.1 uA steps at code 128 for Iout/Iin (peak-to-peak
-  as % of its 10 uA value, the ratio bench's figure). Placeholder, 15cf4f0: INL and DNL 0.0000
+  as % of its 10 uA value, the ratio bench's figure). Placeholder, a219531: INL and DNL 0.0000
   LSB at every current, Iout/Iin at code 128 0.499995 (the 10 MOhm beside the source takes
   1e-5 of it), ratio_var_pct 0.0000.
 - **`make combiner`** (benches/model_combiner.sp, hlw.combiner; doc/runs/combiner.txt). Four
@@ -624,7 +624,7 @@ combiner's quantisation, not the cell. Each target takes seconds.
   the most wanted tone left (linear programs), then judges every code combination near that
   solution scaled by 0.5 to 1 and near a quarter-LSB grid on the plane of nulling weights, by
   |interferer|/|wanted| with at least half the continuous wanted tone kept. A reference run puts
-  tap 1 alone at code 255 and the others at 128. Placeholder, 15cf4f0: codes 32, 37, 19, 69
+  tap 1 alone at code 255 and the others at 128. Placeholder, a219531: codes 32, 37, 19, 69
   (weights -0.750, -0.711, -0.852, -0.461); the interferer falls by 80.74 dB against the
   reference and the wanted tone rises by 7.57 dB (the four taps add it), output SIR 78.8 dB from
   -9.5 dB at one tap's input; the search's linear prediction reads the same to 0.01 dB. With a
