@@ -5,6 +5,9 @@
 #   make rules    the project's own rule script (LU.b, wide-line spacing) on the built ladder
 #   make check    the tests, the layout and its rules, then `signoff run` whole on each configuration
 #   make ratio-mc the code-128 ratio over Iin on the 30 mismatch samples (outside CI; recorded)
+#   make datasheet-records  the datasheet's curves (doc/runs/datasheet/) from the last whole run in
+#                 build/signoff/hacladderweight (after make check), and the mismatch model's against area
+#   make datasheet-plots    the datasheet's PNGs (doc/plots/) from those records
 #   make crossings  the shortest benches at the crossings of the ranges (outside CI; recorded):
 #                 func (every block at work, start-up), stab (both loops), driver_leak (the driver)
 CONFIG  := signoff/hacladderweight.toml
@@ -14,7 +17,7 @@ PYTHON  ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 GDS     := build/gds/hlw_ladder.gds
 
-.PHONY: all setup typ test layout rules check ratio-mc crossings clean
+.PHONY: all setup typ test layout rules check ratio-mc crossings datasheet-records datasheet-plots clean
 
 all: setup typ
 
@@ -58,6 +61,13 @@ crossings: layout
 	  echo "== $$b at $$c" | tee -a doc/runs/crossings.txt; \
 	  signoff sim $(CROSS) $$b --corner $$c --samples 0 --out build/signoff/crossings-$$b-$$c 2>&1 | tee -a doc/runs/crossings.txt; \
 	done; done
+
+datasheet-records:
+	$(PYTHON) -m hlw.datasheet records build/signoff/hacladderweight/spec doc/runs/datasheet "whole run at $$(git rev-parse --short HEAD) (build/signoff/hacladderweight/spec)"
+	OMP_NUM_THREADS=1 $(PYTHON) -m hlw.datasheet mismatch-records doc/runs/datasheet
+
+datasheet-plots:
+	$(PYTHON) -m hlw.datasheet plots doc/runs/datasheet doc/plots
 
 clean:
 	rm -rf build
