@@ -236,7 +236,161 @@ def func(d):
     out("t_start_us", 1e6 * float(t[off[-1]] if off.size else t[0]))
 
 
-BENCHES = {"dc": dc, "ladder": ladder, "ratio": ratio, "sine": sine, "ac": ac, "stab": stab, "idd": idd, "func": func}
+# ---- the datasheet's user figures (benches outside CI's rows) ----------------------------
+
+COMP_REF_V = 0.6        # V, the load's return potential at which each output is referred
+COMP_SPAN = (0.2, 1.2)  # V, the compliance bench's sweep of the return potential
+COMP_CODES = {"iout": 255, "ioutb": 0}   # the code at which each output carries nearly all of Iin
+
+
+def _edge(v, dev, tol):
+    """Along a sweep that starts at its reference point (dev[0] = 0), the first point at which
+    dev exceeds tol, interpolated linearly between the points on either side: (fraction index
+    k - 1 + x, True), or (last index, False) if dev stays within tol over the whole sweep."""
+    over = np.nonzero(dev > tol)[0]
+    if over.size == 0:
+        return float(len(v) - 1), False
+    k = over[0]
+    if k == 0:
+        raise ValueError("the reference point itself is out of tolerance")
+    return k - 1 + (tol - dev[k - 1]) / (dev[k] - dev[k - 1]), True
+
+
+def _at(y, pos):
+    k = int(np.floor(pos))
+    if k >= len(y) - 1:
+        return float(y[-1])
+    return float(y[k] + (pos - k) * (y[k + 1] - y[k]))
+
+
+def compliance(d):
+    """benches/compliance.sp: each output's current against its load's return potential, swept
+    up and down from 0.6 V. For each output: its current and weight error at 0.6 V, and the
+    return potentials (and the pin's own potentials there) at which it first leaves 0.5 LSB and
+    1 % of its value at 0.6 V, going down and going up. A sweep that stays within tolerance to
+    its end gives the sweep's end, and `*_open = 1` says so."""
+    _no_fallback(d)
+    for name, code in COMP_CODES.items():
+        tag = "out" if name == "iout" else "outb"
+        up = wrdata.read(d / f"comp_{tag}_up.dat")
+        dn = wrdata.read(d / f"comp_{tag}_dn.dat")
+        for r, end in ((up, COMP_SPAN[1]), (dn, COMP_SPAN[0])):
+            v = r["v-sweep"]
+            if abs(v[0] - COMP_REF_V) > 1e-6 or abs(v[-1] - end) > 1e-6 or v.size < 10:
+                raise ValueError(f"comp_{tag} sweeps do not run from {COMP_REF_V} V to {end} V")
+        i0 = float(up["iout"][0])
+        if abs(float(dn["iout"][0]) - i0) > 1e-6 * abs(i0) + 1e-12:
+            raise ValueError(f"comp_{tag}: the two sweeps disagree at {COMP_REF_V} V")
+        iin = float(up["iin"][0])
+        lsb = iin / 256
+        out(f"{name}_ref_ua", 1e6 * i0)
+        out(f"{name}_err_lsb", i0 / lsb - (code if name == "iout" else 256 - code))
+        for label, tol in (("half", 0.5 * lsb), ("1pct", 0.01 * abs(i0))):
+            for side, r in (("lo", dn), ("hi", up)):
+                pos, found = _edge(r["v-sweep"], np.abs(r["iout"] - i0), tol)
+                out(f"{name}_vret_{side}_{label}_v", _at(r["v-sweep"], pos))
+                out(f"{name}_vpin_{side}_{label}_v", _at(r["vpin"], pos))
+                if not found:
+                    out(f"{name}_vret_{side}_{label}_open", 1)
+        out(f"vin_v_c{code}", float(up["viin"][0]))
+
+
+SETTLE_STEPS = ((127, 128), (128, 127), (127, 0), (0, 255))
+SETTLE_TOL_LSB = 0.5    # settled: within this of the final value
+SETTLE_FINAL_S = 2e-6   # the final value: time average over the plateau's last 2 us
+SETTLE_MARGIN_S = 10e-6 # the settling must end at least this long before the plateau does
+SETTLE_FAST_S = 1e-6    # the glitch's fast part: its charge over the first 1 us
+
+
+def _tmean(t, y):
+    return float(np.trapezoid(y, t) / (t[-1] - t[0]))
+
+
+def settle(d):
+    """benches/settle.sp: code steps 127 -> 128 -> 127 -> 0 -> 255. For each step (from the
+    last point at the old code to the last point before the next step): the settling time to
+    within 1/2 LSB of the final value, the glitch charge (integral of Iout minus the final value)
+    over the whole plateau and over its first 1 us, and the peak deviation; LSB = Iin/256."""
+    _no_fallback(d)
+    r = wrdata.read(d / "settle.dat")
+    t, iout = r["time"], r["iout"]
+    c = np.rint(r["code"]).astype(int)
+    starts = np.nonzero(np.diff(c))[0] + 1
+    pairs = tuple((int(c[k - 1]), int(c[k])) for k in starts)
+    if pairs != SETTLE_STEPS:
+        raise ValueError(f"settle record holds the steps {pairs}, not {SETTLE_STEPS}")
+    lsb = float(r["iin"][0]) / 256
+    worst_t, carry_q = 0.0, 0.0
+    for k, e, (a, b) in zip(starts, list(starts[1:]) + [t.size], SETTLE_STEPS):
+        w = slice(k - 1, e)
+        tw, iw = t[w], iout[w]
+        span = tw[-1] - tw[0]
+        if span < SETTLE_FINAL_S + SETTLE_MARGIN_S:
+            raise ValueError(f"settle record: the plateau after {a} -> {b} is too short")
+        final = _tmean(tw[tw >= tw[-1] - SETTLE_FINAL_S], iw[tw >= tw[-1] - SETTLE_FINAL_S])
+        # the window's first point is the last at the old code: it counts in the charge (the
+        # edge lies between it and the next), not in the deviation
+        dev = np.abs(iw - final) / lsb
+        dev[0] = 0.0
+        over = np.nonzero(dev > SETTLE_TOL_LSB)[0]
+        if over.size == 0:
+            ts = 0.0
+        else:
+            j = over[-1]
+            if j + 1 >= tw.size:
+                raise ValueError(f"settle record: Iout has not settled after {a} -> {b}")
+            x = (dev[j] - SETTLE_TOL_LSB) / (dev[j] - dev[j + 1])
+            ts = tw[j] + x * (tw[j + 1] - tw[j]) - tw[0]
+        if ts > span - SETTLE_MARGIN_S:
+            raise ValueError(f"settle record: Iout settles after {a} -> {b} only "
+                             f"{1e6 * (span - ts):.3g} us before the plateau ends")
+        q = float(np.trapezoid(iw - final, tw))
+        fast = tw <= tw[0] + SETTLE_FAST_S
+        q_fast = float(np.trapezoid(iw[fast] - final, tw[fast]))
+        out(f"t_settle_us_{a}_{b}", 1e6 * ts)
+        out(f"glitch_fc_{a}_{b}", 1e15 * q)
+        out(f"glitch_1us_fc_{a}_{b}", 1e15 * q_fast)
+        out(f"peak_lsb_{a}_{b}", float(dev.max()))
+        worst_t = max(worst_t, ts)
+        if {a, b} == {127, 128}:
+            carry_q = max(carry_q, abs(q))
+    out("t_settle_us", 1e6 * worst_t)
+    out("glitch_carry_fc", 1e15 * carry_q)
+
+
+TT_F1, TT_F2 = 0.9e6, 1.1e6   # Hz, the two_tone bench's tones
+TT_FRES = 1e5                 # Hz, their common divisor: the DFT spans the record's last 10 us
+TT_PEAK = 2.5e-6              # A, each tone's peak at the input
+TT_CODE = 200
+TT_TONE_TOL = 0.2             # each output tone within 20 % of code/256 of its input
+
+
+def two_tone(d):
+    """benches/two_tone.sp: coherent DFT of Iout over the last 10 us. im3_dbc is the larger of
+    the lines at 2f1 - f2 and 2f2 - f1 against the smaller output tone, im2_dbc the larger of
+    f2 - f1 and f1 + f2 against it."""
+    _no_fallback(d)
+    r = wrdata.read(d / "two_tone.dat")
+    f1, f2 = TT_F1, TT_F2
+    a = spectrum.lines(r["time"], r["iout"], TT_FRES,
+                       [f1, f2, 2 * f1 - f2, 2 * f2 - f1, f2 - f1, f1 + f2])
+    expect = TT_CODE / 256 * TT_PEAK
+    if np.any(np.abs(a[:2] / expect - 1) > TT_TONE_TOL):
+        raise ValueError(f"two_tone: output tones {a[0]:.3g} and {a[1]:.3g} A are not near "
+                         f"{expect:.3g} A at {f1:g} and {f2:g} Hz")
+    tone = min(a[0], a[1])
+    out("f1_mhz", f1 / 1e6)
+    out("f2_mhz", f2 / 1e6)
+    out("tone1_ua", 1e6 * a[0])
+    out("tone2_ua", 1e6 * a[1])
+    out("im3_lo_dbc", 20 * np.log10(a[2] / tone))
+    out("im3_hi_dbc", 20 * np.log10(a[3] / tone))
+    out("im3_dbc", 20 * np.log10(max(a[2], a[3]) / tone))
+    out("im2_dbc", 20 * np.log10(max(a[4], a[5]) / tone))
+
+
+BENCHES = {"dc": dc, "ladder": ladder, "ratio": ratio, "sine": sine, "ac": ac, "stab": stab, "idd": idd, "func": func,
+           "compliance": compliance, "settle": settle, "two_tone": two_tone}
 
 
 def main(argv):

@@ -40,3 +40,34 @@ def thd_dbc(amps):
     if a.size < 2 or not np.all(np.isfinite(a)) or not a[0] > 0:
         raise ValueError("need a positive fundamental and at least one harmonic")
     return float(20.0 * np.log10(np.sqrt(np.sum(a[1:] ** 2)) / a[0]))
+
+
+def lines(t, y, fres, freqs, points=4096):
+    """Peak amplitudes of the lines at `freqs` (Hz, each a whole multiple of fres) in a record
+    whose last 1/fres seconds hold whole periods of every one of them: the record is resampled
+    uniformly over that span (no window) and each line read at its DFT bin f/fres."""
+    t = np.asarray(t, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if t.ndim != 1 or t.size != y.size or t.size < 4:
+        raise ValueError("time and signal must be equal 1-D records of at least 4 points")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(y))):
+        raise ValueError("record holds NaN or infinity")
+    if np.any(np.diff(t) <= 0):
+        raise ValueError("time must increase")
+    if fres <= 0:
+        raise ValueError("need fres > 0")
+    bins = []
+    for f in freqs:
+        k = f / fres
+        if f <= 0 or abs(k - round(k)) > 1e-6:
+            raise ValueError(f"{f} Hz is not a whole multiple of {fres} Hz")
+        bins.append(int(round(k)))
+    if 2 * max(bins) >= points:
+        raise ValueError("too few points for the highest line")
+    span = 1.0 / fres
+    t0 = t[-1] - span
+    if t0 < t[0] - 1e-15:
+        raise ValueError(f"record is shorter than 1/{fres} Hz")
+    ts = t0 + np.arange(points) * (span / points)
+    spec = np.fft.rfft(np.interp(ts, t, y)) / points
+    return np.array([2.0 * abs(spec[k]) for k in bins])

@@ -259,3 +259,152 @@ def test_ratio_post_known_answer_and_refuses_a_fallback(tmp_path, capsys):
     assert post.main(["post", "ratio", str(tmp_path)]) == 1
     (tmp_path / "run.log").unlink()                                   # no log
     assert post.main(["post", "ratio", str(tmp_path)]) == 1
+
+
+# ---- the datasheet's benches: compliance, settle, two_tone ---------------------------------
+
+def _figures(capsys):
+    return {k: float(v) for k, v in (line.split(" = ") for line in capsys.readouterr().out.split("\n") if line)}
+
+
+def test_lines_known_answer_and_refusals():
+    t = np.linspace(0, 13e-6, 26001)
+    w = 2 * np.pi * t
+    y = 7e-6 + 2e-6 * np.sin(w * 0.9e6) + 1e-6 * np.cos(w * 1.1e6) + 3e-9 * np.sin(w * 0.7e6 + 1)
+    a = spectrum.lines(t, y, 1e5, [0.9e6, 1.1e6, 0.7e6, 1.3e6])
+    np.testing.assert_allclose(a[:3], [2e-6, 1e-6, 3e-9], rtol=1e-3)
+    assert a[3] < 1e-11
+    with pytest.raises(ValueError):
+        spectrum.lines(t, y, 1e5, [0.95e6])              # not on the 100 kHz grid
+    with pytest.raises(ValueError):
+        spectrum.lines(t[t < 9e-6], y[t < 9e-6], 1e5, [0.9e6])   # shorter than 10 us
+
+
+def _compliance_records(path, i0=1e-5 * 255 / 256, g_hi=2e-7, g_lo=1e-6, sign=1.0, short=False):
+    """comp_*.dat as benches/compliance.sp writes them: each output flat at i0 between 0.4 and
+    0.9 V, falling by g_lo A/V below 0.4 V and moving by sign * g_hi A/V above 0.9 V."""
+    def cur(v):
+        return i0 - g_lo * np.clip(0.4 - v, 0, None) + sign * g_hi * np.clip(v - 0.9, 0, None)
+    for tag in ("out", "outb"):
+        for d, end in (("up", 1.2), ("dn", 0.3 if short else 0.2)):
+            v = np.round(np.arange(0.6, end + (0.005 if d == "up" else -0.005), 0.01 if d == "up" else -0.01), 6)
+            i = cur(v)
+            _write(path / f"comp_{tag}_{d}.dat", {"v-sweep": v, "iout": i, "vpin": v - 5e3 * i,
+                                                   "viin": np.full(v.size, 0.141), "iin": np.full(v.size, 1e-5)})
+
+
+def test_compliance_post_known_answer(tmp_path, capsys):
+    (tmp_path / "run.log").write_text("")
+    _compliance_records(tmp_path)
+    assert post.main(["post", "compliance", str(tmp_path)]) == 0
+    got = _figures(capsys)
+    half, i0 = 0.5e-5 / 256, 1e-5 * 255 / 256
+    assert got["iout_err_lsb"] == pytest.approx(0.0, abs=1e-6)
+    assert got["ioutb_err_lsb"] == pytest.approx(-1.0, abs=1e-6)        # i0 is code 255's, not 256's
+    assert got["iout_vret_hi_half_v"] == pytest.approx(0.9 + half / 2e-7, abs=1e-6)
+    assert got["iout_vret_lo_half_v"] == pytest.approx(0.4 - half / 1e-6, abs=1e-6)
+    assert got["iout_vret_lo_1pct_v"] == pytest.approx(0.4 - 0.01 * i0 / 1e-6, abs=1e-6)
+    assert got["iout_vret_hi_1pct_v"] == pytest.approx(1.2, abs=1e-9)   # still within 1 % at 1.2 V
+    assert got["iout_vret_hi_1pct_open"] == 1
+    assert "iout_vret_lo_1pct_open" not in got
+    assert got["iout_vpin_lo_half_v"] == pytest.approx(got["iout_vret_lo_half_v"] - 5e3 * (i0 - half), abs=1e-6)
+    assert got["vin_v_c255"] == pytest.approx(0.141)
+    _compliance_records(tmp_path, sign=-1.0)                           # falling above 0.9 V: same edge
+    assert post.main(["post", "compliance", str(tmp_path)]) == 0
+    assert _figures(capsys)["iout_vret_hi_half_v"] == pytest.approx(0.9 + half / 2e-7, abs=1e-6)
+
+
+def test_compliance_post_refuses_short_or_missing_sweeps(tmp_path):
+    (tmp_path / "run.log").write_text("")
+    _compliance_records(tmp_path, short=True)                          # stops at 0.3 V
+    assert post.main(["post", "compliance", str(tmp_path)]) == 1
+    _compliance_records(tmp_path)
+    (tmp_path / "comp_outb_dn.dat").unlink()
+    assert post.main(["post", "compliance", str(tmp_path)]) == 1
+    _compliance_records(tmp_path)
+    (tmp_path / "comp_out_up.dat").write_text("v-sweep iout vpin viin iin\n0.6 1e-5 0.55\n")
+    assert post.main(["post", "compliance", str(tmp_path)]) == 1
+
+
+LSB10 = 1e-5 / 256
+
+
+def _settle_record(path, amps, tau=5e-6, steps=((127, 128), (128, 127), (127, 0), (0, 255)), plateau=150e-6):
+    """settle.dat: code 127 for 20 us, then each step; after each, Iout = final + amp * LSB *
+    exp(-(t - edge)/tau), with 1 ns points over the first us and a point 1 ns before each edge."""
+    rows = {"time": [], "code": [], "iout": [], "iin": []}
+    def plateau_points(t0, length, code, amp):
+        dt = np.unique(np.r_[np.linspace(0, 1e-6, 1001), np.linspace(0, length - 50e-9, int(length / 50e-9)), length - 1e-9])
+        rows["time"].extend(t0 + dt)
+        rows["code"].extend([code] * dt.size)
+        rows["iout"].extend(LSB10 * (code + amp * np.exp(-dt / tau)))
+        rows["iin"].extend([1e-5] * dt.size)
+    plateau_points(0.0, 20e-6, steps[0][0], 0.0)
+    t0 = 20e-6
+    for (a, b), amp in zip(steps, amps):
+        plateau_points(t0, plateau, b, amp)
+        t0 += plateau
+    _write(path, {k: np.array(v) for k, v in rows.items()})
+
+
+def test_settle_post_known_answer(tmp_path, capsys):
+    (tmp_path / "run.log").write_text("")
+    _settle_record(tmp_path / "settle.dat", [4.0, -2.0, 1.0, -20.0])
+    assert post.main(["post", "settle", str(tmp_path)]) == 0
+    got = _figures(capsys)
+    assert got["t_settle_us_127_128"] == pytest.approx(5 * np.log(8), rel=1e-3)
+    assert got["t_settle_us_128_127"] == pytest.approx(5 * np.log(4), rel=1e-3)
+    assert got["t_settle_us_0_255"] == pytest.approx(5 * np.log(40), rel=1e-3)
+    assert got["glitch_fc_127_128"] == pytest.approx(1e15 * 4 * LSB10 * 5e-6, rel=1e-2)
+    assert got["glitch_fc_128_127"] == pytest.approx(-1e15 * 2 * LSB10 * 5e-6, rel=1e-2)
+    assert got["glitch_1us_fc_127_128"] == pytest.approx(1e15 * 4 * LSB10 * 5e-6 * (1 - np.exp(-0.2)), rel=1e-2)
+    assert got["peak_lsb_0_255"] == pytest.approx(20.0, rel=1e-3)
+    assert got["t_settle_us"] == pytest.approx(5 * np.log(40), rel=1e-3)
+    assert got["glitch_carry_fc"] == pytest.approx(1e15 * 4 * LSB10 * 5e-6, rel=1e-2)
+
+
+def test_settle_post_refuses_unsettled_or_wrong_steps(tmp_path):
+    (tmp_path / "run.log").write_text("")
+    _settle_record(tmp_path / "settle.dat", [4.0, -2.0, 1.0, -200.0], tau=200e-6)  # 4.8 LSB off 140 us on
+    assert post.main(["post", "settle", str(tmp_path)]) == 1
+    _settle_record(tmp_path / "settle.dat", [4.0, -2.0, 1.0], steps=((127, 128), (128, 127), (127, 0)))
+    assert post.main(["post", "settle", str(tmp_path)]) == 1
+    (tmp_path / "settle.dat").write_text("time code iout iin\n0 127 nan 1e-5\n")
+    assert post.main(["post", "settle", str(tmp_path)]) == 1
+
+
+def _two_tone_record(path, f1=0.9e6, f2=1.1e6, im3=(1e-9, 3e-9), im2=(2e-9, 5e-10)):
+    t = np.linspace(0, 13e-6, 26001)
+    w = 2 * np.pi * t
+    a = 2.5e-6 * 200 / 256
+    y = (1e-5 * 200 / 256 + a * np.sin(w * f1) + 0.98 * a * np.sin(w * f2)
+         + im3[0] * np.sin(w * (2 * f1 - f2)) + im3[1] * np.sin(w * (2 * f2 - f1))
+         + im2[0] * np.sin(w * (f2 - f1)) + im2[1] * np.sin(w * (f1 + f2)))
+    _write(path, {"time": t, "iout": y, "vpin": np.full(t.size, 0.14)})
+
+
+def test_two_tone_post_known_answer(tmp_path, capsys):
+    (tmp_path / "run.log").write_text("")
+    _two_tone_record(tmp_path / "two_tone.dat")
+    assert post.main(["post", "two_tone", str(tmp_path)]) == 0
+    got = _figures(capsys)
+    tone = 0.98 * 2.5e-6 * 200 / 256                                   # the smaller tone
+    assert got["im3_dbc"] == pytest.approx(20 * np.log10(3e-9 / tone), abs=0.05)
+    assert got["im3_lo_dbc"] == pytest.approx(20 * np.log10(1e-9 / tone), abs=0.05)
+    assert got["im2_dbc"] == pytest.approx(20 * np.log10(2e-9 / tone), abs=0.05)
+    assert (got["f1_mhz"], got["f2_mhz"]) == (0.9, 1.1)
+    _two_tone_record(tmp_path / "two_tone.dat", im3=(3e-9, 1e-9), im2=(5e-10, 2e-9))   # other order
+    assert post.main(["post", "two_tone", str(tmp_path)]) == 0
+    got = _figures(capsys)
+    assert got["im3_dbc"] == pytest.approx(20 * np.log10(3e-9 / tone), abs=0.05)
+    assert got["im2_dbc"] == pytest.approx(20 * np.log10(2e-9 / tone), abs=0.05)
+
+
+def test_two_tone_post_refuses_other_tones_or_a_missing_record(tmp_path):
+    (tmp_path / "run.log").write_text("")
+    assert post.main(["post", "two_tone", str(tmp_path)]) == 1
+    _two_tone_record(tmp_path / "two_tone.dat", f1=0.8e6, f2=1.2e6)   # tones not where the bench puts them
+    assert post.main(["post", "two_tone", str(tmp_path)]) == 1
+    _two_tone_record(tmp_path / "two_tone.dat")
+    (tmp_path / "run.log").write_text("Transient op started\n")
+    assert post.main(["post", "two_tone", str(tmp_path)]) == 1
