@@ -4,7 +4,8 @@
 * so that each point starts from the last one's solution. The other output's load stays at 0.6 V.
 * By hlw.post compliance: the range of the return potential (and of the pin's own potential,
 * 5 kOhm below it) over which the output stays within 0.5 LSB and within 1 % of its value at
-* 0.6 V, and the input pin's potential at 0.6 V.
+* 0.6 V, and the input pin's potential at 0.6 V. (The pin's potential is read before the vector
+* iout is made, which would hide the node v(iout).)
 .param iin=10u code=255 vin_nom=0.14 iamp=0 fsig=1meg
 .option method=gear reltol=1e-5
 .include ip/hlw_cell.sp
@@ -20,28 +21,28 @@ set wr_vecnames
 * Iout at code 255
 alter vcode dc = 255
 dc vlo 0.6 1.2 0.01
-let iout = -i(vlo)
 let vpin = v(iout)
+let iout = -i(vlo)
 let viin = v(iin)
 let iin = 0*iout + @isrc[dc]
 wrdata comp_out_up.dat iout vpin viin iin
 dc vlo 0.6 0.2 -0.01
-let iout = -i(vlo)
 let vpin = v(iout)
+let iout = -i(vlo)
 let viin = v(iin)
 let iin = 0*iout + @isrc[dc]
 wrdata comp_out_dn.dat iout vpin viin iin
 * Ioutb at code 0
 alter vcode dc = 0
 dc vlb 0.6 1.2 0.01
-let iout = -i(vlb)
 let vpin = v(ioutb)
+let iout = -i(vlb)
 let viin = v(iin)
 let iin = 0*iout + @isrc[dc]
 wrdata comp_outb_up.dat iout vpin viin iin
 dc vlb 0.6 0.2 -0.01
-let iout = -i(vlb)
 let vpin = v(ioutb)
+let iout = -i(vlb)
 let viin = v(iin)
 let iin = 0*iout + @isrc[dc]
 wrdata comp_outb_dn.dat iout vpin viin iin

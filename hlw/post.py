@@ -241,6 +241,7 @@ def func(d):
 COMP_REF_V = 0.6        # V, the load's return potential at which each output is referred
 COMP_SPAN = (0.2, 1.2)  # V, the compliance bench's sweep of the return potential
 COMP_CODES = {"iout": 255, "ioutb": 0}   # the code at which each output carries nearly all of Iin
+COMP_RLOAD = 5e3        # Ohm, the fixture's load: the pin sits this times the current below its return
 
 
 def _edge(v, dev, tol):
@@ -278,6 +279,8 @@ def compliance(d):
             v = r["v-sweep"]
             if abs(v[0] - COMP_REF_V) > 1e-6 or abs(v[-1] - end) > 1e-6 or v.size < 10:
                 raise ValueError(f"comp_{tag} sweeps do not run from {COMP_REF_V} V to {end} V")
+            if np.max(np.abs(v - COMP_RLOAD * r["iout"] - r["vpin"])) > 1e-3:
+                raise ValueError(f"comp_{tag}: the pin's potential is not the return's less the load's drop")
         i0 = float(up["iout"][0])
         if abs(float(dn["iout"][0]) - i0) > 1e-6 * abs(i0) + 1e-12:
             raise ValueError(f"comp_{tag}: the two sweeps disagree at {COMP_REF_V} V")
@@ -300,6 +303,9 @@ SETTLE_TOL_LSB = 0.5    # settled: within this of the final value
 SETTLE_FINAL_S = 2e-6   # the final value: time average over the plateau's last 2 us
 SETTLE_MARGIN_S = 10e-6 # the settling must end at least this long before the plateau does
 SETTLE_FAST_S = 1e-6    # the glitch's fast part: its charge over the first 1 us
+SETTLE_GUARD_S = 1e-9   # a step's edge (100 ps) starts less than this before its first point at
+                        # the new code: a step's window runs from this long before its first point
+                        # to this long before the next step's
 
 
 def _tmean(t, y):
@@ -307,10 +313,12 @@ def _tmean(t, y):
 
 
 def settle(d):
-    """benches/settle.sp: code steps 127 -> 128 -> 127 -> 0 -> 255. For each step (from the
-    last point at the old code to the last point before the next step): the settling time to
-    within 1/2 LSB of the final value, the glitch charge (integral of Iout minus the final value)
-    over the whole plateau and over its first 1 us, and the peak deviation; LSB = Iin/256."""
+    """benches/settle.sp: code steps 127 -> 128 -> 127 -> 0 -> 255. Each step's window runs from
+    the first point at most SETTLE_GUARD_S before its first point at the new code (so that it
+    holds the whole edge) to the last point SETTLE_GUARD_S before the next step's. For each: the
+    settling time from the first new-code point to within 1/2 LSB of the final value, the glitch
+    charge (integral of Iout minus the final value) over the window and over its first 1 us, and
+    the peak deviation after the code changed; LSB = Iin/256."""
     _no_fallback(d)
     r = wrdata.read(d / "settle.dat")
     t, iout = r["time"], r["iout"]
@@ -321,17 +329,17 @@ def settle(d):
         raise ValueError(f"settle record holds the steps {pairs}, not {SETTLE_STEPS}")
     lsb = float(r["iin"][0]) / 256
     worst_t, carry_q = 0.0, 0.0
-    for k, e, (a, b) in zip(starts, list(starts[1:]) + [t.size], SETTLE_STEPS):
-        w = slice(k - 1, e)
-        tw, iw = t[w], iout[w]
+    for k, e, (a, b) in zip(starts, list(starts[1:]) + [None], SETTLE_STEPS):
+        lo = int(np.searchsorted(t, t[k] - SETTLE_GUARD_S, side="left"))
+        hi = t.size if e is None else int(np.searchsorted(t, t[e] - SETTLE_GUARD_S, side="right"))
+        tw, iw = t[lo:hi], iout[lo:hi]
         span = tw[-1] - tw[0]
         if span < SETTLE_FINAL_S + SETTLE_MARGIN_S:
             raise ValueError(f"settle record: the plateau after {a} -> {b} is too short")
         final = _tmean(tw[tw >= tw[-1] - SETTLE_FINAL_S], iw[tw >= tw[-1] - SETTLE_FINAL_S])
-        # the window's first point is the last at the old code: it counts in the charge (the
-        # edge lies between it and the next), not in the deviation
+        # points before the code changed count in the charge, not in the deviation
         dev = np.abs(iw - final) / lsb
-        dev[0] = 0.0
+        dev[:k - lo] = 0.0
         over = np.nonzero(dev > SETTLE_TOL_LSB)[0]
         if over.size == 0:
             ts = 0.0
@@ -340,7 +348,7 @@ def settle(d):
             if j + 1 >= tw.size:
                 raise ValueError(f"settle record: Iout has not settled after {a} -> {b}")
             x = (dev[j] - SETTLE_TOL_LSB) / (dev[j] - dev[j + 1])
-            ts = tw[j] + x * (tw[j + 1] - tw[j]) - tw[0]
+            ts = tw[j] + x * (tw[j + 1] - tw[j]) - t[k]
         if ts > span - SETTLE_MARGIN_S:
             raise ValueError(f"settle record: Iout settles after {a} -> {b} only "
                              f"{1e6 * (span - ts):.3g} us before the plateau ends")

@@ -324,6 +324,11 @@ def test_compliance_post_refuses_short_or_missing_sweeps(tmp_path):
     _compliance_records(tmp_path)
     (tmp_path / "comp_out_up.dat").write_text("v-sweep iout vpin viin iin\n0.6 1e-5 0.55\n")
     assert post.main(["post", "compliance", str(tmp_path)]) == 1
+    _compliance_records(tmp_path)
+    r = wrdata.read(tmp_path / "comp_out_dn.dat")
+    r["vpin"] = r["iout"]                                              # a current in the pin's column
+    _write(tmp_path / "comp_out_dn.dat", r)
+    assert post.main(["post", "compliance", str(tmp_path)]) == 1
 
 
 LSB10 = 1e-5 / 256
@@ -331,10 +336,10 @@ LSB10 = 1e-5 / 256
 
 def _settle_record(path, amps, tau=5e-6, steps=((127, 128), (128, 127), (127, 0), (0, 255)), plateau=150e-6):
     """settle.dat: code 127 for 20 us, then each step; after each, Iout = final + amp * LSB *
-    exp(-(t - edge)/tau), with 1 ns points over the first us and a point 1 ns before each edge."""
+    exp(-(t - edge)/tau), with 1 ns points over the first us and a point 2 ns before each edge."""
     rows = {"time": [], "code": [], "iout": [], "iin": []}
     def plateau_points(t0, length, code, amp):
-        dt = np.unique(np.r_[np.linspace(0, 1e-6, 1001), np.linspace(0, length - 50e-9, int(length / 50e-9)), length - 1e-9])
+        dt = np.unique(np.r_[np.linspace(0, 1e-6, 1001), np.linspace(0, length - 50e-9, int(length / 50e-9)), length - 2e-9])
         rows["time"].extend(t0 + dt)
         rows["code"].extend([code] * dt.size)
         rows["iout"].extend(LSB10 * (code + amp * np.exp(-dt / tau)))
