@@ -9,12 +9,15 @@ hold the ladder's lines at one potential vx; an input node regulator holds the i
 by moving vg; a gate drive moves vg with a fixed share of the input node's swing at the signal
 frequency; a bias generator takes a 10 uA reference. The ladder is sized from an
 inversion-level mismatch model fitted to the kit (`doc/design-notes.md`, "Mismatch model and the
-ladder's operating point"; the bound in `doc/notes-ladderpoint.md`).
+ladder's operating point"; the bound in `doc/notes-ladderpoint.md`). The datasheet, with every
+figure's source and run, the area and the curves, is `doc/datasheet.md`; a Verilog-A model of the
+cell (`model/hlw_cell.va`) carries the records too long for CI.
 
 Potentials inside the cell:
 - **vin**: the input node's set point, 0.14 V (a bandgap current through ratios of one rhigh unit);
-  the input pin `iin` is the ladder's input node n0 and sits at vin. Above about 15 uA a clamp
-  lowers it (to about 0.07 V at 20 uA: vin_err_mv 67.8, ratio typ, CI at 70e1cea) so that vg
+  the input pin `iin` is the ladder's input node n0 and sits at vin. From about 10 uA up a clamp
+  lowers it (to 0.106 V at 15 uA, code 255, model bench's sweep at typical, run mdl_5 at d81e62f;
+  to about 0.07 V at 20 uA: vin_err_mv 67.8, ratio typ, CI at 70e1cea) so that vg
   stays within its range.
 - **vx**: the lines' potential, 0.34 V, made the same way; the ladder's drop is vx − vin.
 - **vg**: the ladder's common gate and the bit drivers' rail, set by the regulator so that n0 sits
@@ -121,10 +124,11 @@ run, schematic).
     make model-params  # model/params_<corner>.sp: the model bench's cards at typ, slow_cold, fast_hot (outside CI)
     make crossings  # func, stab and driver_leak at six crossings of the ranges (outside CI; doc/runs/crossings.txt)
     make ratio-mc   # the ratio bench on the 30 mismatch samples (outside CI; doc/runs/ratio_mc.txt)
-    make model      # build/model/hlw_cell.osdi from model/hlw_cell.va (OpenVAF)
     make two-tone   # the model's two-tone IM3 and IM2 at code 200 (outside CI; doc/runs/two_tone.txt)
     make model-linearity  # the model's 256 codes at 0.2 to 20 uA (outside CI; doc/runs/model_linearity.txt)
     make combiner   # four model cells as a signed combiner cancelling an interferer (doc/runs/combiner.txt)
+    make model-plots      # the model's two-tone plot (doc/plots/) from those records
+    make datasheet-records datasheet-plots  # the datasheet's curves from the last whole run, and their plots
 
 `make check` is the test command that CI (`.ci/run`) calls; CI prints `signoff/pending` first and
 its own wall time last.
@@ -137,8 +141,9 @@ model of the cell and its cards at each corner · `benches/` plain ngspice decks
 · `layout/` the ladder's gdstk script and the rule script · `hlw/` measurements (INL/DNL, coherent
 DFT, loop gain), the posts of the benches, the mismatch model and its studies, the Verilog-A
 model's bench and parameter fit · `signoff/` the configurations, the locked limits, `pending` ·
-`tests/` pytest and the planted fault · `doc/` design notes, the block notes, the attempts record (`doc/attempts.md`), the
-review table (`doc/design_review.rst`), runs and plots.
+`tests/` pytest and the planted faults · `doc/` the datasheet (`doc/datasheet.md`), design notes,
+the block notes, the attempts record (`doc/attempts.md`), the review table
+(`doc/design_review.rst`), runs and plots.
 
 ## What a whole sign-off run costs
 

@@ -742,3 +742,27 @@ not committed while the card is the placeholder, whose INL and spectrum are flat
   at 128 (no wanted tone, no interferer) scored 0 and the ratio divided by zero. Fix: a
   combination must pass some wanted tone (more than 1e-9 of the continuous optimum).
 - **IIP3 printed in amperes** under a microampere heading; fixed before the records were run.
+
+## Planted faults
+
+Three [[fault]] entries, each a patch that `signoff run` applies to a copy (its first lines say
+that it is a deliberate test bug):
+- **switch_rows_swapped** (`signoff/hlw_ladder.toml`): the layout script gives every leg's
+  switch to xo the gate line of the switch to xb; LVS catches it.
+- **bias_branch_width** (`signoff/hacladderweight.toml`): in the bias block the lower device of
+  the branch that feeds the PMOS diode drawn 20u wide in place of 2u, so that every bias line
+  carries more current; row supply_current catches it (165.6 uA at typical against 140; the
+  patch applied to a copy and `signoff sim ... idd --corner C --samples 0` at baa672d; 198.9 uA
+  at fast_hot, no operating point at slow_cold). A first candidate, the gate drive's mirror at
+  20u, gave 128.7 uA and would not have been caught.
+- **model_bit_order** (`signoff/hacladderweight.toml`): the Verilog-A model's bit lines give b7
+  the LSB's weight and b0 the MSB's; the extraction is untouched, so the card is right and the
+  model alone is wrong. Row model_dc catches it: 127 LSB at typical (the patch applied to a copy,
+  `make model`, `signoff sim ... model --corner typ --samples 0`).
+- Tried and not taken as the model's fault: a slip in a transistor circuit that moves a model
+  figure, bit 6's driver fed from bit 7's switch line in place of vg (a wrong net name in
+  hlw_core). With bit 6 alone on, its leg has no gate drive at all, and the model bench's
+  extraction run stopped at typical and slow_cold ("timestep too small"): a crash, which catches
+  nothing. In an M-2M ladder with both lines at one potential the bits add exactly whatever a
+  switch's strength, so a circuit slip moves model_dc only through the lines' potentials; no
+  such slip was tried.
