@@ -11,15 +11,21 @@ amplitude of harmonic m:
 import numpy as np
 
 
-def harmonics(t, y, f0, periods, n_harm=5, points_per_period=256):
+def record(t, y, least=4):
+    """A time record as float arrays: equal 1-D, at least `least` points, finite, time rising."""
     t = np.asarray(t, dtype=float)
     y = np.asarray(y, dtype=float)
-    if t.ndim != 1 or t.size != y.size or t.size < 4:
-        raise ValueError("time and signal must be equal 1-D records of at least 4 points")
+    if t.ndim != 1 or t.size != y.size or t.size < least:
+        raise ValueError(f"time and signal must be equal 1-D records of at least {least} points")
     if not (np.all(np.isfinite(t)) and np.all(np.isfinite(y))):
         raise ValueError("record holds NaN or infinity")
     if np.any(np.diff(t) <= 0):
         raise ValueError("time must increase")
+    return t, y
+
+
+def harmonics(t, y, f0, periods, n_harm=5, points_per_period=256):
+    t, y = record(t, y)
     if f0 <= 0 or periods < 1 or int(periods) != periods:
         raise ValueError("need f0 > 0 and a whole number of periods")
     span = periods / f0
@@ -46,14 +52,7 @@ def lines(t, y, fres, freqs, points=4096):
     """Peak amplitudes of the lines at `freqs` (Hz, each a whole multiple of fres) in a record
     whose last 1/fres seconds hold whole periods of every one of them: the record is resampled
     uniformly over that span (no window) and each line read at its DFT bin f/fres."""
-    t = np.asarray(t, dtype=float)
-    y = np.asarray(y, dtype=float)
-    if t.ndim != 1 or t.size != y.size or t.size < 4:
-        raise ValueError("time and signal must be equal 1-D records of at least 4 points")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(y))):
-        raise ValueError("record holds NaN or infinity")
-    if np.any(np.diff(t) <= 0):
-        raise ValueError("time must increase")
+    t, y = record(t, y)
     if fres <= 0:
         raise ValueError("need fres > 0")
     bins = []

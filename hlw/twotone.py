@@ -24,7 +24,7 @@ from pathlib import Path
 import numpy as np
 from scipy.interpolate import CubicSpline
 
-from hlw import model_card, wrdata
+from hlw import spectrum, model_card, wrdata
 
 F1 = 0.95e6         # Hz, the lower tone (19 x 50 kHz)
 F2 = 1.05e6         # Hz, the upper tone (21 x 50 kHz)
@@ -39,14 +39,7 @@ FLOOR_DBC = -140.0  # a product below this is reported as at the floor of the ru
 def amplitudes(t, y, freqs, fb=FB, periods=PERIODS, points=POINTS):
     """Peak amplitudes of the components of y(t) at freqs (each a whole multiple of fb) over the
     last `periods` base periods of the record, and its mean."""
-    t = np.asarray(t, dtype=float)
-    y = np.asarray(y, dtype=float)
-    if t.ndim != 1 or t.size != y.size or t.size < 8:
-        raise ValueError("time and signal must be equal 1-D records of at least 8 points")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(y))):
-        raise ValueError("record holds NaN or infinity")
-    if np.any(np.diff(t) <= 0):
-        raise ValueError("time must increase")
+    t, y = spectrum.record(t, y, least=8)
     if fb <= 0 or periods < 1 or int(periods) != periods:
         raise ValueError("need fb > 0 and a whole number of base periods")
     span = periods / fb

@@ -19,8 +19,8 @@ Every figure below says where it comes from:
   extracts from schematic runs at the same corner.
 - **estimate**: worked out from the devices, not simulated or drawn.
 
-Runs named below: **CI 70e1cea** is CI's whole run (`.ci/run`, `signoff run` of both
-configurations) at commit 70e1cea; **sht_N at baa672d** are `signoff sim
+Runs named below: **CI 70e1cea** and **CI c87f904** are CI's whole runs (`.ci/run`, `signoff run`
+of both configurations) at those commits, with the same figures for every row that both hold; **sht_N at baa672d** are `signoff sim
 signoff/hacladderweight.toml BENCH --corner C --samples 0 --out build/signoff/sht_N` at commit
 baa672d, listed line by line with their commands in `doc/runs/datasheet_figures.txt`; **mdl_N at
 d81e62f** are the model bench's runs (`signoff sim ... model --corner C --samples 0`); the model
@@ -69,7 +69,7 @@ fast_hot, and over the 30 fixed-seed mismatch samples where the row has them.
 | phase margin, regulator | ≥ 55 deg | 79.3 | 67.4 (slow_cold, 20 uA) | met | schematic, CI 70e1cea |
 | supply current, typical | ≤ 140 uA | 55.4 | | met | schematic, CI 70e1cea |
 | function after a supply ramp, 10 uA | ≤ 1 LSB | 0.34 | 0.61 (fast_hot) | met | schematic, CI 70e1cea |
-| model against transistors, code by code at DC | ≤ 0.2 LSB | 0.0047 | 0.019 (fast_hot) | met | model, mdl_5..7 at d81e62f |
+| model against transistors, code by code at DC | ≤ 0.2 LSB | 0.0047 | 0.019 (fast_hot) | met | model, CI c87f904 |
 | INL of the drawn ladder alone, 30 samples | ≤ 1 LSB | 0.240 | 0.460 (slow_cold, sample 23) | met | extracted, CI 70e1cea |
 
 The project's own rows over the input range (`signoff/hacladderweight.toml`): INL at 0.2 and 20 uA

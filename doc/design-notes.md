@@ -746,7 +746,8 @@ not committed while the card is the placeholder, whose INL and spectrum are flat
 ## Planted faults
 
 Three [[fault]] entries, each a patch that `signoff run` applies to a copy (its first lines say
-that it is a deliberate test bug):
+that it is a deliberate test bug); CI's whole run at c87f904 caught all three (faults check: 2 of 2
+in hacladderweight, 1 of 1 in hlw_ladder):
 - **switch_rows_swapped** (`signoff/hlw_ladder.toml`): the layout script gives every leg's
   switch to xo the gate line of the switch to xb; LVS catches it.
 - **bias_branch_width** (`signoff/hacladderweight.toml`): in the bias block the lower device of
@@ -764,5 +765,8 @@ that it is a deliberate test bug):
   hlw_core). With bit 6 alone on, its leg has no gate drive at all, and the model bench's
   extraction run stopped at typical and slow_cold ("timestep too small"): a crash, which catches
   nothing. In an M-2M ladder with both lines at one potential the bits add exactly whatever a
-  switch's strength, so a circuit slip moves model_dc only through the lines' potentials; no
-  such slip was tried.
+  switch's strength, so a circuit slip moves model_dc only through the lines' potentials. One
+  such slip was tried: conveyor B fed from conveyor A's bias line (ita for itb in hlw_core, a
+  copy-and-paste slip). The conveyors' bias follows their own line current, and model_dc read
+  0.0061 LSB at typical (the patch applied to a copy, `signoff sim ... model --corner typ
+  --samples 0` at c87f904), not caught.
