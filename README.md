@@ -2,7 +2,8 @@
 
 hacladderweight scales an input current by an 8-bit digital weight: Iout = Iin·code/256 and
 Ioutb = Iin·(256 − code)/256, for Iin from 0.2 to 20 uA, on IHP SG13G2 sg13_lv MOS at 1.2 V
-(1.08 to 1.32 V, −40 to 85 C). It is the tap multiplier of an analog interference-cancelling
+(1.08 to 1.32 V, −40 to 85 C; the input node regulator's error amplifier and start-up are
+thick-oxide sg13_hv devices, an open item in `signoff/pending`). It is the tap multiplier of an analog interference-cancelling
 combiner. An all-MOSFET M-2M ladder of 34 identical NMOS units (6.4u/12.8u) divides the current;
 its switches are ladder units whose gates go to vg or to ground. Two regulated-cascode conveyors
 hold the ladder's lines at one potential vx; an input node regulator holds the input node at vin

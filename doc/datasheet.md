@@ -1,6 +1,8 @@
 # hacladderweight — datasheet
 
-An 8-bit multiplying current weight on IHP SG13G2 (sg13_lv MOS in the signal path, 1.2 V). It
+An 8-bit multiplying current weight on IHP SG13G2 at 1.2 V, in sg13_lv MOS except the input node
+regulator's error amplifier and start-up, which are thick-oxide (an open item in
+`signoff/pending`). It
 takes an input current Iin out of its input pin and returns Iout = Iin·code/256 and
 Ioutb = Iin·(256 − code)/256 into two output pins: the tap multiplier of an analog
 interference-cancelling combiner, in which each tap's signed weight is Iout − Ioutb. An

@@ -129,5 +129,5 @@ pairs, Metal1 and TopMetal2, missing and garbled inputs, a layer table without p
 - The level above is not drawn: the ports sit at the ladder's edges for it.
 - signoff runs the three KLayout DRC passes and the mismatch samples in parallel (2 min 20 s of
   CPU in the 33 s run); no key of the configuration limits that.
-- signoff/pending still lists `layout`, `rules` and the layout part of `faults` as not built;
-  the main line updates them.
+- (When this cut landed, signoff/pending still listed the layout, its rules and its fault as not
+  built; those lines went with it.)
