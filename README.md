@@ -149,9 +149,9 @@ the block notes, the attempts record (`doc/attempts.md`), the review table
 ## What a whole sign-off run costs
 
 CI's whole run (`.ci/run` on a clean clone with an empty HOME: install, tests, layout and rules,
-the model's build, `signoff run` of both configurations) took 33 min 29 s on 8 cores at commit
-c87f904, while a run of the test suite shared the cores for 12 minutes of it (26 min 54 s at
-8f734de, before the model bench and the faults came); it prints its wall time on its last line.
+the model's build, `signoff run` of both configurations) took 28 min 0 s on 8 cores at commit
+98ac19d with nothing else running (33 min 29 s at c87f904, while a run of the test suite shared
+the cores for 12 minutes of it); it prints its wall time on its last line.
 The dc bench (a staircase through the 256 codes in time, about 1.5 CPU minutes a run) runs 106
 times: 30 samples at each corner and 8 at each end of the input range. The model bench (its own
 records, the same staircase and the compiled model, 1.6 to 2 CPU minutes a run) runs once at each
