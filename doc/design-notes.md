@@ -669,9 +669,11 @@ Three records that are too long for CI's transistor runs, run on the Verilog-A m
 block runs at typical write that card, it is a placeholder of the model's own defaults (its first
 line says so): the ideal cell, binary weights, no offsets, no second- or third-order terms, a
 10 MHz pole and 100 Ohm at the input pin. The card's model is named hlw_model, as in the model
-bench's generated cards; the decks instance that name and the posts refuse a card of another. Every record's second line says which kind of card it
-ran on; the figures below are from the placeholder and show the records' floor and the
-combiner's quantisation, not the cell. Each target takes seconds.
+bench's generated cards; the decks instance that name and the posts refuse a card of another.
+Every record's second line says which kind of card it ran on. The records were first run on the
+placeholder (commit a219531: the records' floor and the combiner's quantisation, not the cell),
+then on the extracted card of typical (`make two-tone model-linearity combiner` at commit
+6949897, the committed doc/runs files). Each target takes seconds.
 
 - **`make two-tone`** (benches/model_two_tone.sp, hlw.twotone; doc/runs/two_tone.txt). Code 200,
   10 uA, two equal tones at 0.95 and 1.05 MHz beside the fixture's source (both and every product
@@ -679,17 +681,21 @@ combiner's quantisation, not the cell. Each target takes seconds.
   as the sine bench). Coherent DFT of Iout over the last 20 us after a cubic-spline resampling;
   IM3 (worst of 2f1-f2, 2f2-f1), IM2 (worst of f2-f1, f1+f2) and H2 in dBc against the smaller
   tone, the input-referred IP3, and beside each the closed form of the card's a2, a3
-  (`hlw.twotone.predicted`). Placeholder, commit a219531: IM3 -153.3 dBc and IM2 -171.4 dBc at
-  2.5 uA, the run's numerical floor (reltol 1e-7, fixed 2 ns step). With a trial card (a2 = 0.02,
+  (`hlw.twotone.predicted`). Extracted card, 6949897: IM3 -101.8 dBc and IM2 -99.7 dBc at
+  2.5 uA (closed form -101.9 and -99.7), IIP3 878 uA; the transistors' two_tone bench reads
+  -70.7 and -62.5 dBc at typical (sht_17 at baa672d): the model's static terms are not the
+  cell's 1 MHz distortion. Placeholder, a219531: IM3 -153.3 dBc and IM2 -171.4 dBc, the run's
+  numerical floor (reltol 1e-7, fixed 2 ns step). With a trial card (a2 = 0.02,
   a3 = -0.01, not committed) the run read IM3 -66.82 dBc against -66.83 in closed form, IM2
   -52.24 against -52.25, and the same within 0.03 dB at every amplitude from 0.5 to 4 uA.
 - **`make model-linearity`** (benches/model_linearity.sp, hlw.model_linearity;
   doc/runs/model_linearity.txt). A dc sweep of the code (0 .. 255) at Iin = 0.2, 1, 5, 10 and
   20 uA; end-point INL and DNL (hlw.linearity), Iout(255)/Iin and the sum error at each; and a dc
   sweep of the source from 0.2 to 20 uA in 0.1 uA steps at code 128 for Iout/Iin (peak-to-peak
-  as % of its 10 uA value, the ratio bench's figure). Placeholder, a219531: INL and DNL 0.0000
-  LSB at every current, Iout/Iin at code 128 0.499995 (the 10 MOhm beside the source takes
-  1e-5 of it), ratio_var_pct 0.0000.
+  as % of its 10 uA value, the ratio bench's figure). Extracted card, 6949897: INL 0.038 and DNL
+  0.065 LSB at every current (the card's weights), ratio_var_pct 0.29 % (the transistors: 1.01 %
+  in CI's whole run). Placeholder, a219531: INL and DNL 0.0000 LSB, Iout/Iin at code 128
+  0.499995 (the 10 MOhm beside the source takes 1e-5 of it).
 - **`make combiner`** (benches/model_combiner.sp, hlw.combiner; doc/runs/combiner.txt). Four
   model cells, each with its own input (the fixture's source: 10 uA, 10 MOhm || 0.5 pF to
   0.14 V) holding a wanted tone (1 MHz, 1 uA, 30 degrees more a tap) and an interferer (1.25 MHz,
@@ -701,7 +707,9 @@ combiner's quantisation, not the cell. Each target takes seconds.
   the most wanted tone left (linear programs), then judges every code combination near that
   solution scaled by 0.5 to 1 and near a quarter-LSB grid on the plane of nulling weights, by
   |interferer|/|wanted| with at least half the continuous wanted tone kept. A reference run puts
-  tap 1 alone at code 255 and the others at 128. Placeholder, a219531: codes 32, 37, 19, 69
+  tap 1 alone at code 255 and the others at 128. Extracted card, 6949897: codes 134, 26, 101, 18;
+  the interferer falls by 87.47 dB (predicted 87.27) and the wanted tone rises by 4.28 dB.
+  Placeholder, a219531: codes 32, 37, 19, 69
   (weights -0.750, -0.711, -0.852, -0.461); the interferer falls by 80.74 dB against the
   reference and the wanted tone rises by 7.57 dB (the four taps add it), output SIR 78.8 dB from
   -9.5 dB at one tap's input; the search's linear prediction reads the same to 0.01 dB. With a
@@ -709,14 +717,14 @@ combiner's quantisation, not the cell. Each target takes seconds.
   0.004, a3 = -0.003, rin 150 Ohm, a 7.9 MHz pole; not committed) the search chose other codes
   (47, 19, 26, 44) and the run reached 85.86 dB (predicted 85.76).
 
-Not done: plots of the model's curves (`make model-plots` writes them from the records) are
-not committed while the card is the placeholder, whose INL and spectrum are flat or at the floor.
+Plots: `make model-plots` at 6949897 wrote doc/plots/model_two_tone.png and
+doc/plots/model_inl_dnl.png from the extracted card's records.
 
 ### What the records can't show (the model's limits)
 
 - The model's weights do not depend on Iin, and F multiplies every code alike, so its end-point
   INL and DNL are the same at every input current by construction; the transistor cell's grow at
-  0.2 uA (inl_range 1.67 LSB, dnl_range 3.12 LSB in CI's run at 8f734de). The record at 0.2 and
+  0.2 uA (inl_range 1.67 LSB, dnl_range 3.12 LSB in CI's whole run at e830712). The record at 0.2 and
   1 uA shows the card's weights only. A weight error that depends on Iin (an offset current per
   bit, or weights taken at more than one current) would be a change to the model.
 - F = 1 + a2 x + a3 x^2 is memoryless after the pole, so the model's IM2 and IM3 do not change
@@ -770,3 +778,18 @@ in hacladderweight, 1 of 1 in hlw_ladder):
   copy-and-paste slip). The conveyors' bias follows their own line current, and model_dc read
   0.0061 LSB at typical (the patch applied to a copy, `signoff sim ... model --corner typ
   --samples 0` at c87f904), not caught.
+
+## Datasheet benches (compliance, settle, two_tone)
+
+Benches outside CI's rows for the datasheet's figures (doc/runs/datasheet_figures.txt holds every
+figure with its command; runs at baa672d). Failures met (cause, fix):
+- **The compliance deck read a current as the pin's potential.** The deck made a vector named
+  `iout`, which hid the node iout, so the "pin potential" was the current. Fix: the potential is
+  read before the vector is made, and the post checks it against the load's drop.
+- **The settle post's first window ran into the next step's edge.** Fix: each step's window holds
+  its whole edge and ends before the next.
+- **The first planted circuit fault was not caught.** The gate drive's mirror at 20u for 2u gave
+  128.7 uA at typical, within supply_current's 140. Fix: the slip moved to the bias block's
+  feeding branch (165.6 uA; design notes, "Planted faults").
+- **idd at slow_cold, 5 uA, has no figure.** ngspice's transient operating point failed (run
+  sht_19); not tried again, so that point is not measured.
