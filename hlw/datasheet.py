@@ -30,13 +30,7 @@ SPECTRUM_POINTS = 256         # points a period
 def dc_codes(folder):
     """Iout in code order from a dc bench record (benches/dc.sp, Gray-ordered staircase)."""
     r = wrdata.read(Path(folder) / "dc.dat")
-    code = np.rint(r["code"]).astype(int)
-    runs = post._plateaus(code, r["edge"])
-    gray = [k ^ (k >> 1) for k in range(linearity.CODES)]
-    if [int(code[a]) for a, _ in runs] != gray:
-        raise ValueError(f"{folder}: dc record does not hold one plateau for each code in Gray order")
-    last = np.array([b for _, b in runs])
-    order = np.argsort(code[last])
+    _, last, order = post.gray_plateaus(r)
     return r["iout"][last][order]
 
 

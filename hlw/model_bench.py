@@ -36,7 +36,7 @@ from pathlib import Path
 import numpy as np
 
 from hlw import linearity, model_fit, wrdata
-from hlw.post import _plateaus
+from hlw.post import gray_plateaus
 
 ROOT = Path(__file__).resolve().parents[1]
 OSDI = ROOT / "build" / "model" / "hlw_cell.osdi"
@@ -268,13 +268,10 @@ def read_input_sweep(record):
 def read_gray(record):
     """Iout, Ioutb and the pin current at codes 0 .. 255 from benches/dc.sp's record: each code's
     plateau (every bit at a full level) read at its end, in Gray order (as hlw.post dc)."""
-    code = np.rint(record["code"]).astype(int)
-    runs = _plateaus(code, record["edge"])
-    gray = [k ^ (k >> 1) for k in range(linearity.CODES)]
-    if [int(code[a]) for a, _ in runs] != gray:
-        raise BenchError("gray record does not hold one plateau for each code 0 .. 255 in Gray order")
-    last = np.array([b for _, b in runs])
-    order = np.argsort(code[last])
+    try:
+        _, last, order = gray_plateaus(record)
+    except ValueError as error:
+        raise BenchError(f"gray record: {error}") from None
     return {k: record[k][last][order] for k in ("iout", "ioutb", "ipin")}
 
 

@@ -85,6 +85,20 @@ def _plateaus(code, edge):
     return runs
 
 
+def gray_plateaus(r):
+    """The plateaus of benches/dc.sp's Gray-ordered staircase record r (columns code, edge): one
+    for each code 0 .. 255 in Gray order, or ValueError. Returns the plateaus as (first, last)
+    index pairs, each plateau's last point, and the order that puts those last points in code
+    order (r[name][last][order] is a column at codes 0 .. 255)."""
+    code = np.rint(r["code"]).astype(int)
+    runs = _plateaus(code, r["edge"])
+    gray = [k ^ (k >> 1) for k in range(linearity.CODES)]
+    if [int(code[a]) for a, _ in runs] != gray:
+        raise ValueError("dc record does not hold one plateau for each code 0 .. 255 in Gray order")
+    last = np.array([b for _, b in runs])
+    return runs, last, np.argsort(code[last])
+
+
 def dc(d):
     """benches/dc.sp: a slow staircase through the codes in Gray order. Each code's plateau is a
     run of points with every bit at a full level; each of 0 .. 255 must hold exactly one, in Gray
@@ -92,12 +106,9 @@ def dc(d):
     of the point DC_SETTLE_S earlier."""
     _no_fallback(d)
     r = wrdata.read(d / "dc.dat")
-    t, code = r["time"], np.rint(r["code"]).astype(int)
-    runs = _plateaus(code, r["edge"])
+    t = r["time"]
+    runs, last, order = gray_plateaus(r)
     gray = [k ^ (k >> 1) for k in range(linearity.CODES)]
-    if [int(code[a]) for a, _ in runs] != gray:
-        raise ValueError("dc record does not hold one plateau for each code 0 .. 255 in Gray order")
-    last = np.array([b for _, b in runs])
     iout = r["iout"]
     full = gray.index(linearity.CODES - 1)   # the plateau of code 255
     lsb = abs(iout[last[full]] - iout[last[0]]) / (linearity.CODES - 1)
@@ -111,7 +122,6 @@ def dc(d):
     if drift > DC_SETTLE_LSB:
         raise ValueError(f"dc record: Iout still moves by {drift:.3g} LSB over the last "
                          f"{DC_SETTLE_S * 1e6:g} us of a plateau")
-    order = np.argsort(code[last])
     _linearity(iout[last][order], r["ioutb"][last][order], r["ipin"][last][order])
 
 
