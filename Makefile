@@ -1,6 +1,7 @@
 # hacladderweight: 8-bit multiplying M-2M weight cell on IHP SG13G2.
 #   make          set up, then run the whole-cell benches at the typical corner without mismatch
-#                 samples and print their figures; a missed row is printed, not fatal
+#                 samples (the mismatch fit with its row's two), side by side, and print their
+#                 figures; a missed row is printed, not fatal
 #   make layout   build/gds/hlw_ladder.gds from layout/hlw_ladder.py (the kit's PCell unit, placed and wired)
 #   make model    build/model/hlw_cell.osdi from model/hlw_cell.va (OpenVAF); the model bench loads it
 #   make model-params  model/params_<corner>.sp: the model bench at typ, slow_cold and fast_hot, its
@@ -33,9 +34,15 @@ setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 
 typ: layout model
-	@failed=""; for b in $(TYPICAL); do \
-	  echo "== $$b (typical, nominal: no mismatch samples)"; \
-	  signoff sim $(CONFIG) $$b --corner typ --samples 0 --out build/signoff/typ-$$b || failed="$$failed $$b"; \
+	@mkdir -p build/signoff; for b in $(TYPICAL); do \
+	  s=0; [ $$b = mismatch ] && s=2; \
+	  ( signoff sim $(CONFIG) $$b --corner typ --samples $$s --out build/signoff/typ-$$b > build/signoff/typ-$$b.log 2>&1; \
+	    echo $$? > build/signoff/typ-$$b.rc ) & \
+	done; wait; \
+	failed=""; for b in $(TYPICAL); do \
+	  echo "== $$b (typical, nominal$$( [ $$b = mismatch ] && echo ": its row's 2 mismatch samples, which the fit needs" || echo ": no mismatch samples"))"; \
+	  cat build/signoff/typ-$$b.log; \
+	  [ "$$(cat build/signoff/typ-$$b.rc)" = 0 ] || failed="$$failed $$b"; \
 	done; \
 	if [ -n "$$failed" ]; then echo "== benches with a missed row or a failed run at typical:$$failed (their lines above say which; signoff/pending lists the rows still open; only make check signs off)"; fi
 
