@@ -36,7 +36,7 @@ from pathlib import Path
 import numpy as np
 
 from hlw import linearity, model_fit, wrdata
-from hlw.post import gray_plateaus
+from hlw.post import bandwidth as post_bandwidth, gray_plateaus
 
 ROOT = Path(__file__).resolve().parents[1]
 OSDI = ROOT / "build" / "model" / "hlw_cell.osdi"
@@ -291,15 +291,11 @@ def superposition_error(iout):
 
 
 def bandwidth(record):
-    """-3 dB frequency of |Iout / Iin| from its value at the first point (log interpolation)."""
-    f, mag = record["frequency"], np.hypot(record["hr"], record["hi"])
-    below = np.nonzero(mag < mag[0] / np.sqrt(2))[0]
-    if below.size == 0 or below[0] == 0 or not mag[0] > 0:
-        raise BenchError("ac record: no -3 dB point after its first")
-    k = below[0]
-    lf, lm = np.log10(f[k - 1:k + 1]), np.log10(mag[k - 1:k + 1] / mag[0])
-    x = (np.log10(1 / np.sqrt(2)) - lm[0]) / (lm[1] - lm[0])
-    return float(10 ** (lf[0] + x * (lf[1] - lf[0])))
+    """-3 dB frequency of |Iout / Iin| from its value at the first point (as the ac post)."""
+    try:
+        return post_bandwidth(record)[0]
+    except ValueError as error:
+        raise BenchError(f"ac record: {error}") from None
 
 
 # ---- the bench -------------------------------------------------------------------------------

@@ -167,9 +167,9 @@ def sine(d):
     out("amp_err_lsb", max(amp_err[c] for c in AMP_CODES))
 
 
-def ac(d):
-    _no_fallback(d)
-    r = wrdata.read(d / "ac.dat")
+def bandwidth(r):
+    """The -3 dB frequency (Hz) of |hr + j hi| against its value at the record's first (lowest)
+    frequency, interpolated in log-log between the points about it, and that value."""
     f = r["frequency"]
     mag = np.hypot(r["hr"], r["hi"])
     ref = mag[0]
@@ -183,8 +183,14 @@ def ac(d):
         raise ValueError("response is 3 dB down at the first point")
     lf, lm = np.log10(f[k - 1:k + 1]), np.log10(mag[k - 1:k + 1] / ref)
     x = (np.log10(1 / np.sqrt(2)) - lm[0]) / (lm[1] - lm[0])
-    out("bw_mhz", 10 ** (lf[0] + x * (lf[1] - lf[0])) / 1e6)
-    out("gain_lf", float(ref))
+    return float(10 ** (lf[0] + x * (lf[1] - lf[0]))), float(ref)
+
+
+def ac(d):
+    _no_fallback(d)
+    f3, ref = bandwidth(wrdata.read(d / "ac.dat"))
+    out("bw_mhz", f3 / 1e6)
+    out("gain_lf", ref)
 
 
 def _pm(d, loop):
