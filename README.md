@@ -157,4 +157,5 @@ the cores for 12 minutes of it); it prints its wall time on its last line.
 The dc bench (a staircase through the 256 codes in time, about 1.5 CPU minutes a run) runs 106
 times: 30 samples at each corner and 8 at each end of the input range. The model bench (its own
 records, the same staircase and the compiled model, 1.6 to 2 CPU minutes a run) runs once at each
-corner, and three times more for the planted model fault (signoff's faults check took 108 s).
+corner, and three times more for each of the two planted faults that row model_dc catches (signoff's
+faults check took 108 s with one of them, at 98ac19d).

@@ -753,9 +753,10 @@ doc/plots/model_inl_dnl.png from the extracted card's records.
 
 ## Planted faults
 
-Three [[fault]] entries, each a patch that `signoff run` applies to a copy (its first lines say
-that it is a deliberate test bug); CI's whole run at c87f904 caught all three (faults check: 2 of 2
-in hacladderweight, 1 of 1 in hlw_ladder):
+Four [[fault]] entries, each a patch that `signoff run` applies to a copy (its first lines say
+that it is a deliberate test bug). CI's whole run at c87f904 caught the first three (faults
+check: 2 of 2 in hacladderweight, 1 of 1 in hlw_ladder); the fourth came in at the commit that
+adds it, with the single-bench runs below, and CI's next whole run judges it:
 - **switch_rows_swapped** (`signoff/hlw_ladder.toml`): the layout script gives every leg's
   switch to xo the gate line of the switch to xb; LVS catches it.
 - **bias_branch_width** (`signoff/hacladderweight.toml`): in the bias block the lower device of
@@ -768,16 +769,29 @@ in hacladderweight, 1 of 1 in hlw_ladder):
   the LSB's weight and b0 the MSB's; the extraction is untouched, so the card is right and the
   model alone is wrong. Row model_dc catches it: 127 LSB at typical (the patch applied to a copy,
   `make model`, `signoff sim ... model --corner typ --samples 0`).
-- Tried and not taken as the model's fault: a slip in a transistor circuit that moves a model
-  figure, bit 6's driver fed from bit 7's switch line in place of vg (a wrong net name in
-  hlw_core). With bit 6 alone on, its leg has no gate drive at all, and the model bench's
-  extraction run stopped at typical and slow_cold ("timestep too small"): a crash, which catches
-  nothing. In an M-2M ladder with both lines at one potential the bits add exactly whatever a
-  switch's strength, so a circuit slip moves model_dc only through the lines' potentials. One
-  such slip was tried: conveyor B fed from conveyor A's bias line (ita for itb in hlw_core, a
-  copy-and-paste slip). The conveyors' bias follows their own line current, and model_dc read
-  0.0061 LSB at typical (the patch applied to a copy, `signoff sim ... model --corner typ
-  --samples 0` at c87f904), not caught.
+- **driver_pullup_size** (`signoff/hacladderweight.toml`), the transistor slip that moves the
+  model's figures: the bit driver's sb pull-up (XP3) written with the pull-down's size, w=0.15u
+  l=40u. sb still rises to vg, but through megaohms, and the xb switches' gate tunnelling current
+  holds it below vg while the xo switches' gates sit at vg. A leg's current then depends on the
+  line that it is steered to, so the bits no longer add: the extracted weights move (w7 0.50018
+  at typical), the model's input resistance with them (rin 763 Ohm at fast_hot), and the sum of
+  the single-bit steps departs from the transistors' Iout (sup_err). Row model_dc catches it:
+  0.402 LSB at typical, 2.593 at fast_hot, 0.102 at slow_cold, where the tunnelling current is
+  least (the patch applied to a copy of 89be75a, `signoff sim ... model --corner C --samples 0
+  --out build/signoff/fcm_2`, `fcm_3slow_cold`, `fcm_3fast_hot`).
+- Tried and not taken as that fault:
+  - bit 6's driver fed from bit 7's switch line in place of vg (a wrong net name in hlw_core).
+    With bit 6 alone on, its leg has no gate drive at all, and the model bench's extraction run
+    stopped at typical and slow_cold ("timestep too small"): a crash, which catches nothing.
+  - conveyor B fed from conveyor A's bias line (ita for itb in hlw_core, a copy-and-paste
+    slip). In an M-2M ladder with both lines at one potential the bits add exactly whatever a
+    switch's strength, so a circuit slip moves model_dc only through the lines' potentials or
+    through a difference between a leg's two switches. The conveyors' bias follows their own line
+    current, and model_dc read 0.0061 LSB at typical (the patch applied to a copy, `signoff sim
+    ... model --corner typ --samples 0` at c87f904), not caught.
+  - the sb pull-up's source and well on vdd in place of vg (sb at 1.2 V where s is at vg): the
+    model bench's extraction run stopped at typical ("timestep too small" at 2.83 ms, in the
+    bandgap's PNP; the patch applied to a copy of 89be75a, `--out build/signoff/fcm_1`).
 
 ## Datasheet benches (compliance, settle, two_tone)
 
