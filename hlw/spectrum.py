@@ -9,6 +9,7 @@ amplitude of harmonic m:
     THD = 20·log10( sqrt(Σ_{m=2..5} A_m²) / A_1 )   in dBc
 """
 import numpy as np
+from scipy.interpolate import CubicSpline
 
 
 def record(t, y, least=4):
@@ -48,13 +49,18 @@ def thd_dbc(amps):
     return float(20.0 * np.log10(np.sqrt(np.sum(a[1:] ** 2)) / a[0]))
 
 
-def lines(t, y, fres, freqs, points=4096):
+def lines(t, y, fres, freqs, points=4096, resample="linear", with_dc=False):
     """Peak amplitudes of the lines at `freqs` (Hz, each a whole multiple of fres) in a record
     whose last 1/fres seconds hold whole periods of every one of them: the record is resampled
-    uniformly over that span (no window) and each line read at its DFT bin f/fres."""
-    t, y = record(t, y)
+    uniformly over that span (no window) and each line read at its DFT bin f/fres. The
+    resampling is linear, or a cubic spline through the record's points in the span (for
+    records sampled at uneven times, where linear interpolation leaves its own products); with
+    with_dc, the span's mean is returned beside the amplitudes."""
+    t, y = record(t, y, least=8 if resample == "spline" else 4)
     if fres <= 0:
         raise ValueError("need fres > 0")
+    if resample not in ("linear", "spline"):
+        raise ValueError(f"unknown resampling {resample!r}")
     bins = []
     for f in freqs:
         k = f / fres
@@ -68,5 +74,11 @@ def lines(t, y, fres, freqs, points=4096):
     if t0 < t[0] - 1e-15:
         raise ValueError(f"record is shorter than 1/{fres} Hz")
     ts = t0 + np.arange(points) * (span / points)
-    spec = np.fft.rfft(np.interp(ts, t, y)) / points
-    return np.array([2.0 * abs(spec[k]) for k in bins])
+    if resample == "spline":
+        keep = t >= t0 - 4 * (span / points)
+        ys = CubicSpline(t[keep], y[keep])(ts)
+    else:
+        ys = np.interp(ts, t, y)
+    spec = np.fft.rfft(ys) / points
+    amps = np.array([2.0 * abs(spec[k]) for k in bins])
+    return (amps, float(spec[0].real)) if with_dc else amps

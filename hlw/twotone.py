@@ -22,7 +22,6 @@ import sys
 from pathlib import Path
 
 import numpy as np
-from scipy.interpolate import CubicSpline
 
 from hlw import spectrum, model_card, wrdata
 
@@ -38,28 +37,11 @@ FLOOR_DBC = -140.0  # a product below this is reported as at the floor of the ru
 
 def amplitudes(t, y, freqs, fb=FB, periods=PERIODS, points=POINTS):
     """Peak amplitudes of the components of y(t) at freqs (each a whole multiple of fb) over the
-    last `periods` base periods of the record, and its mean."""
-    t, y = spectrum.record(t, y, least=8)
+    last `periods` base periods of the record, and its mean (hlw.spectrum.lines, resampled by a
+    cubic spline)."""
     if fb <= 0 or periods < 1 or int(periods) != periods:
         raise ValueError("need fb > 0 and a whole number of base periods")
-    span = periods / fb
-    t0 = t[-1] - span
-    if t0 < t[0] - 1e-15:
-        raise ValueError(f"record is shorter than {periods} periods of {fb} Hz")
-    bins = []
-    for f in freqs:
-        m = f / fb
-        if abs(m - round(m)) > 1e-6 or round(m) < 0:
-            raise ValueError(f"{f} Hz is not a whole multiple of the base frequency {fb} Hz")
-        b = int(round(m)) * int(periods)
-        if b >= points // 2:
-            raise ValueError(f"{f} Hz is above the resampled record's Nyquist frequency")
-        bins.append(b)
-    ts = t0 + np.arange(points) * (span / points)
-    keep = t >= t0 - 4 * (span / points)
-    ys = CubicSpline(t[keep], y[keep])(ts)
-    spec = np.fft.rfft(ys) / points
-    return np.array([2.0 * abs(spec[b]) for b in bins]), float(spec[0].real)
+    return spectrum.lines(t, y, fb / periods, freqs, points, resample="spline", with_dc=True)
 
 
 def products(t, y, f1=F1, f2=F2, fb=FB, periods=PERIODS):
