@@ -6,6 +6,7 @@ The card's model must be named hlw_model (NAME), the name that the model decks i
 the model bench's generated cards carry. A card whose first line says PLACEHOLDER holds the model's defaults, not extracted values; every
 model record says which kind of card it ran on.
 """
+import sys
 from pathlib import Path
 
 CARD = Path("model/params_typ.sp")
@@ -117,3 +118,20 @@ def weights(params):
     for k in range(8):
         g += params[f"w{k}"] * ((c >> k) & 1)
     return g
+
+
+def record_main(argv, module, label, report):
+    """The command line of a model record: `python3 -m MODULE FOLDER` prints the card's line and
+    report(FOLDER, card); 2 on a wrong command line, 1 (with `error: LABEL: ...`) when the card
+    or a record is missing or garbled."""
+    if len(argv) != 2:
+        print(f"usage: python3 -m {module} FOLDER", file=sys.stderr)
+        return 2
+    try:
+        card = read()
+        lines = [describe(card)] + report(argv[1], card)
+    except (OSError, ValueError, KeyError) as exc:
+        print(f"error: {label}: {exc}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0

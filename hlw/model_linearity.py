@@ -84,17 +84,7 @@ def report(folder):
 
 
 def main(argv):
-    if len(argv) != 2:
-        print("usage: python3 -m hlw.model_linearity FOLDER", file=sys.stderr)
-        return 2
-    try:
-        card = model_card.read()
-        lines = [model_card.describe(card)] + report(argv[1])
-    except (OSError, ValueError, KeyError) as exc:
-        print(f"error: model-linearity: {exc}", file=sys.stderr)
-        return 1
-    print("\n".join(lines))
-    return 0
+    return model_card.record_main(argv, "hlw.model_linearity", "model-linearity", lambda folder, card: report(folder))
 
 
 if __name__ == "__main__":

@@ -139,17 +139,7 @@ def report(folder, card):
 
 
 def main(argv):
-    if len(argv) != 2:
-        print("usage: python3 -m hlw.twotone FOLDER", file=sys.stderr)
-        return 2
-    try:
-        card = model_card.read()
-        lines = [model_card.describe(card)] + report(argv[1], card)
-    except (OSError, ValueError, KeyError) as exc:
-        print(f"error: two-tone: {exc}", file=sys.stderr)
-        return 1
-    print("\n".join(lines))
-    return 0
+    return model_card.record_main(argv, "hlw.twotone", "two-tone", report)
 
 
 if __name__ == "__main__":
