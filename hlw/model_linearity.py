@@ -9,7 +9,6 @@ gain Iout(255)/Iin and how far Iout + Ioutb is from the pin current. From ratio_
 peak-to-peak over the sweep as % of its value at 10 uA (the ratio bench's figure). Iin is the
 ideal source's value, as in every figure of the project.
 """
-import re
 import sys
 from pathlib import Path
 
@@ -21,10 +20,7 @@ CURRENTS_NA = (200, 1000, 5000, 10000, 20000)
 
 
 def _iin(name):
-    m = re.fullmatch(r"lin_(\d+)n\.dat", name)
-    if not m:
-        raise ValueError(f"record name {name} is not lin_<Iin in nA>n.dat")
-    return int(m.group(1)) * 1e-9
+    return wrdata.nano_in_name(name, "lin", "Iin")
 
 
 def sweep(path):

@@ -17,7 +17,6 @@ amplitude at which the products would equal the tones) is a·10^(-IM3/40).
 
     python3 -m hlw.twotone FOLDER     # the records of benches/model_two_tone.sp
 """
-import re
 import sys
 from pathlib import Path
 
@@ -88,10 +87,7 @@ def predicted(params, a_in, f1=F1, f2=F2, code=CODE):
 
 
 def _amp_of(name):
-    m = re.fullmatch(r"tt_(\d+)n\.dat", name)
-    if not m:
-        raise ValueError(f"record name {name} is not tt_<amplitude in nA>n.dat")
-    return int(m.group(1)) * 1e-9
+    return wrdata.nano_in_name(name, "tt", "amplitude")
 
 
 def check_log(folder):

@@ -1,4 +1,6 @@
 """Reading ngspice `wrdata` files written with `set wr_singlescale` and `set wr_vecnames`."""
+import re
+
 import numpy as np
 
 
@@ -22,3 +24,12 @@ def read(path):
     if not np.all(np.isfinite(data)):
         raise ValueError(f"{path}: NaN or infinity in the data")
     return {name: data[:, k] for k, name in enumerate(header)}
+
+
+def nano_in_name(name, prefix, what):
+    """The value in a record's name PREFIX_<n>n.dat, in nano-units (1e-9 x n): `what` names it
+    in the error when the name does not have that form."""
+    m = re.fullmatch(rf"{re.escape(prefix)}_(\d+)n\.dat", name)
+    if not m:
+        raise ValueError(f"record name {name} is not {prefix}_<{what} in nA>n.dat")
+    return int(m.group(1)) * 1e-9
