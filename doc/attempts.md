@@ -16,7 +16,117 @@ its commit. Figures are typical unless a corner is named.
 | 3a | ladder unit 4.2u/12u (dropped: out of regulation at fast_hot 20 uA) | 0.94 / 2.23 / 4.22 | -41.2 | 7.74 | doc/attempts-ladder.md |
 | 3b | ladder unit 5.76u/12.8u, on the mismatch model's bound | 1.90 / 3.58 / 5.86 | -38.7 | 6.29 | doc/attempts-ladder.md (commit ae6614b) |
 | 3b+2 | 3b and 2 together (commit c00681e; not kept) | 0.58 / 2.50 / 10.10 (slow_cold 1.09 / 2.98 / 4.50, fast_hot 0.26 / 2.54 / 12.64) | -60.3 (slow_cold -52.8, fast_hot -51.7) | 8.75 | runs m2_sine_{typ,slow_cold,fast_hot}, m2_ac_typ; CI's whole run at 2c9108a: dnl 0.786 LSB at fast_hot (sample 11), over its 0.75 limit |
+| 4 | the first section's own gate line: XV0 and XM0 on vga, driven from the follower through 60 kOhm and 4.4 pF against 1.0 pF (vga at 0.72 of n0's swing, lagging about 8 deg), DC from vg through 1 MOhm; vg floating (the drive's MIMs off vg); schematic ladder (not kept) | 0.81 / 0.20 / 1.54 (slow_cold 0.98 / 0.32 / 0.09, fast_hot 0.73 / 0.24 / 2.13) | -40.0 (slow_cold -38.2, fast_hot -43.1) | 6.12 (slow_cold 5.49, fast_hot 6.47) | section "Attempt 4" below; doc/attempts/sectioned_gate.patch; runs ampsec_3 to ampsec_8 |
 | now | 2 on the 6.4u/12.8u unit (commit bd2bd8e) | 1.01 / 3.01 / 9.29 (slow_cold 1.47 / 3.49 / 2.53, fast_hot 0.69 / 3.10 / 12.25) | **-59.6** (slow_cold -51.3, fast_hot -51.2) | see CI | runs m3_sine_{typ,slow_cold,fast_hot} |
+
+### Attempt 4: the first section's own gate line (not kept)
+
+Runs: `signoff sim build/hacladderweight_sch.toml BENCH --corner C --samples 0 [--at iin=X]
+--out build/signoff/ampsec_N` in a worktree on commit ac0a087, where build/hacladderweight_sch.toml
+is signoff/hacladderweight.toml without its [[cell]] layout entry (a study copy, not committed), so
+these figures are **schematic ladder**; the change is doc/attempts/sectioned_gate.patch (ip/ only).
+Amplitude figures are signed here (256 Aout/Ain - code, from the runs' sine records with
+hlw.spectrum as the sine post reads them).
+
+**Cause per code (study, doc/runs/ladder_ac_study.txt, `python3 doc/attempts/ladder_ac_study.py`):**
+the schematic ladder at 1 MHz with its lines held, each leg's current against the source's, the
+gates in groups at beta x n0.
+
+- With one common gate line at 0.28 of n0 (the gate drive's ratio) the legs near n0 lag and run
+  short (leg 0: -6.4 - 28.0j LSB, leg 1: -4.9 - 17.4j, leg 2: -2.5 - 7.6j), while the deep legs are
+  over-driven (legs 5 to 7 and the termination: +4.4 to +5.3 LSB in phase, +7.8 to +9.6 in
+  quadrature, on currents of 4 to 1 LSB): the common line moves the deep units' gates far more than
+  their channels move, and that charge leaves through their on switches into the line. Codes 32,
+  64, 128, 200, 255: -1.53 / -2.38 / -3.21 / -4.36 / +5.02 LSB. Code 255 collects the over-drive of
+  every on switch; codes 32 and 128 the lag of the big legs. The errors add leg by leg (lines held,
+  so a leg's current is the same at every code).
+- By group, the rest at 0.28: holding the MSB switch pair's gates lifts code 128 by 7.0 LSB; holding
+  M0 lowers it by 5.0 and lifts code 32 by 0.7; holding V0 lifts code 128 by 4.1; V0 and M0 together
+  at 0.7 of n0 lift codes 32 and 128 by 0.9 and 1.4 and code 255 by 9.2; sections 6 and 7 (with M5
+  and the termination) at 0.15 lower code 255 by 6.3 and move codes 32 and 128 by 0.2 and 0.1.
+- DC, the worst DNL's change for a gate offset of one group (10 uA): the MSB switch pair +0.32 LSB
+  per mV (typical), V0 alone +0.21, M0 alone +0.09 (slow_cold +0.29), V0, M0, V1 and M1 +1.24 per
+  10 mV, sections 6 and 7 +0.16 per 10 mV; **V0 and M0 together: at most 0.016 LSB per 10 mV at the
+  three corners** (at 0.2 uA 0.24 to 0.47 per 10 mV, in weak inversion; at 20 uA up to 0.10).
+  Both start at n0: a common offset of their gates scales leg 0 (V0 and its switch) and the rest
+  (M0 and the tail, which stands for one unit from n1) alike, so it leaves every split and the
+  regulator takes it up. Every other group moves a split and needs its gate within about 0.1 mV
+  (the MSB switch pair, V0, M0) to 2 mV (sections 6 and 7) of vg, which a second line holds
+  against the units' gate current (about 1.2 nA a unit at fast_hot, 10 uA; more at 20 uA) only
+  through a low resistance, and then apart at 1 MHz only with tens of pF on it. Line A's own drop
+  through 1 MOhm is two units' gate current: by that figure a few mV at fast_hot, 20 uA, and far
+  less at 0.2 uA, where vg is near 0.3 V (estimate; the patch's dc bench was not run).
+
+So the one gate group that can ride apart from vg at no DC cost is V0 with M0 (line A). With the
+drive's own elements (part 4 of the study), line A at about 0.7 of n0 with a lag and vg floating
+put codes 32 / 128 / 255 at -1.06 / -0.21 / +0.56 (typical), -1.09 / -0.63 / -0.45 (slow_cold),
+-1.02 / -0.06 / +1.08 LSB (fast_hot): a floating vg rides at the ladder's own ratio, which follows
+the ladder's charge over the corners (vg at 0.14 / 0.19 / 0.12 of n0 at typical / slow_cold /
+fast_hot), where the MIM ratio of attempt 2 does not (the same study: code 255 at +4.26 / -0.29 /
++6.93).
+
+**Whole cell (schematic ladder, typical unless named):**
+
+| run | netlist | c32 / c128 / c200 / c255 (LSB, signed) | thd c200 (dBc) | other |
+|---|---|---|---|---|
+| ampsec_1 | ac0a087, drawn ladder (the configuration as committed) | -1.01 / -3.01 / -3.96 / +9.29 | -59.6 | reproduces the recorded figures |
+| ampsec_2 | ac0a087 | -1.01 / -3.01 / -3.94 / +9.54 | -59.7 | the schematic ladder's reference |
+| ampsec_3 | patch | -0.81 / +0.20 / -0.93 / +1.54 | **-40.0** | pin 174 mVpp (160 at ac0a087); vg/n0 0.149, vga/n0 0.72 |
+| ampsec_4 | patch, slow_cold | -0.98 / -0.32 / -1.78 / -0.09 | -38.2 | amplitude met (0.98) |
+| ampsec_5 | patch, fast_hot | -0.73 / -0.24 / -1.45 / +2.13 | -43.1 | |
+| ampsec_6 to 8 | patch, ac | - | - | bw 6.12 / 5.49 / 6.47 MHz (typ / slow_cold / fast_hot) |
+| ampsec_9 | patch, func 10 uA | - | - | 0.294 LSB (code 255), t_start 97.6 us |
+| ampsec_10, 11 | patch, stab 0.2 / 20 uA | - | - | pm_conv 79.9 / 67.8 deg, pm_reg 88.1 / 83.2 deg |
+
+Amplitude falls from 9.54 to 1.54 LSB at typical (worst of three corners 2.13, against 12.25 with
+the drawn ladder at ac0a087), with bandwidth, function and both stability rows kept; but **the thd
+row falls from -59.7 to -40.0 dBc**: the second harmonic is now -36 to -45 dBc at every code (at
+ac0a087 it was -35 to -40 at codes 32, 128 and 255 and -70.6 at code 200 alone).
+
+**THD with line A (study decks: copies of the typical run folder of ampsec_3 with other gate-drive
+values, codes 200 and 255, typical, by study scripts that doc/attempts/gate_line_sine_study.py
+gathers: `python3 doc/attempts/gate_line_sine_study.py build/signoff/ampsec_3/spec/sine/typ TAG
+200,255 NAME=VALUE`; rerun with it, CaB=2.6 gives the same figures and VAR=8 -51.5 dBc, its sizes
+rounded slightly otherwise; the two rows that take the source's 0.5 pF out were copies edited by
+hand):**
+
+| change to the patch | thd c200 (dBc) | c200 / c255 (LSB) | vg/n0, vga/n0 |
+|---|---|---|---|
+| none | -40.0 | -0.93 / +1.54 | 0.149, 0.72 |
+| CaB 1.0 pF from fs onto vg | -43.9 | -0.30 / +4.80 | 0.195, 0.72 |
+| CaB 2.0 pF | -49.3 | +0.65 / +10.04 | 0.236, 0.72 |
+| CaB 2.6 pF | -49.8 | +1.35 / +13.93 | 0.259, 0.71 |
+| CaB 4.0 pF | -41.5 | +3.27 / - | 0.309, 0.71 |
+| CaB 5.5 pF | -34.4 | +5.69 / - | 0.354, 0.71 |
+| CaB 2.6 pF through 150 kOhm | -41.6 | +3.68 / +18.38 | 0.182, 0.71 |
+| Ca 6.5 pF (line A) | -39.9 | -0.01 / +2.74 | 0.149, 0.73 |
+| RA 150 kOhm | -38.8 | -2.18 / -0.34 | 0.153, 0.61 |
+| Ca 1.5 pF, CaB 2.6 pF | -48.6 | -2.18 / +8.35 | 0.261, 0.67 |
+| RA 0, CaB 2.6 pF | -47.0 | -2.16 / +9.57 | 0.258, 0.80 |
+| Ca 1.0 pF, Cb 2.0 pF, CaB 2.6 pF | -47.0 | -3.83 / +5.02 | 0.266, 0.51 |
+| follower at 4 uA, CaB 2.6 pF | -51.6 | +3.36 / +18.74 | 0.257, 0.68 |
+| the source's 0.5 pF taken out (diagnosis only) | -43.1 | +0.71 / +3.66 | - |
+| the same at ac0a087 (diagnosis only) | -48.5 (from -70.6) | -2.31 / +11.74 | - |
+| an 8u/8u NMOS from n0 (drain, source) to vx (gate), VAR=8 | -51.3 (slow_cold -43.4, fast_hot -54.5) | -1.67 / +0.68 | - |
+| the same at 4u, 9u, 10u, 12u (10u at slow_cold) | -43.5, -46.8, -43.9, -40.9 (-44.7) | - | - |
+
+No drive of vg brings code 200 below -52 dBc with line A apart (best -51.6, where code 255 is
++18.7 LSB), and the THD null of attempt 2 needs all gates together near 0.28 of n0, where code
+255 is +9 to +14 LSB and moves by 10 LSB over the corners. A capacitance at n0 that falls as n0
+rises (an NMOS from n0 to vx, in moderate inversion at the ladder's drop) cancels part of the
+second harmonic: -51.3 dBc at typical with 8u/8u, but its null is narrow (9u: -46.8) and moves
+with the corner (slow_cold -43.4 to -44.7 for 8u to 10u).
+
+Cause (what attempt 4 found): the amplitude row wants vg floating, at the ladder's own ratio,
+with the first section's units riding apart on line A; the thd row wants every gate on one line
+driven at a fixed MIM ratio near 0.28 of n0, whose null at code 200 is a balance of the second
+harmonic of the source's capacitance and of the ladder's charge. The two rows pull the common
+line in opposite ways, and the only DC-free second line (V0 and M0) moves the first row and not
+the second. Not tried: a second-harmonic canceller at n0 that holds its null over the corners;
+a held line for the deep sections (sections 6 and 7 move code 255 alone, but hold within 2 mV of
+vg only with tens of pF against their gate current); line A in the drawn ladder (layout, DRC and
+LVS were not done since the change is not kept); dc, ratio, idd, crossings and mismatch runs of
+the patch.
 
 The mismatch model's figure at slow_cold (`OMP_NUM_THREADS=1 python3 -m hlw.mismatch`, 10 uA,
 90th percentile of the worst of 30 samples; the model has no gate drive, so attempt 2 keeps the
@@ -31,7 +141,7 @@ fast_hot, nominal, c00681e), against 0.42 with the 6.4u unit (bd2bd8e); with mis
 of 30 samples went past the dnl row. With the gate drive the 6.4u unit is also the better one
 at 1 MHz (code 255 at slow_cold 2.53 against 4.50 LSB).
 
-Result: thd met at the three corners and bandwidth met; amplitude missed after three attempts
+Result: thd met at the three corners and bandwidth met; amplitude missed after four attempts
 (pending). The bound (doc/notes-ladderpoint.md, doc/plots/ladder_bound.png): over 226 ladder
 units the mismatch model finds none with a 1 MHz error of 1 LSB or less whose INL and DNL (90th
 percentile of the worst of 30 samples, every corner) stay within their rows: 1.26 times the

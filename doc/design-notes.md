@@ -807,3 +807,23 @@ figure with its command; runs at baa672d). Failures met (cause, fix):
   feeding branch (165.6 uA; design notes, "Planted faults").
 - **idd at slow_cold, 5 uA, has no figure.** ngspice's transient operating point failed (run
   sht_19); not tried again, so that point is not measured.
+
+## First section's gate line (tried, not kept; attempt 4 at the amplitude row)
+
+The change, its figures and runs are in doc/attempts.md (amplitude, "Attempt 4"); the patch is
+doc/attempts/sectioned_gate.patch. Failures met (cause, fix):
+- **The thd row fell from -59.7 to -40.0 dBc** (schematic ladder, typical; -38.2 slow_cold,
+  -43.1 fast_hot) while amplitude came to 1.54 LSB (worst of three corners 2.13). Cause: the
+  code-200 null of the gate drive needs every gate on one line driven near 0.28 of n0; with V0
+  and M0 apart, no drive of vg gives better than -51.6 dBc, and there code 255 is +18.7 LSB. Not
+  fixed: the change is not taken. An NMOS from n0 to vx (a capacitance that falls as n0 rises)
+  reached -51.3 dBc at typical with 8u/8u but -43.4 at slow_cold.
+- **Every gate group but V0 with M0 moves a DC split.** A second line for the MSB switch pair, V0
+  or M0 alone, the second section or the deep sections needs its gate within 0.1 to 2 mV of vg
+  (0.09 to 0.32 LSB of DNL per mV, 0.16 per 10 mV for sections 6 and 7), which the units' gate
+  current does not allow through a resistor that would let the line ride apart at 1 MHz. Fix:
+  only V0 and M0 (both from n0) take their own line, whose offset leaves every split at 10 uA.
+- **A study read the ladder with the new port and left it floating** (measurement slip): with
+  ip/hlw_ladder.sp already carrying vga, the AC study's decks left vga undriven and read code
+  128 near -10 LSB in every case. Fix: the study reads vga as vg unless a case drives it
+  (doc/attempts/ladder_ac_study.py).
