@@ -109,6 +109,7 @@ hand):**
 | the same at ac0a087 (diagnosis only) | -48.5 (from -70.6) | -2.31 / +11.74 | - |
 | an 8u/8u NMOS from n0 (drain, source) to vx (gate), VAR=8 | -51.3 (slow_cold -43.4, fast_hot -54.5) | -1.67 / +0.68 | - |
 | the same at 4u, 9u, 10u, 12u (10u at slow_cold) | -43.5, -46.8, -43.9, -40.9 (-44.7) | - | - |
+| VAR=8 and CaB 1.0 pF (the committed script; slow_cold from ampsec_4's folder) | -44.2 (slow_cold -46.1) | -1.03 / +3.99 (slow_cold -1.42 / +2.91) | 0.194, 0.72 (slow_cold 0.263, 0.67) |
 
 No drive of vg brings code 200 below -52 dBc with line A apart (best -51.6, where code 255 is
 +18.7 LSB), and the THD null of attempt 2 needs all gates together near 0.28 of n0, where code
