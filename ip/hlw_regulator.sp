@@ -105,9 +105,11 @@ XE2D4 e2 e2 vss vss sg13_lv_nmos w=0.3u l=40u
 XE2O x2 e2 vss vss sg13_lv_nmos w=0.3u l=40u   $ vc pull-down: XE2's current / 4
 XE2C vc vcb x2 vss sg13_lv_nmos w=2u l=2u      $ cascode of XE2O, as XE1C: the two copies see the same VDS whatever vc is
 * cascode bias: a diode at 240 times the cascodes' current density, so the copies' VDS is
-* nUT ln 240 (5.5 UT, 0.14 to 0.24 V) and the helper's boost (up to 100 times) still passes
+* nUT ln 240 (5.5 UT, 0.14 to 0.24 V); while the helper boosts the tail, its excess lifts vcb
 XCBP vcb pg vdd vdd sg13_lv_pmos w=0.5u l=70u   $ its current, as the tail's (6 nA)
 XCBD vcb vcb vss vss sg13_lv_nmos w=0.3u l=12u  $ diode, W/L 1/40 at 6 nA: about 240 x the density of the cascodes (W/L 1 at 1.5 nA)
+XHCU vcb hu vdd vdd sg13_lv_pmos w=2u l=8u    $ twice the up excess into the diode too: vcb rises with the boost, which the cascodes pass (else the copies go to triode)
+XHCD vcb hd vdd vdd sg13_lv_pmos w=2u l=8u    $ the down excess, as XHCU
 XEUD pu pu vdd vdd sg13_lv_pmos w=1u l=16u   $ up-mirror diode: W/L 1/16 keeps its VSD (= VSG) over 4 UT at 0.75 nA, 85 C
 XEUO vc pu vdd vdd sg13_lv_pmos w=1u l=16u   $ vc pull-up: XE1's current / 4
 XCI1 vc vss cap_cmim w=57.7u l=57.7u         $ integrator, 5 pF, 1 of 4 (20 pF: gm 20 nS times the drive's gain of 2 sets the crossover)
@@ -177,18 +179,24 @@ XDN2 hd nd vss vss sg13_lv_nmos w=1u l=4u
 XDQ1 hdn hdn vdd vdd sg13_lv_pmos w=2u l=4u
 XDQ2 hd hdn vdd vdd sg13_lv_pmos w=2u l=4u
 XHD hd hd vdd vdd sg13_lv_pmos w=1u l=8u      $ excess diode (down), as XHU
-* outputs: twice either excess into the error amplifier's tail (up to 0.4 uA: the pair then
-* steers up to 0.1 uA into or out of vc, 5 mV/us on 20 pF, as the error's sign says); either
-* excess (1:1) into the NMOS diode gbd, whose copies give 2.5 times it to the boost tail
-XHTU1 te hu vdd vdd sg13_lv_pmos w=1u l=8u    $ tail boost from the up excess, unit 1 of 2
-XHTU2 te hu vdd vdd sg13_lv_pmos w=1u l=8u    $ unit 2 of 2
-XHTD1 te hd vdd vdd sg13_lv_pmos w=1u l=8u    $ tail boost from the down excess, unit 1 of 2
-XHTD2 te hd vdd vdd sg13_lv_pmos w=1u l=8u    $ unit 2 of 2
+* outputs: four times either excess into the error amplifier's tail (up to 0.8 uA: the pair then
+* steers up to 0.2 uA into or out of vc, 10 mV/us on 20 pF, as the error's sign says); either
+* excess (1:1) into the NMOS diode gbd, whose copies give 5 times it to the boost tail
+XHTU1 te hu vdd vdd sg13_lv_pmos w=1u l=8u    $ tail boost from the up excess, unit 1 of 4
+XHTU2 te hu vdd vdd sg13_lv_pmos w=1u l=8u    $ unit 2 of 4
+XHTU3 te hu vdd vdd sg13_lv_pmos w=1u l=8u
+XHTU4 te hu vdd vdd sg13_lv_pmos w=1u l=8u
+XHTD1 te hd vdd vdd sg13_lv_pmos w=1u l=8u    $ tail boost from the down excess, unit 1 of 4
+XHTD2 te hd vdd vdd sg13_lv_pmos w=1u l=8u    $ unit 2 of 4
+XHTD3 te hd vdd vdd sg13_lv_pmos w=1u l=8u
+XHTD4 te hd vdd vdd sg13_lv_pmos w=1u l=8u
 XHGU gbd hu vdd vdd sg13_lv_pmos w=1u l=8u    $ up excess to the boost tail's diode
 XHGD gbd hd vdd vdd sg13_lv_pmos w=1u l=8u    $ down excess to the boost tail's diode
 XGBD gbd gbd vss vss sg13_lv_nmos w=0.5u l=10u  $ boost tail diode: W/L 1/20, its copies off at gbd near 0 V
-XGB1 gb gbd vss vss sg13_lv_nmos w=0.5u l=8u  $ boost tail, 2.5 x the diode's current (W/L 1/16 against 1/20, two units)
+XGB1 gb gbd vss vss sg13_lv_nmos w=0.5u l=8u  $ boost tail, 5 x the diode's current (W/L 1/16 against 1/20, four units)
 XGB2 gb gbd vss vss sg13_lv_nmos w=0.5u l=8u
+XGB3 gb gbd vss vss sg13_lv_nmos w=0.5u l=8u
+XGB4 gb gbd vss vss sg13_lv_nmos w=0.5u l=8u
 
 * ---- tracking replica: eight ladder units in series carry about Iin/8; PMOS mirrors give 2x it
 * (about Iin/4) to each conveyor's tail ----
