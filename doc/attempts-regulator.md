@@ -27,3 +27,11 @@ grows with the ladder's drop dV (ladder-only run: +0.32 / +1.04 / +2.0 % at dV =
 The rows stay missed: with vg ideally floating (block bench, lines ideal) the ladder itself
 gives 0.975 at 1 MHz at code 255, and the conveyors hold their lines only up to their crossover
 (review). The regulator's remaining share is about 0.12 % of the gain at 1 MHz (0.3 LSB at 255).
+
+## crossing ff, 85 C, 1.08 V at 20 uA (out of regulation) and thin oxide only
+
+| attempt | change | figures | run |
+|---|---|---|---|
+| 0 | second cut (thick-oxide error amplifier; vc = vg + I_leak/gm2) | loop gain 0.80 at 0.1 Hz, func 1.02 LSB at 20 uA; vc 1.027 V at its ceiling (block bench) | make crossings at 8f734de |
+| 1 | thin oxide only; DC path from vc into vg (vc = (vg + VGS)/2 + I_leak/(2 gm2)); 20 pF; helper into the amplifier's tail | stab: pm_regulator 88.65 deg at 137 Hz, pm_conveyor 68.6 deg (20 uA); block bench vc 0.731 V, DC loop gain 50.7 dB; func at 20 uA not run at this commit | reglv_2, 964ab2e |
+| 2 | helper's boost four times the excess, passing the cascodes | func 1.74 LSB at 20 uA (code 255; n0 still settling from start-up at 190 to 220 us) | reglv_33, 01ce875 |

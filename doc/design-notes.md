@@ -793,3 +793,19 @@ figure with its command; runs at baa672d). Failures met (cause, fix):
   feeding branch (165.6 uA; design notes, "Planted faults").
 - **idd at slow_cold, 5 uA, has no figure.** ngspice's transient operating point failed (run
   sht_19); not tried again, so that point is not measured.
+
+## Regulator on thin oxide only (fifth round)
+
+The input node regulator's 43 sg13_hv devices are gone (commits 964ab2e, 01ce875; the input
+node regulator's notes, "Third cut: thin oxide only", hold the figures and runs). At 85 C a thin
+NMOS is never off at rest (8 nA at VGS = 0 for 1u/1u, 0.43 nA for 0.3u/40u, no stack effect at
+long L), so every device that rests off is a PMOS near vdd, and nothing of the start-up helper
+touches the integrator's node: the helper adds to the error amplifier's tail instead. A DC path
+from vc into vg supplies the gates' tunnelling current, so vc no longer runs into its ceiling at
+fast transistors, 85 C, 1.08 V, 20 uA: the loop holds there (pm_regulator 88.6 deg, run
+reglv_2). Failures met (cause, fix): NMOS copies of the helper's excess leaked 7.3 nA into a
+9.4 nA tail (excess taken on PMOS); uncascoded thin copies gain 14 % over 0.9 V of VDS, n0 up
+to 6.5 mV off vin (cascodes from a common bias); cascodes biased from vc latched the amplifier
+off at slow_cold (fixed bias vcb); the boost stopped at the cascodes (the excess lifts vcb);
+an 8u/8u thin pair on n0 cost 0.05 % of the 1 MHz gain (4u/4u). Not mended: the start-up at
+20 uA is slower than before (func 1.74 LSB at code 255 at ff, 85 C, 1.08 V, run reglv_33).

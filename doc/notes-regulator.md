@@ -278,6 +278,128 @@ Peak-to-peak of each over 0.2 to 20 uA at code 128, 10 points:
 
 (`signoff sim ... func` runs the bench at 10 uA and at both function_range points: three runs.)
 
+## Third cut: thin oxide only (branch reglv)
+
+The specification puts every circuit on sg13_lv MOS. The second cut had 43 sg13_hv lines: the
+error amplifier, its output mirrors, the helper's excess diodes and output copies, and the
+bandgap's start-up pull-down. This cut has none (`grep -c sg13_hv ip/*.sp` gives 0 for every
+file). Commits 964ab2e (the thin-oxide cut) and 01ce875 (the helper's boost passes the
+cascodes and is four times the excess). Block figures below are `benches/regulator_margin.sp`
+copied with the corner's library lines, temperature and vdd (study decks, not committed).
+
+### What changed and why
+
+| part | second cut | third cut |
+|---|---|---|
+| error amplifier | sg13_hv pair and 1:4 mirrors at 3 nA a side into 10 pF | sg13_lv pair (4u/4u) at 3 nA a side; NMOS units 0.3u/40u; the two 1:4 copies cascoded from a common bias vcb, so both see the same VDS; 20 pF |
+| vg drive | 0.26 uS follower: vc sits I_leak/gm2 above vg (0.19 V at 85 C, 20 uA) | the same follower plus a DC path from vc (degenerated NMOS, 3.5 MOhm, mirrored into vg; no conductance at vg): vc = (vg + VGS)/2 + I_leak/(2 gm2) |
+| helper outputs | 0.1 uA into or out of vc (thick-oxide copies, off at rest) | the excess (detected on PMOS diodes near vdd at rest) adds four times itself to the error amplifier's tail; nothing of the helper touches vc |
+| boost tail | thick-oxide NMOS copies of the excess | an NMOS diode fed by PMOS copies of the excess, four thin copies |
+| start-up of the bandgap | thick-oxide NMOS pulling pg down | thin PMOS (source pg) whose gate sun is held at vdd by an inverter while running: reverse-biased, off |
+
+### Hand figures
+
+- **Thin oxide at nanoamperes, ff, 85 C** (device decks, kit models): a 1u/1u NMOS passes 8 nA
+  at VGS = 0; 0.3u/40u 0.43 nA, 0.15u/40u 0.56 nA (the narrow device has the lower VT); two in
+  series 1.33 against 1.99 nA for the single one of the same W/L (no stack effect at long L). A
+  2u/1u PMOS passes 0.32 nA at VSG = 0, 0.15u/10u 6.5 pA. So at rest an NMOS is never off at
+  85 C; the helper's off state is taken on PMOS, and no device that is off at rest touches vc.
+- **Mirror copies**: a 0.3u/40u NMOS near 2 nA gains 14 % of current from VDS = 0.2 to 1.1 V
+  (1u/40u 22 %, 0.5u/80u 15 %). The up copy drains into the PMOS diode (about vdd - 0.2 V), the
+  down copy into vc (0.2 to 0.75 V): uncascoded, n0 sat 2.9 mV (typ 10 uA) to 6.5 mV (fast_hot
+  0.2 uA) off vin and the DC loop gain fell to 40 dB. Both copies now have a cascode at vcb, a
+  diode at 240 times their current density: VDS = nUT ln 240 = 0.14 to 0.24 V for both.
+- **Gain at vc**: gm = 3 nA/(n UT) / 4 = 22 nS (typ); the vg drive adds a DC gain of
+  1 + 0.25 uS/0.26 uS = 2 from vc to vg, so 20 pF keeps the crossover of the second cut:
+  22 nS x 2 x 0.8 / (2 pi 20 pF) = 280 Hz.
+- **Gate tunnelling into vc**: the drain-gate overlap of the devices with a gate on vc (follower,
+  boost and DC-path inputs) gives 2.0, 2.3 and 0.8 pA at fast_hot 0.2 uA (kit figure ige): 5 pA,
+  0.2 mV against 28 nS. The inputs were made 1u/2u and 0.5u/2u for it.
+- **vc's range at fast transistors, 85 C, 1.08 V, 20 uA**: second cut vc = 1.027 V at vg =
+  0.842 V (its ceiling, out of regulation); third cut vc = 0.731 V at vg = 0.854 V.
+- **Input pair area**: an 8u/8u thin PMOS on n0 cost 0.05 % of the gain at 1 MHz (h_1meg 0.97348
+  against 0.97394, typ 10 uA, code 128): thin oxide has about twice the gate capacitance. 4u/4u
+  gives 0.97515 (sigma of VT about 0.55 mV).
+
+### Block bench, third cut (offset = n0 - vin; second cut in brackets)
+
+| corner, Iin | offset (mV) | vc (V) | DC loop gain (dB) | crossover (Hz), PM (deg) |
+|---|---|---|---|---|
+| typ 10 uA | 0.14 (-0.02) | 0.538 | 61.2 (61.2) | 150, 85.5 |
+| typ 0.2 uA | 0.26 (0.10) | 0.299 | 65.1 (65.0) | 256, 87.0 |
+| slow_cold 0.2 uA | 0.09 (0.00) | 0.391 | 64.8 (64.8) | 195, 87.3 |
+| slow_cold 20 uA | 0.02 (-0.11) | 0.608 | 73.1 (72.8) | 489, 70.2 |
+| fast_hot 0.2 uA | 1.28 (0.63) | 0.211 | 49.1 (53.8) | 363, 87.3 |
+| fast_hot 10 uA | 0.70 (0.18) | 0.542 | 54.5 (57.8) | 204, 86.9 |
+| fast_hot 20 uA | 0.49 (0.03) | 0.716 | 52.2 (54.5) | 150, 88.5 |
+| ff, 85 C, 1.08 V, 20 uA | 0.13 (out of regulation) | 0.731 (1.027) | 50.7 (-2.4) | 136, 88.6 |
+| ff, -40 C, 1.32 V, 20 uA | 0.18 (0.01) | 0.514 | 73.5 (73.3) | 839, 71.5 (928, 68.7) |
+| ss, 85 C, 1.08 V, 20 uA | 0.08 | 0.714 | 57.4 (8.6) | 109, 86.7 |
+
+(Netlist of 964ab2e but for an 8u/8u pair, except typ 10 uA and fast_hot 0.2 uA, which are at
+964ab2e; the pair's size moved the offset by under 0.01 mV there.) The fast_hot offset is the
+remaining VDS difference of the copies (x1 and x2 6 mV apart) and the up diode's 3 pA of
+overlap tunnelling; it is 0.65 mV above the second cut's.
+
+### Design failures met (cause, fix)
+
+1. **Boost of the tail from NMOS copies of the excess.** At rest the excess node sits at
+   UT ln 2 (26 to 38 mV), not 0, and the copies leaked 1.8 nA each at fast_hot: 7.3 nA added
+   to a 9.4 nA tail, 13 nA into the boost pair's tail, n0 6.3 mV off vin. Fix: the excess is
+   taken on PMOS diodes that rest near vdd; their copies leak 0.14 nA each.
+2. **Uncascoded thin copies.** 14 % of current over 0.9 V of VDS at 2 nA; up and down copies at
+   different drain voltages: n0 2.9 to 6.5 mV off vin, DC loop gain 40 dB. Fix: cascodes.
+3. **Cascodes biased from vc.** A diode-connected cascode on vc and the other's gate at vc
+   (equal VDS whatever vc is) shut the up path whenever vc < VGS (about 0.3 V at slow_cold):
+   the operating point at slow_cold latched with vc = 0 and vg = -0.04 V, and ngspice found no
+   point at 0.2 uA. A PMOS follower of vc as the up cascode's gate (tried) gave 2.3 mV at
+   fast_hot. Fix: both cascode gates at vcb, a diode at 240 times their current density.
+4. **Short cascodes** (2u/0.5u): their DIBL put the copies' drains 30 mV apart (2.1 mV of
+   offset). Fix: 2u/2u and the density ratio 80 -> 240: 1.28 mV.
+5. **The helper's boost stopped at the cascodes.** vcb is set for nanoamperes, so with the
+   tail boosted the copies went to triode: vc rose at 0.15 mV/us after power-up (study
+   transient, typ 10 uA). Fix: the excess also feeds vcb's diode (8 mV/us).
+6. **Thin input pair of 64 um^2 on n0**: -0.05 % of the gain at 1 MHz. Fix: 4u/4u.
+7. **Start-up is slower than the second cut's at 20 uA** (not mended): the boost pair holds vg
+   at vc while the helper acts, but the DC path wants vg = 2 vc - VGS, which vg reaches only
+   at C/gm2 (about 0.3 ms) after the helper lets go; vc overshoots its final value meanwhile.
+   At ff, 85 C, 1.08 V, 20 uA n0 is still 30 mV low at 130 us and reaches vin near 200 us, so
+   the func bench's code-255 plateau reads 1.74 LSB (run reglv_33). A fix would boost the DC
+   path with the pair, or let the boost pair hold vg at the DC path's target.
+
+### Whole-cell runs of the third cut
+
+`signoff sim CONFIG BENCH --corner C --samples 0 --at iin=X --out build/signoff/reglv_N`,
+CONFIG signoff/hacladderweight.toml, or signoff/crossings/hacladderweight-crossings.toml for
+the crossing x_ff_hot_lov (ff, bcs, 85 C, 1.08 V).
+
+| run | bench, corner, Iin | commit | figures (second cut in brackets, from the pending list, the crossings record or CI) |
+|---|---|---|---|
+| reglv_2 | stab x_ff_hot_lov 20 uA | 964ab2e | pm_reg_deg 88.65 at 137 Hz, pm_conv_deg 68.6 (no crossover: loop gain 0.80 at 0.1 Hz) |
+| reglv_18 | stab x_ff_hot_lov 0.2 uA | 01ce875 | pm_reg_deg 87.16 at 366 Hz, pm_conv_deg 61.0 (85.4, 61.0) |
+| reglv_6 | stab fast_hot 20 uA | 964ab2e | pm_reg_deg 88.56 at 151 Hz, pm_conv_deg 67.9 |
+| reglv_8 | stab typ 20 uA | 964ab2e | pm_reg_deg 80.71 at 322 Hz, pm_conv_deg 70.7 |
+| reglv_10 | stab slow_cold 20 uA | 964ab2e | pm_reg_deg 70.57 at 483 Hz, pm_conv_deg 69.4 |
+| reglv_12 | stab typ 0.2 uA | 964ab2e | pm_reg_deg 87.04 at 255 Hz, pm_conv_deg 79.3 |
+| reglv_14 | stab fast_hot 0.2 uA | 964ab2e | pm_reg_deg 87.45 at 379 Hz, pm_conv_deg 62.5 |
+| reglv_16 | stab slow_cold 0.2 uA | 01ce875 | pm_reg_deg 87.34 at 194 Hz, pm_conv_deg 76.4 |
+| reglv_31 | func typ 10 uA | 01ce875 | weight_err_lsb 0.337 (c255; 0.34) |
+| reglv_35 | func fast_hot 10 uA | 01ce875 | 0.841 (c255; 0.61) |
+| reglv_37 | func slow_cold 10 uA | 01ce875 | 0.332 (c255; 0.16) |
+| reglv_39 | func fast_hot 20 uA | 01ce875 | **1.684** (c255; 1.08) |
+| reglv_41 | func typ 20 uA | 01ce875 | 0.251 (c255) |
+| reglv_20 | func x_ff_hot_lov 10 uA | 01ce875 | 0.975 (c255; 0.62) |
+| reglv_33 | func x_ff_hot_lov 20 uA | 01ce875 | **1.737** (c255; 1.016) |
+| reglv_26 | func x_ff_hot_lov 0.2 uA | 01ce875 | 1.518 (c128; 2.04) |
+| reglv_22 | idd typ | 01ce875 | idd_ua 55.46 (55.4) |
+| reglv_24 | ac typ | 01ce875 | bw_mhz 8.22 (7.93) |
+
+The stab runs at 964ab2e differ from 01ce875 only in the helper's idle leakage (three more
+PMOS copies at rest and two more boost-tail copies); they were not rerun. Not run on this cut:
+ratio (three corners), sine, dc, func at 0.2 uA at the sign-off corners, the other crossings.
+The func rows at 10 uA hold at the three corners but are worse than the second cut's, and the
+20 uA row is missed at fast transistors, 85 C (both supplies): the start-up (failure 7).
+
 ## Sizes: detail from the netlist
 
 The netlist keeps one short line of reason beside each device and a few lines over each
@@ -295,12 +417,14 @@ block; the figures and alternatives behind them are these (moved from the commen
   conveyor loops keep 27 deg at 20 uA (78 deg with it).
 - **XBA1** (4u/8u): R1's 3/4 tap keeps the pair's drains saturated at vdd = 1.08 V with
   VEB = 0.83 V (-40 C); the 0.7 mV offset appears at 1.6x in vin.
-- **XSU1** (thick oxide): a thin-oxide one leaks about 16 nA at 85 C: 3 mV of vin.
+- **XSU1** (third cut: thin PMOS, source pg, gate sun at vdd while running, so reverse-biased;
+  the second cut's thick-oxide NMOS was there because a thin NMOS at VGS = 0 leaks about 16 nA at
+  85 C: 3 mV of vin).
 - **Error amplifier**: loop crossover gm x (dn0/dvg) / CI is 0.15 to 0.55 kHz over 0.2 to 20 uA
-  at the three corners (0.93 kHz at fast, -40 C, 20 uA, where the clamp adds its share). Every
-  device is thick-oxide: at nanoamperes a thin-oxide NMOS has no gate voltage left at 85 C (it
-  leaks 15 nA at VGS = 0), and thick oxide draws no gate current.
-- **XE1** (8u/8u): bulk at vdd: the body effect lifts te so that the pair stays saturated over
+  at the three corners (0.93 kHz at fast, -40 C, 20 uA, where the clamp adds its share). Second
+  cut: every device thick-oxide. Third cut: thin oxide, NMOS units of W/L 1/133 so that 0.75 nA
+  sits above VGS = 0 at 85 C, and cascoded copies (section "Third cut").
+- **XE1** (second cut 8u/8u thick, third cut 4u/4u thin): bulk at vdd: the body effect lifts te so that the pair stays saturated over
   the loads (0.3 to 0.57 V) and with n0 near 0 V.
 - **vg drive**: inputs at 0.25 to 1.1 V. Above the loop's crossover vg rides at 0.22 of n0's
   swing; what vg's driver conducts costs 0.12 % of the gain at 1 MHz here (0.43 % at 1 uS). The
@@ -313,9 +437,9 @@ block; the figures and alternatives behind them are these (moved from the commen
   up to 1 uA into the boost pair's tail.
 - **XS1B** (6u/16u): about 0.27 uA, over twice what the filter draws on a start-up ramp, so the
   follower does not slew.
-- **XUE** (thick oxide): it takes what XU2 takes beyond the two units; a thin-oxide device leaks
-  0.1 to 4 nA into vc there, against the 1.5 nA of the integrator's own output.
-- **XUPO**: 0.1 uA moves vc at 10 mV/us, slow enough that the filter's 5 us lag leaves n0 within
+- **XUE** (second cut, thick oxide; third cut: the excess is taken on the PMOS diodes XHU, XHD,
+  which rest near vdd): a thin-oxide NMOS leaks 0.1 to 4 nA there at 85 C.
+- **XUPO** (second cut; the third cut boosts the error amplifier's tail instead): 0.1 uA moves vc at 10 mV/us, slow enough that the filter's 5 us lag leaves n0 within
   the dead zone.
 - **XR1..XR8** (1.44u/3.2u): source at vr, held at vin; the eight in series act as one unit of
   8x the length. Small because the replica's gates hang on vg with their channel held.
