@@ -35,3 +35,15 @@ gives 0.975 at 1 MHz at code 255, and the conveyors hold their lines only up to 
 | 0 | second cut (thick-oxide error amplifier; vc = vg + I_leak/gm2) | loop gain 0.80 at 0.1 Hz, func 1.02 LSB at 20 uA; vc 1.027 V at its ceiling (block bench) | make crossings at 8f734de |
 | 1 | thin oxide only; DC path from vc into vg (vc = (vg + VGS)/2 + I_leak/(2 gm2)); 20 pF; helper into the amplifier's tail | stab: pm_regulator 88.65 deg at 137 Hz, pm_conveyor 68.6 deg (20 uA); block bench vc 0.731 V, DC loop gain 50.7 dB; func at 20 uA not run at this commit | reglv_2, 964ab2e |
 | 2 | helper's boost four times the excess, passing the cascodes | func 1.74 LSB at 20 uA (code 255; n0 still settling from start-up at 190 to 220 us) | reglv_33, 01ce875 |
+| 3 | boost pair holds vg at vc + nUT ln 8 (XG2 0.5u/8u), nearer the 0.12 V that the follower and DC path keep at rest | func 1.38 LSB at 20 uA (fast_hot 20 uA 1.46, from 1.68; fast_hot 10 uA 1.07, from 0.84): not kept | reglv2_1, reglv2_2, reglv2_3; 01ce875 + XG2 0.5u/8u in the worktree |
+| 4 | 3 with eight tail units for the helper instead of four (block bench, start-up transient) | slower: vc at 2 mV/us, the cascodes' bias does not follow; n0 35 mV below vin at 300 us | study deck, not committed |
+| 5 | 3 with XG2 0.5u/20u (block bench) | n0 18 mV below vin at 300 us (offset too large) | study deck |
+| 6 | DC path 5.6 MOhm (XRA 1920 um) and XG2 0.5u/4u (block bench) | vg - vc at rest 0.04 V here; n0 10.7 mV below vin at 300 us: slow through the helper's proportional band | study deck |
+
+The code-255 plateau at 85 C, 20 uA has a static floor: the whole-cell func deck run on to 500 us
+with attempt 3 reads 253.62 to 253.66 (1.34 to 1.38 LSB) from 230 us with n0 within 9 mV of
+vin, and the block bench at code 255 puts the line currents 0.53 % under Iin with either cut's
+regulator (1.36 LSB). The second cut's 1.02 came with n0 22 to 29 mV below vin in the same deck
+(and its 1.08 at fast_hot 20 uA with n0 16 to 24 mV below vin, still settling)
+(input node regulator's notes, "Start-up at 85 C and the code-255 plateau"). So the row cannot
+be met by the regulator's start-up while n0 is held at vin.

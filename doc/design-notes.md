@@ -809,3 +809,20 @@ to 6.5 mV off vin (cascodes from a common bias); cascodes biased from vc latched
 off at slow_cold (fixed bias vcb); the boost stopped at the cascodes (the excess lifts vcb);
 an 8u/8u thin pair on n0 cost 0.05 % of the 1 MHz gain (4u/4u). Not mended: the start-up at
 20 uA is slower than before (func 1.74 LSB at code 255 at ff, 85 C, 1.08 V, run reglv_33).
+
+Start-up of the thin-oxide regulator at 85 C (fifth round, second session; the input node
+regulator's notes, "Start-up at 85 C and the code-255 plateau"). Failures met (cause, fix):
+- **The helper hands over with vc high.** Its boost pair holds vg near vc, but the follower and
+  the DC path keep vg 0.03 to 0.21 V above vc at rest, so after the hand-over vc must fall by
+  up to that much at the error amplifier's slow rate, with n0 up to 17 mV off vin inside the
+  dead zone. Tried: an offset in the pair (vg = vc + nUT ln 8) and a smaller DC path; the
+  hand-over gets nearer, but a fixed offset cannot follow the gates' tunnelling, which sets the
+  rest offset at 85 C: it helped 20 uA and cost fast_hot 10 uA (1.07 LSB, from 0.84). Not
+  kept; the slow part left is the approach through the helper's proportional band.
+- **More tail boost stalls at the cascodes.** Eight tail units with the cascodes' bias lifted
+  as for four: the copies go to triode and vc ramps slower (2 mV/us). Not kept.
+- **The func row at 85 C, 20 uA is not a start-up matter.** Held at vin, the cell reads 1.34 to
+  1.38 LSB at code 255 after 500 us; the lines carry 0.53 % less than Iin at code 255 with
+  either cut's regulator (block bench). The second cut's 1.02 and 1.08 came with n0 16 to 29 mV
+  below vin (out of regulation at 1.08 V, still settling at 1.32 V).
+

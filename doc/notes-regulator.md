@@ -364,8 +364,9 @@ overlap tunnelling; it is 0.65 mV above the second cut's.
    at vc while the helper acts, but the DC path wants vg = 2 vc - VGS, which vg reaches only
    at C/gm2 (about 0.3 ms) after the helper lets go; vc overshoots its final value meanwhile.
    At ff, 85 C, 1.08 V, 20 uA n0 is still 30 mV low at 130 us and reaches vin near 200 us, so
-   the func bench's code-255 plateau reads 1.74 LSB (run reglv_33). A fix would boost the DC
-   path with the pair, or let the boost pair hold vg at the DC path's target.
+   the func bench's code-255 plateau reads 1.74 LSB (run reglv_33). Traced in "Start-up at 85
+   C and the code-255 plateau" below: an offset in the boost pair mends the hand-over at 20 uA
+   but not at 10 uA, and the 20 uA row has a static floor of about 1.35 LSB at 85 C.
 
 ### Whole-cell runs of the third cut
 
@@ -395,10 +396,110 @@ the crossing x_ff_hot_lov (ff, bcs, 85 C, 1.08 V).
 | reglv_24 | ac typ | 01ce875 | bw_mhz 8.22 (7.93) |
 
 The stab runs at 964ab2e differ from 01ce875 only in the helper's idle leakage (three more
-PMOS copies at rest and two more boost-tail copies); they were not rerun. Not run on this cut:
-ratio (three corners), sine, dc, func at 0.2 uA at the sign-off corners, the other crossings.
+PMOS copies at rest and two more boost-tail copies); they were not rerun. Not run in the first
+session: ratio (three corners), sine, dc, func at 0.2 uA at the sign-off corners, the other
+crossings (run in the second session, below).
 The func rows at 10 uA hold at the three corners but are worse than the second cut's, and the
 20 uA row is missed at fast transistors, 85 C (both supplies): the start-up (failure 7).
+
+### Start-up at 85 C and the code-255 plateau (failure 7 traced)
+
+Study decks (not committed): `benches/regulator_margin.sp` with the corner's library lines,
+temperature and vdd, the supply ramped from 0 over 10 us, code 0, `tran 20n 300u 0 50n uic`;
+and the whole-cell func deck that `signoff` writes, run by hand with the code-255 plateau
+carried on to 500 us. Commit 01ce875 unless named.
+
+- **vg - vc at rest** (block bench, operating point, code 0): 0.046 / 0.170 / 0.183 V at typ
+  0.2 / 10 / 20 uA; 0.029 / 0.138 V at slow_cold 0.2 / 20 uA; 0.061 / 0.175 / 0.132 V at
+  fast_hot 0.2 / 10 / 20 uA; 0.119 V at ff, 85 C, 1.08 V, 20 uA; 0.208 V at ss, 85 C, 1.08 V,
+  20 uA. The follower and the DC path hold vg above vc by 0.03 to 0.21 V, less where the gates'
+  tunnelling takes part of the DC path's current (85 C, 20 uA). The boost pair holds vg near vc,
+  so at the hand-over vc sits high by about that much.
+- **Start-up transient, ff, 85 C, 1.08 V, 20 uA**: vc ramps at about 5 mV/us from 20 us; n0
+  reaches vin at 180 us with vc at 0.810 V against its final 0.735 V; then vg rises on the DC
+  path, n0 settles 17 mV above vin (inside the helper's dead zone) and vc falls at 0.1 mV/us
+  (still 0.800 V at 300 us).
+- **Boost pair with an offset, XG2 0.5u/8u** (vg = vc + nUT ln 8, 70 to 85 mV): the same
+  transient has no overshoot, n0 within 0.6 mV of vin at 280 us (vc 0.736 V). XG2 0.5u/20u
+  (ln 20) overshoots the other way: n0 still 18 mV below vin at 300 us. XG2 0.5u/8u with eight
+  tail units in place of four: slower (vc at 2 mV/us), the cascodes' bias does not follow.
+- **The code-255 plateau at 85 C, 20 uA is a static floor.** The whole-cell func deck with
+  XG2 0.5u/8u at ff, 85 C, 1.08 V, 20 uA, code 255 held from 190 to 500 us: 256 Iout/Iin reads
+  253.62 to 253.66 from 230 us to 500 us (1.34 to 1.38 LSB) while n0 moves from 1.6 to 8.7 mV
+  above vin; with the second cut's regulator in the same deck it reads 253.92 to 253.96
+  (1.04 to 1.08 LSB) with n0 22 to 29 mV below vin (out of regulation, vg 0.82 V against
+  0.86 V). The block bench at code 255 (lines ideal, operating point; 01ce875, and the same to
+  0.001 % with XG2 0.5u/8u) gives the same shortfall for both cuts: line
+  currents 0.531 % (third cut) and 0.529 % (second cut) under Iin at fast_hot 20 uA, 0.533 and
+  0.498 % at ff, 85 C, 1.08 V, 20 uA, 0.284 and 0.282 % at fast_hot 10 uA (1.36, 1.36 and
+  0.73 LSB at code 255). With n0 held at vin a start-up can bring the 20 uA rows at 85 C down
+  to this floor of about 1.35 LSB, not under 1 LSB. The second cut read 1.02 at ff, 85 C,
+  1.08 V because it lost regulation, and 1.08 at fast_hot 20 uA because it had not yet reached
+  it: the same long deck at fast_hot 20 uA with its regulator reads 253.88 to 253.93 from 230
+  to 500 us with n0 16 to 24 mV below vin and vc still rising (0.976 V at 500 us against 1.020 V
+  at its operating point).
+- **At fast_hot 10 uA** the same deck with XG2 0.5u/8u settles at 254.28 (0.72 LSB, the static
+  floor) but only after 250 us: the 128 -> 255 step pulls n0 33 mV down, the helper acts, and
+  at its hand-over vc is again high (the offset is 0.175 V there, the pair's 0.08 V), so n0
+  rises through the plateau and the func bench reads 1.07 at 218 to 220 us. With the pair at
+  01ce875 n0 passes its final value before 218 us and reads 0.84.
+- **A smaller DC path with the offset pair** (XRA 1920 um, 5.6 MOhm, and XG2 0.5u/4u; block
+  bench): vg - vc at rest falls to 0.117 V (fast_hot 10 uA), 0.039 V (ff, 85 C, 1.08 V, 20 uA),
+  0.125 V (typ 10 uA), 0.023 to 0.039 V (0.2 uA), so the hand-over leaves vc within 13 mV of its
+  final value at fast_hot 10 uA; but n0 still approaches slowly from below (8.5 mV above vin at
+  300 us at fast_hot 10 uA, 10.7 mV below at ff, 85 C, 1.08 V, 20 uA). The slow part is now the
+  approach through the helper's proportional band (10 to 60 mV of error, where its excess is
+  small) and then the error amplifier alone; neither offset of the pair mends it.
+
+What is kept: the circuit of 01ce875. The offset pair brings the 20 uA rows from 1.74 / 1.68
+to 1.38 / 1.46 LSB, close to their static floor of about 1.36 LSB, but costs the row at fast_hot
+10 uA (0.84 to 1.07 LSB), which holds at 01ce875; no start-up brings the 20 uA rows under 1 LSB
+at 85 C while n0 is held at vin.
+
+### Whole-cell runs, second session
+
+`signoff sim CONFIG BENCH --corner C --samples 0 [--at iin=X] --out build/signoff/reglv2_N`
+(CONFIG as above; crossings at 20 uA). Commit 01ce875 unless named; "+XG2" is 01ce875 with
+XG2 0.5u/8u in the worktree (not committed).
+
+| run | bench, corner, Iin | state | figures (second cut or earlier record in brackets) |
+|---|---|---|---|
+| reglv2_1 | func x_ff_hot_lov 20 uA | +XG2 | weight_err_lsb 1.379 (c255; 1.737 at 01ce875, 1.016 second cut) |
+| reglv2_2 | func fast_hot 20 uA | +XG2 | 1.465 (c255; 1.684, 1.08) |
+| reglv2_3 | func fast_hot 10 uA | +XG2 | 1.074 (c255; 0.841, 0.61) |
+| reglv2_4 | func typ 0.2 uA | 01ce875 | **2.026** (c128; 1.71) |
+| reglv2_5 | func slow_cold 0.2 uA | 01ce875 | **2.369** (c128; c255 2.17, c0 0.74; 1.89) |
+| reglv2_6 | func fast_hot 0.2 uA | 01ce875 | **1.502** (c128; 2.05) |
+| reglv2_8 | ratio typ | 01ce875 | ratio_var_pct 1.016 (1.063) |
+| reglv2_7 | ratio slow_cold | 01ce875 | 1.377 (1.382) |
+| reglv2_10 | ratio fast_hot | 01ce875 | 0.978 (1.136) |
+| reglv2_9 | sine typ | 01ce875 | amp_err c32 / c128 / c255 0.969 / 2.857 / 9.618 LSB, c200 3.72 (1.01 / 3.01 / 9.29); thd_dbc -60.21 (-59.6) |
+| reglv2_12 | dc typ | 01ce875 | inl 0.038, dnl 0.065 LSB, sum_err 0.034 % (0.04 / 0.07) |
+| reglv2_11 | dc fast_hot | 01ce875 | inl 0.262, dnl 0.428 LSB, sum_err 0.273 % (0.26 / 0.43) |
+| reglv2_13 | func x_ss_cold_hiv 20 uA | 01ce875 | weight_err_lsb 0.282 (c255; 0.207) |
+| reglv2_14 | stab x_ss_cold_hiv 20 uA | 01ce875 | pm_reg_deg 69.94 at 496 Hz, pm_conv_deg 68.3 (66.4) |
+| reglv2_15 | func x_ss_hot_lov 20 uA | 01ce875 | weight_err_lsb 1.050 (c0; 0.286) |
+| reglv2_16 | stab x_ss_hot_lov 20 uA | 01ce875 | pm_reg_deg 86.72 at 109 Hz, pm_conv_deg 74.7 (109.4) |
+| reglv2_17 | func x_ff_cold_hiv 20 uA | 01ce875 | weight_err_lsb 0.173 (c128; 0.190) |
+| reglv2_18 | stab x_ff_cold_hiv 20 uA | 01ce875 | pm_reg_deg 71.73 at 837 Hz, pm_conv_deg 65.5 (69.0) |
+| reglv2_19 | func x_ss_cold_rbcs 20 uA | 01ce875 | weight_err_lsb 0.094 (c128; 0.142) |
+| reglv2_20 | stab x_ss_cold_rbcs 20 uA | 01ce875 | pm_reg_deg 72.16 at 736 Hz, pm_conv_deg 68.3 (69.7) |
+| reglv2_21 | func x_ff_hot_rwcs 20 uA | 01ce875 | weight_err_lsb 1.313 (c255; 0.894) |
+| reglv2_22 | stab x_ff_hot_rwcs 20 uA | 01ce875 | pm_reg_deg 89.28 at 88 Hz, pm_conv_deg 72.5 (88.5) |
+
+Crossing figures in brackets are the crossings record at 8f734de (second cut). The crossings
+at -40 C hold (func 0.09 to 0.28 LSB, pm_regulator 70 to 72 deg). Two rows at 85 C are missed:
+x_ff_hot_rwcs reads 1.31 LSB at code 255 (second cut 0.89; likely the floor of "Start-up at
+85 C and the code-255 plateau", not traced); x_ss_hot_lov (ss, 85 C, 1.08 V) reads 1.05 LSB on the
+code-0 plateau (second cut 0.29): the start-up is slower still there, n0 is at -0.25 V at
+100 us and at 0.013 / 0.054 V at 190 / 220 us (vg must reach about 0.92 V on the helper's ramp
+of vc); not traced further.
+
+idd typ (55.46 uA, run reglv_22) and the stab rows (runs reglv_2 to reglv_18) stand for 01ce875,
+whose circuit these runs keep. The func rows at 0.2 uA are missed at all three corners, as in
+the pending list, and worse than it at typ and slow_cold (the code-128 plateau); they were not
+traced here.
+
 
 ## Sizes: detail from the netlist
 
