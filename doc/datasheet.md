@@ -1,8 +1,6 @@
 # hacladderweight — datasheet
 
-An 8-bit multiplying current weight on IHP SG13G2 at 1.2 V, in sg13_lv MOS except the input node
-regulator's error amplifier and start-up, which are thick-oxide (an open item in
-`signoff/pending`). It
+An 8-bit multiplying current weight on IHP SG13G2 at 1.2 V, in sg13_lv MOS. It
 takes an input current Iin out of its input pin and returns Iout = Iin·code/256 and
 Ioutb = Iin·(256 − code)/256 into two output pins: the tap multiplier of an analog
 interference-cancelling combiner, in which each tap's signed weight is Iout − Ioutb. An
@@ -28,7 +26,10 @@ baa672d, listed line by line with their commands in `doc/runs/datasheet_figures.
 d81e62f** are the model bench's runs (`signoff sim ... model --corner C --samples 0`); the model
 records (`make two-tone model-linearity combiner`) are in `doc/runs/two_tone.txt`,
 `doc/runs/model_linearity.txt` and `doc/runs/combiner.txt`. The design between these commits is the
-same: later commits change benches outside the rows, the model, scripts and documents.
+same: later commits change benches outside the rows, the model, scripts and documents. The
+input node regulator moved to thin oxide later (merged at 6bf9f2c): the figures below are of the
+earlier regulator; the new one's runs (func, stab, ratio, sine, dc, ac, idd and the crossings)
+are in its notes ("Third cut: thin oxide only") and `doc/runs/crossings.txt`.
 
 ## Pins
 
@@ -88,8 +89,11 @@ missed at fast_hot.
   its row over-drives code 255. Three attempts recorded; the bound in `doc/notes-ladderpoint.md`.
 - **INL, DNL and function at 0.2 uA**: the kit's channel-length modulation below threshold on
   the line-side switches, and the mismatch of a ladder in weak inversion.
-- **At fast transistors, 85 C and 1.08 V** (a crossing outside the sign-off corners) the
-  regulator leaves regulation at 20 uA (`doc/runs/crossings.txt`).
+- **At 85 C and 20 uA**: the ladder's lines carry about 0.53 % less than Iin at code 255
+  (the input node regulator's notes, "Start-up at 85 C and the code-255 plateau"), so function
+  at 20 uA reads about 1.35 LSB held at vin; at the crossings of fast transistors, 85 C and
+  1.08 V and of slow transistors, 85 C and 1.08 V, the thin-oxide regulator's start-up is slower
+  than the func bench's plateaus (`doc/runs/crossings.txt`).
 
 ## Figures a designer of the combiner uses
 
@@ -133,17 +137,17 @@ Notes on these figures:
 |---|---|---|
 | ladder with its switches and end dummies, 162.68 × 37.10 um | 6,035 um² | extracted (signoff's CELL.area_um2), CI 70e1cea |
 | two conveyors | 55,300 um² | estimate |
-| input node regulator (with vin, vx and the bandgap) | 45,600 um² | estimate |
+| input node regulator (with vin, vx and the bandgap) | 61,900 um² | estimate |
 | gate drive (19.4 pF of MIM) | 27,700 um² | estimate |
 | bias generator | 1,400 um² | estimate |
 | eight bit drivers | 1,400 um² | estimate |
-| whole cell | about 0.14 mm² | estimate |
+| whole cell | about 0.15 mm² | estimate |
 
-The estimate (`python3 -m hlw.area_estimate`) sums each device's footprint (a MOS by its fingers,
+The estimate (`python3 -m hlw.area_estimate`, at 6bf9f2c) sums each device's footprint (a MOS by its fingers,
 a MIM capacitor and a high-resistance poly resistor by their sizes with margins, a PNP as 64 um²)
 and doubles the sum for spacing, wells and wiring; the blocks other than the ladder are not drawn.
 The MIM capacitors take most of it: 10 pF on each conveyor's slow path, 19.4 pF in the gate drive,
-about 18 pF in the regulator.
+about 28 pF in the regulator (20 pF of it the integrator).
 
 ## The Verilog-A model
 
