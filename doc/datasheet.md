@@ -110,7 +110,7 @@ missed at fast_hot.
 | code-change settling to 1/2 LSB, worst step | 6.7 us (128 → 127) | 4.3 us | 23.7 us (0 → 255) | 10 uA, into the fixture's load | schematic, sht_5/6/7 |
 | glitch charge at the major carry, first 1 us | 532 fC (127 → 128) | 224 fC | 819 fC | 10 uA; 1 LSB·1 us = 39 fC | schematic, sht_5/6/7 |
 | two-tone IM3 / IM2, code 200 | −70.7 / −62.5 dBc | −79.3 / −51.1 dBc | −63.8 / −57.0 dBc | 0.9 and 1.1 MHz, 2.5 uA peak each on 10 uA | schematic, sht_17/13/14 |
-| two-tone IM3 / IM2, code 200 | −101.8 / −99.7 dBc | | | 0.95 and 1.05 MHz, 2.5 uA each | model, `make two-tone` at 6949897 |
+| two-tone IM3 / IM2, code 200 | −101.8 / −99.9 dBc | | | 0.95 and 1.05 MHz, 2.5 uA each | model, `make two-tone` at 516d95c |
 
 Notes on these figures:
 - The supply current at slow_cold and 5 uA has no figure: ngspice's operating point failed at
@@ -127,7 +127,7 @@ Notes on these figures:
   ladder's stored charge and the gate drive. Use the transistor figure for the combiner's budget
   at 1 MHz.
 - The cancellation of an interferer by four taps with signed weights on one shared load (model,
-  `make combiner`): 87.5 dB at 1.25 MHz against the search's 87.3 dB prediction, with the codes of
+  `make combiner` at 516d95c): 87.5 dB at 1.25 MHz against the search's 87.3 dB prediction, with the codes of
   an 8-bit weight; the wanted tone changes by +4.3 dB. This is the model's depth; its weights are
   the extracted ones at typical, its linearity the static part only.
 
@@ -175,5 +175,5 @@ Each is made by a committed script from a committed record; the records name the
 | ![spectrum](plots/spectrum_200.png) | Iout spectrum at code 200, 1 MHz, typical | same, `spectrum_200.csv` (CI 70e1cea) |
 | ![Bode](plots/bode_255.png) | Iin to Iout at code 255, each corner | same, `bode_255.csv` (CI 70e1cea) |
 | ![mismatch](plots/mismatch_vs_area.png) | the mismatch model's INL and DNL against unit area | same, `mismatch_vs_area.csv` (`hlw.mismatch`) |
-| ![two-tone](plots/model_two_tone.png) | the model's two-tone spectrum at code 200 | `make model-plots` (model records at 6949897) |
+| ![two-tone](plots/model_two_tone.png) | the model's two-tone spectrum at code 200 | `make model-plots` (model records at 516d95c) |
 | ![layout](plots/hlw_ladder_layout.png) | the drawn ladder | `layout/plot.py` on the GDS of `make layout` |
