@@ -93,7 +93,9 @@ missed at fast_hot.
   (the input node regulator's notes, "Start-up at 85 C and the code-255 plateau"), so function
   at 20 uA reads about 1.35 LSB held at vin; at the crossings of fast transistors, 85 C and
   1.08 V and of slow transistors, 85 C and 1.08 V, the thin-oxide regulator's start-up is slower
-  than the func bench's plateaus (`doc/runs/crossings.txt`).
+  than the func bench's plateaus, and at fast transistors with high resistors and capacitors,
+  85 C, 1.32 V function reads 1.32 LSB at 10 uA; at fast transistors, -40 C, 1.32 V the stab
+  bench finds no operating point at 0.2 uA (`doc/runs/crossings.txt`, at 6bf9f2c).
 
 ## Figures a designer of the combiner uses
 

@@ -863,3 +863,12 @@ regulator's notes, "Start-up at 85 C and the code-255 plateau"). Failures met (c
   either cut's regulator (block bench). The second cut's 1.02 and 1.08 came with n0 16 to 29 mV
   below vin (out of regulation at 1.08 V, still settling at 1.32 V).
 
+Crossings with the thin-oxide regulator (`make crossings` at 6bf9f2c, doc/runs/crossings.txt;
+the loop was stopped during one run and the last two crossings run by hand with its command
+lines, as the record says). Met there: stability at every crossing and current that has a
+figure, the drivers' on gap everywhere, function at 10 uA at five of six crossings. Missed or not
+measured (each listed in signoff/pending): function at x_ff_hot_rwcs (1.32 LSB at 10 uA, code
+255; 0.76 before), function at 20 uA at x_ff_hot_lov (1.74) and x_ss_hot_lov (1.05, code 0: the
+start-up), and the stab bench at x_ff_cold_hiv, 0.2 uA, which found no operating point within
+signoff's 30 minutes. Not traced further in this round.
+
