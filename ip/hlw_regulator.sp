@@ -75,53 +75,39 @@ XBA3 bad bad vdd vdd sg13_lv_pmos w=1u l=16u   $ mirror diode at a reference uni
 XBA4 pg bad vdd vdd sg13_lv_pmos w=1u l=16u   $ mirror output: pg
 XBAT bat ib batm vss sg13_lv_nmos w=4u l=1u   $ tail, one bias unit (0.2 uA), upper device
 XBATL batm ib vss vss sg13_lv_nmos w=1u l=8u  $ tail, lower device
-* start-up: with the core off, va is near 0, XSU3 is off and XSU2 lifts su; the inverter XSI
-* pulls sun low and the PMOS XSU1 pulls pg down until va passes about 0.35 V; from there R1's
-* 0.64 % imbalance leads the amplifier up to the PMOSs' knee. Running, sun sits at vdd, above
-* XSU1's source (pg): reverse-biased, hard off (a thin NMOS with VGS = 0 leaked 16 nA at 85 C)
-XSU1 vss sun pg vdd sg13_lv_pmos w=1u l=1u     $ start-up pull-down of pg (source pg): on with sun low, pulls pg to about |VT|
+* start-up: with the core off, va is near 0, XSU3 is off and XSU2 lifts su, so XSU1 pulls pg down
+* until va passes about 0.35 V; from there R1's 0.64 % imbalance leads the amplifier up to the
+* PNPs' knee
+XSU1 pg su vss vss sg13_hv_nmos w=1u l=1u      $ start-up pull-down of pg; thick oxide: leaks nothing into pg with su near 0 V
 XSU2 su vss vdd vdd sg13_lv_pmos w=0.15u l=100u $ weak pull-up of su (about 50 nA)
 XSU3 su va vss vss sg13_lv_nmos w=1u l=1u      $ releases the start-up once va rises
-XSIP sun su vdd vdd sg13_lv_pmos w=0.3u l=4u   $ inverter su -> sun, pull-up: holds sun at vdd against XSIN's off current
-XSIN sun su vss vss sg13_lv_nmos w=0.3u l=4u   $ inverter pull-down: sun low while su is high (start-up)
 
-* ---- error amplifier (integrator), thin oxide: PMOS pair on n0 and vin at 3 nA a side; 4-unit
+* ---- error amplifier (integrator): thick-oxide PMOS pair on n0 and vin at 3 nA a side; 4-unit
 * NMOS diodes with one-unit copies give 1/4 of the pair's current (gm about 20 nS) into vc, which
-* integrates on 20 pF of MIM (the vg drive below has a DC gain of about 2 from vc). The helper
-* adds to the tail (XHT*), never to vc: a thin device at vc leaks nanoamperes when off ----
-XE1 e1 n0 te vdd sg13_lv_pmos w=4u l=4u      $ input, gate n0: weak inversion; 16 um^2 (0.55 mV of VT spread): thin gate capacitance on n0 costs gain at 1 MHz; bulk at vdd
-XE2 e2 vin te vdd sg13_lv_pmos w=4u l=4u     $ input, gate vin: matched to XE1
+* integrates on 10 pF of MIM ----
+XE1 e1 n0 te vdd sg13_hv_pmos w=8u l=8u      $ input, gate n0: weak inversion; 64 um^2 (0.56 mV of VT spread); bulk at vdd (body effect)
+XE2 e2 vin te vdd sg13_hv_pmos w=8u l=8u     $ input, gate vin: matched to XE1
 XET te pg vdd vdd sg13_lv_pmos w=0.5u l=70u  $ tail: about 1/16 of a reference unit's current, 6 nA
-XE1D1 e1 e1 vss vss sg13_lv_nmos w=0.3u l=40u  $ XE1-side diode, unit 1 of 4: W/L 1/133, so 0.75 nA sits above VGS = 0 at ff, 85 C
-XE1D2 e1 e1 vss vss sg13_lv_nmos w=0.3u l=40u  $ unit 2 of 4
-XE1D3 e1 e1 vss vss sg13_lv_nmos w=0.3u l=40u  $ unit 3 of 4
-XE1D4 e1 e1 vss vss sg13_lv_nmos w=0.3u l=40u  $ unit 4 of 4
-XE1O x1 e1 vss vss sg13_lv_nmos w=0.3u l=40u   $ copy of one unit: XE1's current / 4 into the up mirror
-XE1C pu vcb x1 vss sg13_lv_nmos w=2u l=2u      $ its cascode, long (DIBL), small (its drain-gate tunnelling enters pu): XE1O's drain at vcb - VGS, as XE2O's (a thin NMOS at nA gains 14 % over 0.9 V of VDS)
-XE2D1 e2 e2 vss vss sg13_lv_nmos w=0.3u l=40u  $ XE2-side diode, as XE1's
-XE2D2 e2 e2 vss vss sg13_lv_nmos w=0.3u l=40u
-XE2D3 e2 e2 vss vss sg13_lv_nmos w=0.3u l=40u
-XE2D4 e2 e2 vss vss sg13_lv_nmos w=0.3u l=40u
-XE2O x2 e2 vss vss sg13_lv_nmos w=0.3u l=40u   $ vc pull-down: XE2's current / 4
-XE2C vc vcb x2 vss sg13_lv_nmos w=2u l=2u      $ cascode of XE2O, as XE1C: the two copies see the same VDS whatever vc is
-* cascode bias: a diode at 240 times the cascodes' current density, so the copies' VDS is
-* nUT ln 240 (5.5 UT, 0.14 to 0.24 V); while the helper boosts the tail, its excess lifts vcb
-XCBP vcb pg vdd vdd sg13_lv_pmos w=0.5u l=70u   $ its current, as the tail's (6 nA)
-XCBD vcb vcb vss vss sg13_lv_nmos w=0.3u l=12u  $ diode, W/L 1/40 at 6 nA: about 240 x the density of the cascodes (W/L 1 at 1.5 nA)
-XHCU vcb hu vdd vdd sg13_lv_pmos w=2u l=8u    $ twice the up excess into the diode too: vcb rises with the boost, which the cascodes pass (else the copies go to triode)
-XHCD vcb hd vdd vdd sg13_lv_pmos w=2u l=8u    $ the down excess, as XHCU
-XEUD pu pu vdd vdd sg13_lv_pmos w=1u l=16u   $ up-mirror diode: W/L 1/16 keeps its VSD (= VSG) over 4 UT at 0.75 nA, 85 C
-XEUO vc pu vdd vdd sg13_lv_pmos w=1u l=16u   $ vc pull-up: XE1's current / 4
-XCI1 vc vss cap_cmim w=57.7u l=57.7u         $ integrator, 5 pF, 1 of 4 (20 pF: gm 20 nS times the drive's gain of 2 sets the crossover)
-XCI2 vc vss cap_cmim w=57.7u l=57.7u         $ integrator, 5 pF, 2 of 4
-XCI3 vc vss cap_cmim w=57.7u l=57.7u         $ integrator, 5 pF, 3 of 4
-XCI4 vc vss cap_cmim w=57.7u l=57.7u         $ integrator, 5 pF, 4 of 4
+XE1D1 e1 e1 vss vss sg13_hv_nmos w=4u l=16u  $ XE1-side diode, unit 1 of 4: 64 um^2, so a copy is within about 2 % (0.7 mV at the input)
+XE1D2 e1 e1 vss vss sg13_hv_nmos w=4u l=16u  $ unit 2 of 4
+XE1D3 e1 e1 vss vss sg13_hv_nmos w=4u l=16u  $ unit 3 of 4
+XE1D4 e1 e1 vss vss sg13_hv_nmos w=4u l=16u  $ unit 4 of 4
+XE1O pu e1 vss vss sg13_hv_nmos w=4u l=16u   $ copy of one unit: XE1's current / 4 into the up mirror
+XE2D1 e2 e2 vss vss sg13_hv_nmos w=4u l=16u  $ XE2-side diode, as XE1's
+XE2D2 e2 e2 vss vss sg13_hv_nmos w=4u l=16u
+XE2D3 e2 e2 vss vss sg13_hv_nmos w=4u l=16u
+XE2D4 e2 e2 vss vss sg13_hv_nmos w=4u l=16u
+XE2O vc e2 vss vss sg13_hv_nmos w=4u l=16u   $ vc pull-down: XE2's current / 4; tens of GOhm at under 1 nA, for a DC loop gain of 54 to 73 dB
+XEUD pu pu vdd vdd sg13_hv_pmos w=4u l=16u   $ up-mirror diode
+XEUO vc pu vdd vdd sg13_hv_pmos w=4u l=16u   $ vc pull-up: XE1's current / 4
+XCI1 vc vss cap_cmim w=57.7u l=57.7u         $ integrator, 5 pF, 1 of 2 (10 pF sets the crossover with gm of about 20 nS)
+XCI2 vc vss cap_cmim w=57.7u l=57.7u         $ integrator, 5 pF, 2 of 2
 
 * ---- vg drive: a weak follower of vc (gm about 0.26 uS): NMOS pair with split tails of one bias
 * unit each and 3.5 MOhm between the sources. Weak, since above the loop's crossover whatever vg's
 * driver conducts is taken from the signal ----
-XF1 fd vc f1 vss sg13_lv_nmos w=1u l=2u      $ input, gate vc (non-inverting, mirror side); narrow: its drain-gate tunnelling enters vc
-XF2 vg vg f2 vss sg13_lv_nmos w=1u l=2u      $ input, gate vg (feedback; its drain is the output)
+XF1 fd vc f1 vss sg13_lv_nmos w=2u l=2u      $ input, gate vc (non-inverting, mirror side)
+XF2 vg vg f2 vss sg13_lv_nmos w=2u l=2u      $ input, gate vg (feedback; its drain is the output)
 XFT1 f1 ib ft1 vss sg13_lv_nmos w=4u l=1u    $ tail of XF1, one bias unit, upper
 XFT1L ft1 ib vss vss sg13_lv_nmos w=1u l=8u  $ lower
 XFT2 f2 ib ft2 vss sg13_lv_nmos w=4u l=1u    $ tail of XF2, one bias unit, upper
@@ -129,74 +115,75 @@ XFT2L ft2 ib vss vss sg13_lv_nmos w=1u l=8u  $ lower
 XRD f1 f2 vss rhigh w=0.5u l=1200u            $ degeneration, 3.5 MOhm
 XF3 fd fd vdd vdd sg13_lv_pmos w=8u l=2u     $ mirror diode, wide (weak inversion, VSG near |VT|): XF1 saturated with vc up to 1.05 V
 XF4 vg fd vdd vdd sg13_lv_pmos w=8u l=2u     $ vg pull-up
-* DC path from vc (no feedback from vg, so no conductance at vg): a degenerated NMOS
-* transconductor (about 0.25 uS) mirrored into vg. It supplies the gates' tunnelling current at
-* 85 C, so vc need not sit I/gm above vg: vc = (vg + VGS)/2 + I_leak / 0.5 uS, inside its range
-XAX ad vc as vss sg13_lv_nmos w=0.5u l=2u    $ input, gate vc: narrow, as its drain-gate tunnelling enters vc
-XRA as vss vss rhigh w=0.5u l=1200u          $ its degeneration, 3.5 MOhm as the follower's: gain about 1 against it
-XAP1 ad ad vdd vdd sg13_lv_pmos w=2u l=8u    $ PMOS diode of the DC path
-XAP2 vg ad vdd vdd sg13_lv_pmos w=2u l=8u    $ into vg, up to vdd - 0.1 V; long for output resistance (a conductance at vg)
-* boost pair: undegenerated, its tail is the helper's current (3.6 nA at ff, 85 C while the
-* helper is idle), so vg follows vc within microseconds while the helper acts
-XG1 fd vc gb vss sg13_lv_nmos w=1u l=2u      $ boost input, gate vc
-XG2 vg vg gb vss sg13_lv_nmos w=1u l=2u      $ boost input, gate vg
+* boost pair: undegenerated, its tail is the helper's current (none while the helper is idle),
+* so vg follows vc within microseconds while the helper moves vc
+XG1 fd vc gb vss sg13_lv_nmos w=2u l=2u      $ boost input, gate vc
+XG2 vg vg gb vss sg13_lv_nmos w=2u l=2u      $ boost input, gate vg
 
 * ---- start-up helper, keyed on the filtered error: matched PMOS followers copy n0 and vin; n0's
-* copy is low-passed (2.1 MOhm, 2.5 pF); two NMOS pairs at a 2:1 width ratio give a current into
-* the error amplifier's tail and the boost tail only beyond about 23 mV (nUT ln 2) of error ----
+* copy is low-passed (2.1 MOhm, 2.5 pF); two NMOS pairs at a 2:1 width ratio give a current into or
+* out of vc, and into the boost tail, only beyond about 23 mV (nUT ln 2) of error either way ----
 XS1 n0s n0 vss n0s sg13_lv_pmos w=2u l=2u     $ follower of n0: 4 um^2 of gate on n0, its source follows (bulk at source)
 XS1B n0s pg vdd vdd sg13_lv_pmos w=6u l=16u   $ source current, three reference units (~0.27 uA): over 2x the filter's draw, no slewing
 XS2 vins vin vss vins sg13_lv_pmos w=2u l=2u  $ follower of vin, matched to XS1
 XS2B vins pg vdd vdd sg13_lv_pmos w=6u l=16u  $ its source current, as XS1B's
 XRF n0s nf vss rhigh w=0.5u l=700u           $ filter resistor, 2.1 MOhm
 XCF nf vss cap_cmim w=40.8u l=40.8u           $ filter capacitor, 2.5 pF
-* up pair: an excess current out of the PMOS diode XHU when nf < vins - 23 mV. At hu, XU2's
-* current is sunk (through an NMOS mirror) and the two units' current is sourced, so that hu
-* rests near vdd and XHU's copies are off (a thin PMOS at VSG = 0 leaks picoamperes, a thin
-* NMOS at VGS = 0 nanoamperes at 85 C) while the two units take more
+* up pair: a current at eu when nf < vins - 23 mV. Each side's current is brought to eu by a
+* mirror (XU2's sourced, the two units' sunk), so that eu rests near 0 V, fully off, while the
+* two units take more, and the excess diode XUE has eu to itself when XU2 takes more
 XU2 hud vins hut vss sg13_lv_nmos w=1u l=2u   $ gate vins, one unit
 XU11 hun nf hut vss sg13_lv_nmos w=1u l=2u    $ gate nf, unit 1 of 2
 XU12 hun nf hut vss sg13_lv_nmos w=1u l=2u
 XUT hut ib hutm vss sg13_lv_nmos w=4u l=1u    $ tail, one bias unit, upper
 XUTL hutm ib vss vss sg13_lv_nmos w=1u l=8u
 XUP1 hud hud vdd vdd sg13_lv_pmos w=2u l=4u   $ PMOS diode of XU2's current
-XUP2 nu hud vdd vdd sg13_lv_pmos w=2u l=4u    $ its copy to an NMOS diode
-XUN1 nu nu vss vss sg13_lv_nmos w=1u l=4u     $ NMOS diode of XU2's current
-XUN2 hu nu vss vss sg13_lv_nmos w=1u l=4u     $ XU2's current out of hu
+XUP2 eu hud vdd vdd sg13_lv_pmos w=2u l=4u    $ XU2's current into eu
 XUQ1 hun hun vdd vdd sg13_lv_pmos w=2u l=4u   $ PMOS diode of the two units' current
-XUQ2 hu hun vdd vdd sg13_lv_pmos w=2u l=4u    $ the two units' current into hu
-XHU hu hu vdd vdd sg13_lv_pmos w=1u l=8u      $ excess diode (up): W/L 1/8, so its copies leak tens of pA at VSG = 0, 85 C
-* down pair: the same with the inputs swapped, excess out of XHD when nf > vins + 23 mV
+XUQ2 nu hun vdd vdd sg13_lv_pmos w=2u l=4u    $ its copy to an NMOS diode
+XUN1 nu nu vss vss sg13_lv_nmos w=1u l=4u     $ NMOS diode of the two units' current
+XUN2 eu nu vss vss sg13_lv_nmos w=1u l=4u     $ the two units' current out of eu
+XUE eu eu vss vss sg13_hv_nmos w=2u l=1u      $ excess diode (2 units); thick oxide (VT ~0.5 V): femtoamperes into vc with eu near 0 V
+XUE2 eu eu vss vss sg13_hv_nmos w=2u l=1u
+* down pair: a current at ed when nf > vins + 23 mV, as the up pair with the inputs swapped
 XD1 hdd nf hdt vss sg13_lv_nmos w=1u l=2u     $ gate nf, one unit
 XD21 hdn vins hdt vss sg13_lv_nmos w=1u l=2u  $ gate vins, unit 1 of 2
 XD22 hdn vins hdt vss sg13_lv_nmos w=1u l=2u
 XDT hdt ib hdtm vss sg13_lv_nmos w=4u l=1u
 XDTL hdtm ib vss vss sg13_lv_nmos w=1u l=8u
 XDP1 hdd hdd vdd vdd sg13_lv_pmos w=2u l=4u
-XDP2 nd hdd vdd vdd sg13_lv_pmos w=2u l=4u
-XDN1 nd nd vss vss sg13_lv_nmos w=1u l=4u
-XDN2 hd nd vss vss sg13_lv_nmos w=1u l=4u
+XDP2 ed hdd vdd vdd sg13_lv_pmos w=2u l=4u
 XDQ1 hdn hdn vdd vdd sg13_lv_pmos w=2u l=4u
-XDQ2 hd hdn vdd vdd sg13_lv_pmos w=2u l=4u
-XHD hd hd vdd vdd sg13_lv_pmos w=1u l=8u      $ excess diode (down), as XHU
-* outputs: four times either excess into the error amplifier's tail (up to 0.8 uA: the pair then
-* steers up to 0.2 uA into or out of vc, 10 mV/us on 20 pF, as the error's sign says); either
-* excess (1:1) into the NMOS diode gbd, whose copies give 5 times it to the boost tail
-XHTU1 te hu vdd vdd sg13_lv_pmos w=1u l=8u    $ tail boost from the up excess, unit 1 of 4
-XHTU2 te hu vdd vdd sg13_lv_pmos w=1u l=8u    $ unit 2 of 4
-XHTU3 te hu vdd vdd sg13_lv_pmos w=1u l=8u
-XHTU4 te hu vdd vdd sg13_lv_pmos w=1u l=8u
-XHTD1 te hd vdd vdd sg13_lv_pmos w=1u l=8u    $ tail boost from the down excess, unit 1 of 4
-XHTD2 te hd vdd vdd sg13_lv_pmos w=1u l=8u    $ unit 2 of 4
-XHTD3 te hd vdd vdd sg13_lv_pmos w=1u l=8u
-XHTD4 te hd vdd vdd sg13_lv_pmos w=1u l=8u
-XHGU gbd hu vdd vdd sg13_lv_pmos w=1u l=8u    $ up excess to the boost tail's diode
-XHGD gbd hd vdd vdd sg13_lv_pmos w=1u l=8u    $ down excess to the boost tail's diode
-XGBD gbd gbd vss vss sg13_lv_nmos w=0.5u l=10u  $ boost tail diode: W/L 1/20, its copies off at gbd near 0 V
-XGB1 gb gbd vss vss sg13_lv_nmos w=0.5u l=8u  $ boost tail, 5 x the diode's current (W/L 1/16 against 1/20, four units)
-XGB2 gb gbd vss vss sg13_lv_nmos w=0.5u l=8u
-XGB3 gb gbd vss vss sg13_lv_nmos w=0.5u l=8u
-XGB4 gb gbd vss vss sg13_lv_nmos w=0.5u l=8u
+XDQ2 nd hdn vdd vdd sg13_lv_pmos w=2u l=4u
+XDN1 nd nd vss vss sg13_lv_nmos w=1u l=4u
+XDN2 ed nd vss vss sg13_lv_nmos w=1u l=4u
+XDE ed ed vss vss sg13_hv_nmos w=2u l=1u      $ excess diode (2 units)
+XDE2 ed ed vss vss sg13_hv_nmos w=2u l=1u
+* outputs: half the excess into (up) or out of (down) vc; five times it into the boost tail
+XUO upp eu vss vss sg13_hv_nmos w=2u l=1u     $ copy of the up excess / 2
+XUPD upp upp vdd vdd sg13_hv_pmos w=2u l=1u   $ PMOS diode of the up output (thick oxide, as its copy)
+XUPO vc upp vdd vdd sg13_hv_pmos w=2u l=1u    $ up current into vc, 0.1 uA at most (vc at 10 mV/us); thick oxide: thin leaks 0.1 nA at 85 C
+XDO vc ed vss vss sg13_hv_nmos w=2u l=1u      $ down current out of vc (0.1 uA at most)
+XUB1 gb eu vss vss sg13_hv_nmos w=2u l=1u     $ boost tail from the up excess, unit 1 of 10 (5x the excess)
+XUB2 gb eu vss vss sg13_hv_nmos w=2u l=1u
+XUB3 gb eu vss vss sg13_hv_nmos w=2u l=1u
+XUB4 gb eu vss vss sg13_hv_nmos w=2u l=1u
+XUB5 gb eu vss vss sg13_hv_nmos w=2u l=1u
+XUB6 gb eu vss vss sg13_hv_nmos w=2u l=1u
+XUB7 gb eu vss vss sg13_hv_nmos w=2u l=1u
+XUB8 gb eu vss vss sg13_hv_nmos w=2u l=1u
+XUB9 gb eu vss vss sg13_hv_nmos w=2u l=1u
+XUB10 gb eu vss vss sg13_hv_nmos w=2u l=1u
+XDB1 gb ed vss vss sg13_hv_nmos w=2u l=1u     $ boost tail from the down excess, unit 1 of 10
+XDB2 gb ed vss vss sg13_hv_nmos w=2u l=1u
+XDB3 gb ed vss vss sg13_hv_nmos w=2u l=1u
+XDB4 gb ed vss vss sg13_hv_nmos w=2u l=1u
+XDB5 gb ed vss vss sg13_hv_nmos w=2u l=1u
+XDB6 gb ed vss vss sg13_hv_nmos w=2u l=1u
+XDB7 gb ed vss vss sg13_hv_nmos w=2u l=1u
+XDB8 gb ed vss vss sg13_hv_nmos w=2u l=1u
+XDB9 gb ed vss vss sg13_hv_nmos w=2u l=1u
+XDB10 gb ed vss vss sg13_hv_nmos w=2u l=1u
 
 * ---- tracking replica: eight ladder units in series carry about Iin/8; PMOS mirrors give 2x it
 * (about Iin/4) to each conveyor's tail ----

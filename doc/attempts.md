@@ -199,7 +199,7 @@ found none that meets the static and 1 MHz rows together (the amplitude section 
 | 2 | the ladder's drop lowered to about 0.08 V below 2 uA (cause: channel-length modulation below threshold on the line-side switches) | func 0.2 uA 0.965; dc (study) nominal INL 0.23, DNL 0.45 | doc/attempts-lowcurrent.md, attempt 3 |
 | 3 | 2 with the conveyor's cancel cascode held at the line's potential, with a start-up | func 0.2 uA 1.38 / 3.58 / 1.25 (typ / slow_cold / fast_hot); dc at 0.2 uA refused by the settle check | doc/attempts-lowcurrent.md, attempts 5 and 6 (not taken: doc/attempts/lowcurrent.patch) |
 | 3b+2 | c00681e (not kept) | func 0.2 uA 1.61 / 1.89 / 2.07, fast_hot 20 uA 1.31; dc 0.2 uA with 8 samples INL to 1.71, DNL to 2.93 (CI at 2c9108a) | runs m2_func_* |
-| 4 | regulator on thin oxide only (branch reglv, 01ce875); then its boost pair at vg = vc + nUT ln 8 (not kept) | func 0.2 uA 2.03 / 2.37 / 1.50 (typ / slow_cold / fast_hot); fast_hot 20 uA 1.68, with the offset pair 1.46 (fast_hot 10 uA then 1.07); held at vin, 85 C, 20 uA has a static floor of about 1.35 at code 255 | input node regulator's notes, "Start-up at 85 C and the code-255 plateau" and "Whole-cell runs, second session" (runs reglv2_1 to reglv2_6) |
+| 4 | regulator on thin oxide only (branch reglv, 01ce875; merged at 6bf9f2c and taken out again: the dc bench's mismatch runs stopped in CI at d34eaee); then its boost pair at vg = vc + nUT ln 8 (not kept) | func 0.2 uA 2.03 / 2.37 / 1.50 (typ / slow_cold / fast_hot); fast_hot 20 uA 1.68, with the offset pair 1.46 (fast_hot 10 uA then 1.07); held at vin, 85 C, 20 uA has a static floor of about 1.35 at code 255 | input node regulator's notes, "Start-up at 85 C and the code-255 plateau" and "Whole-cell runs, second session" (runs reglv2_1 to reglv2_6) |
 | now | bd2bd8e | func 0.2 uA 1.71 typical (gate-drive record), 2.05 fast_hot; fast_hot 20 uA 1.08 | run m3_func_fast_hot; CI |
 
 Missed after three attempts (pending). The mismatch model puts inl_range and dnl_range out of

@@ -1,6 +1,8 @@
 # hacladderweight — datasheet
 
-An 8-bit multiplying current weight on IHP SG13G2 at 1.2 V, in sg13_lv MOS. It
+An 8-bit multiplying current weight on IHP SG13G2 at 1.2 V, in sg13_lv MOS except the input node
+regulator's error amplifier and start-up, which are thick-oxide (an open item in
+`signoff/pending`). It
 takes an input current Iin out of its input pin and returns Iout = Iin·code/256 and
 Ioutb = Iin·(256 − code)/256 into two output pins: the tap multiplier of an analog
 interference-cancelling combiner, in which each tap's signed weight is Iout − Ioutb. An
@@ -26,10 +28,7 @@ baa672d, listed line by line with their commands in `doc/runs/datasheet_figures.
 d81e62f** are the model bench's runs (`signoff sim ... model --corner C --samples 0`); the model
 records (`make two-tone model-linearity combiner`) are in `doc/runs/two_tone.txt`,
 `doc/runs/model_linearity.txt` and `doc/runs/combiner.txt`. The design between these commits is the
-same: later commits change benches outside the rows, the model, scripts and documents. The
-input node regulator moved to thin oxide later (merged at 6bf9f2c): the figures below are of the
-earlier regulator; the new one's runs (func, stab, ratio, sine, dc, ac, idd and the crossings)
-are in its notes ("Third cut: thin oxide only") and `doc/runs/crossings.txt`.
+same: later commits change benches outside the rows, the model, scripts and documents.
 
 ## Pins
 
@@ -89,13 +88,8 @@ missed at fast_hot.
   its row over-drives code 255. Three attempts recorded; the bound in `doc/notes-ladderpoint.md`.
 - **INL, DNL and function at 0.2 uA**: the kit's channel-length modulation below threshold on
   the line-side switches, and the mismatch of a ladder in weak inversion.
-- **At 85 C and 20 uA**: the ladder's lines carry about 0.53 % less than Iin at code 255
-  (the input node regulator's notes, "Start-up at 85 C and the code-255 plateau"), so function
-  at 20 uA reads about 1.35 LSB held at vin; at the crossings of fast transistors, 85 C and
-  1.08 V and of slow transistors, 85 C and 1.08 V, the thin-oxide regulator's start-up is slower
-  than the func bench's plateaus, and at fast transistors with high resistors and capacitors,
-  85 C, 1.32 V function reads 1.32 LSB at 10 uA; at fast transistors, -40 C, 1.32 V the stab
-  bench finds no operating point at 0.2 uA (`doc/runs/crossings.txt`, at 6bf9f2c).
+- **At fast transistors, 85 C and 1.08 V** (a crossing outside the sign-off corners) the
+  regulator leaves regulation at 20 uA (`doc/runs/crossings.txt`).
 
 ## Figures a designer of the combiner uses
 
@@ -112,7 +106,7 @@ missed at fast_hot.
 | code-change settling to 1/2 LSB, worst step | 6.7 us (128 → 127) | 4.3 us | 23.7 us (0 → 255) | 10 uA, into the fixture's load | schematic, sht_5/6/7 |
 | glitch charge at the major carry, first 1 us | 532 fC (127 → 128) | 224 fC | 819 fC | 10 uA; 1 LSB·1 us = 39 fC | schematic, sht_5/6/7 |
 | two-tone IM3 / IM2, code 200 | −70.7 / −62.5 dBc | −79.3 / −51.1 dBc | −63.8 / −57.0 dBc | 0.9 and 1.1 MHz, 2.5 uA peak each on 10 uA | schematic, sht_17/13/14 |
-| two-tone IM3 / IM2, code 200 | −101.8 / −99.9 dBc | | | 0.95 and 1.05 MHz, 2.5 uA each | model, `make two-tone` at 516d95c |
+| two-tone IM3 / IM2, code 200 | −101.8 / −99.7 dBc | | | 0.95 and 1.05 MHz, 2.5 uA each | model, `make two-tone` at 6949897 |
 
 Notes on these figures:
 - The supply current at slow_cold and 5 uA has no figure: ngspice's operating point failed at
@@ -129,7 +123,7 @@ Notes on these figures:
   ladder's stored charge and the gate drive. Use the transistor figure for the combiner's budget
   at 1 MHz.
 - The cancellation of an interferer by four taps with signed weights on one shared load (model,
-  `make combiner` at 516d95c): 87.5 dB at 1.25 MHz against the search's 87.3 dB prediction, with the codes of
+  `make combiner`): 87.5 dB at 1.25 MHz against the search's 87.3 dB prediction, with the codes of
   an 8-bit weight; the wanted tone changes by +4.3 dB. This is the model's depth; its weights are
   the extracted ones at typical, its linearity the static part only.
 
@@ -139,17 +133,17 @@ Notes on these figures:
 |---|---|---|
 | ladder with its switches and end dummies, 162.68 × 37.10 um | 6,035 um² | extracted (signoff's CELL.area_um2), CI 70e1cea |
 | two conveyors | 55,300 um² | estimate |
-| input node regulator (with vin, vx and the bandgap) | 61,900 um² | estimate |
+| input node regulator (with vin, vx and the bandgap) | 45,600 um² | estimate |
 | gate drive (19.4 pF of MIM) | 27,700 um² | estimate |
 | bias generator | 1,400 um² | estimate |
 | eight bit drivers | 1,400 um² | estimate |
-| whole cell | about 0.15 mm² | estimate |
+| whole cell | about 0.14 mm² | estimate |
 
-The estimate (`python3 -m hlw.area_estimate`, at 6bf9f2c) sums each device's footprint (a MOS by its fingers,
+The estimate (`python3 -m hlw.area_estimate`) sums each device's footprint (a MOS by its fingers,
 a MIM capacitor and a high-resistance poly resistor by their sizes with margins, a PNP as 64 um²)
 and doubles the sum for spacing, wells and wiring; the blocks other than the ladder are not drawn.
 The MIM capacitors take most of it: 10 pF on each conveyor's slow path, 19.4 pF in the gate drive,
-about 28 pF in the regulator (20 pF of it the integrator).
+about 18 pF in the regulator.
 
 ## The Verilog-A model
 
@@ -177,5 +171,5 @@ Each is made by a committed script from a committed record; the records name the
 | ![spectrum](plots/spectrum_200.png) | Iout spectrum at code 200, 1 MHz, typical | same, `spectrum_200.csv` (CI 70e1cea) |
 | ![Bode](plots/bode_255.png) | Iin to Iout at code 255, each corner | same, `bode_255.csv` (CI 70e1cea) |
 | ![mismatch](plots/mismatch_vs_area.png) | the mismatch model's INL and DNL against unit area | same, `mismatch_vs_area.csv` (`hlw.mismatch`) |
-| ![two-tone](plots/model_two_tone.png) | the model's two-tone spectrum at code 200 | `make model-plots` (model records at 516d95c) |
+| ![two-tone](plots/model_two_tone.png) | the model's two-tone spectrum at code 200 | `make model-plots` (model records at 6949897) |
 | ![layout](plots/hlw_ladder_layout.png) | the drawn ladder | `layout/plot.py` on the GDS of `make layout` |

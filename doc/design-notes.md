@@ -673,8 +673,7 @@ bench's generated cards; the decks instance that name and the posts refuse a car
 Every record's second line says which kind of card it ran on. The records were first run on the
 placeholder (commit a219531: the records' floor and the combiner's quantisation, not the cell),
 then on the extracted card of typical (`make two-tone model-linearity combiner` at commit
-6949897), and again on the card of the thin-oxide regulator (at commit 516d95c, the committed
-doc/runs files). Each target takes seconds.
+6949897, the committed doc/runs files). Each target takes seconds.
 
 - **`make two-tone`** (benches/model_two_tone.sp, hlw.twotone; doc/runs/two_tone.txt). Code 200,
   10 uA, two equal tones at 0.95 and 1.05 MHz beside the fixture's source (both and every product
@@ -682,8 +681,8 @@ doc/runs files). Each target takes seconds.
   as the sine bench). Coherent DFT of Iout over the last 20 us after a cubic-spline resampling;
   IM3 (worst of 2f1-f2, 2f2-f1), IM2 (worst of f2-f1, f1+f2) and H2 in dBc against the smaller
   tone, the input-referred IP3, and beside each the closed form of the card's a2, a3
-  (`hlw.twotone.predicted`). Extracted card, 516d95c: IM3 -101.8 dBc and IM2 -99.9 dBc at
-  2.5 uA (closed form -101.8 and -99.9), IIP3 877 uA (6949897: -101.8, -99.7, 878 uA); the transistors' two_tone bench reads
+  (`hlw.twotone.predicted`). Extracted card, 6949897: IM3 -101.8 dBc and IM2 -99.7 dBc at
+  2.5 uA (closed form -101.9 and -99.7), IIP3 878 uA; the transistors' two_tone bench reads
   -70.7 and -62.5 dBc at typical (sht_17 at baa672d): the model's static terms are not the
   cell's 1 MHz distortion. Placeholder, a219531: IM3 -153.3 dBc and IM2 -171.4 dBc, the run's
   numerical floor (reltol 1e-7, fixed 2 ns step). With a trial card (a2 = 0.02,
@@ -693,9 +692,8 @@ doc/runs files). Each target takes seconds.
   doc/runs/model_linearity.txt). A dc sweep of the code (0 .. 255) at Iin = 0.2, 1, 5, 10 and
   20 uA; end-point INL and DNL (hlw.linearity), Iout(255)/Iin and the sum error at each; and a dc
   sweep of the source from 0.2 to 20 uA in 0.1 uA steps at code 128 for Iout/Iin (peak-to-peak
-  as % of its 10 uA value, the ratio bench's figure). Extracted card, 516d95c: INL 0.038 and DNL
-  0.066 LSB at every current (the card's weights), ratio_var_pct 0.30 % (6949897: 0.038, 0.065,
-  0.29 %) (the transistors: 1.01 %
+  as % of its 10 uA value, the ratio bench's figure). Extracted card, 6949897: INL 0.038 and DNL
+  0.065 LSB at every current (the card's weights), ratio_var_pct 0.29 % (the transistors: 1.01 %
   in CI's whole run). Placeholder, a219531: INL and DNL 0.0000 LSB, Iout/Iin at code 128
   0.499995 (the 10 MOhm beside the source takes 1e-5 of it).
 - **`make combiner`** (benches/model_combiner.sp, hlw.combiner; doc/runs/combiner.txt). Four
@@ -709,9 +707,8 @@ doc/runs files). Each target takes seconds.
   the most wanted tone left (linear programs), then judges every code combination near that
   solution scaled by 0.5 to 1 and near a quarter-LSB grid on the plane of nulling weights, by
   |interferer|/|wanted| with at least half the continuous wanted tone kept. A reference run puts
-  tap 1 alone at code 255 and the others at 128. Extracted card, 516d95c: codes 134, 26, 101, 18;
-  the interferer falls by 87.49 dB (predicted 87.28) and the wanted tone rises by 4.28 dB
-  (6949897: the same codes, 87.47 and 87.27 dB).
+  tap 1 alone at code 255 and the others at 128. Extracted card, 6949897: codes 134, 26, 101, 18;
+  the interferer falls by 87.47 dB (predicted 87.27) and the wanted tone rises by 4.28 dB.
   Placeholder, a219531: codes 32, 37, 19, 69
   (weights -0.750, -0.711, -0.852, -0.461); the interferer falls by 80.74 dB against the
   reference and the wanted tone rises by 7.57 dB (the four taps add it), output SIR 78.8 dB from
@@ -720,7 +717,7 @@ doc/runs files). Each target takes seconds.
   0.004, a3 = -0.003, rin 150 Ohm, a 7.9 MHz pole; not committed) the search chose other codes
   (47, 19, 26, 44) and the run reached 85.86 dB (predicted 85.76).
 
-Plots: `make model-plots` at 516d95c (records of that commit) wrote doc/plots/model_two_tone.png and
+Plots: `make model-plots` at 6949897 wrote doc/plots/model_two_tone.png and
 doc/plots/model_inl_dnl.png from the extracted card's records.
 
 ### What the records can't show (the model's limits)
@@ -831,7 +828,16 @@ doc/attempts/sectioned_gate.patch. Failures met (cause, fix):
   128 near -10 LSB in every case. Fix: the study reads vga as vg unless a case drives it
   (doc/attempts/ladder_ac_study.py).
 
-## Regulator on thin oxide only (fifth round)
+## Regulator on thin oxide only (fifth round; not kept)
+
+**Not kept.** This cut was merged at 6bf9f2c and taken out again: CI's whole run at d34eaee
+(`.ci/run` on a clean clone) stopped 9 of the dc bench's 90 mismatch runs at 10 uA with
+"timestep too small" (in the bandgap's PNP XQ1, typical sample 21 and others) and 6 of its 16
+runs at the range's ends (at line xo), so rows inl and dnl had no figure; the nominal dc runs of
+this cut (reglv2_11, reglv2_12) had converged, and no run with mismatch samples had been made
+before the merge. The product's regulator is the second cut again; this cut's netlist is kept as
+doc/attempts/regulator_thin.patch. Its crossings (`make crossings` at 6bf9f2c) are in that
+commit's doc/runs/crossings.txt, not in the current one.
 
 The input node regulator's 43 sg13_hv devices are gone (commits 964ab2e, 01ce875; the input
 node regulator's notes, "Third cut: thin oxide only", hold the figures and runs). At 85 C a thin
@@ -862,13 +868,4 @@ regulator's notes, "Start-up at 85 C and the code-255 plateau"). Failures met (c
   1.38 LSB at code 255 after 500 us; the lines carry 0.53 % less than Iin at code 255 with
   either cut's regulator (block bench). The second cut's 1.02 and 1.08 came with n0 16 to 29 mV
   below vin (out of regulation at 1.08 V, still settling at 1.32 V).
-
-Crossings with the thin-oxide regulator (`make crossings` at 6bf9f2c, doc/runs/crossings.txt;
-the loop was stopped during one run and the last two crossings run by hand with its command
-lines, as the record says). Met there: stability at every crossing and current that has a
-figure, the drivers' on gap everywhere, function at 10 uA at five of six crossings. Missed or not
-measured (each listed in signoff/pending): function at x_ff_hot_rwcs (1.32 LSB at 10 uA, code
-255; 0.76 before), function at 20 uA at x_ff_hot_lov (1.74) and x_ss_hot_lov (1.05, code 0: the
-start-up), and the stab bench at x_ff_cold_hiv, 0.2 uA, which found no operating point within
-signoff's 30 minutes. Not traced further in this round.
 

@@ -278,7 +278,16 @@ Peak-to-peak of each over 0.2 to 20 uA at code 128, 10 points:
 
 (`signoff sim ... func` runs the bench at 10 uA and at both function_range points: three runs.)
 
-## Third cut: thin oxide only (branch reglv)
+## Third cut: thin oxide only (branch reglv; not kept)
+
+**Not kept.** This cut was merged at 6bf9f2c and taken out again: CI's whole run at d34eaee
+(`.ci/run` on a clean clone) stopped 9 of the dc bench's 90 mismatch runs at 10 uA with
+"timestep too small" (in the bandgap's PNP XQ1, typical sample 21 and others) and 6 of its 16
+runs at the range's ends (at line xo), so rows inl and dnl had no figure; the nominal dc runs of
+this cut (reglv2_11, reglv2_12) had converged, and no run with mismatch samples had been made
+before the merge. The product's regulator is the second cut again; this cut's netlist is kept as
+doc/attempts/regulator_thin.patch. Its crossings (`make crossings` at 6bf9f2c) are in that
+commit's doc/runs/crossings.txt, not in the current one.
 
 The specification puts every circuit on sg13_lv MOS. The second cut had 43 sg13_hv lines: the
 error amplifier, its output mirrors, the helper's excess diodes and output copies, and the
