@@ -24,7 +24,8 @@ figures. "Not covered yet" is written where no run covers a finding.
      - critical
      - vg driven from a high-impedance output (regulator: integrator and a 0.26 uS follower),
        moved at 1 MHz by the gate drive (about 0.28 of n0's swing); conveyors hold the lines to
-       141 Ohm at 1 MHz. Three attempts at the rows in doc/attempts.md.
+       141 Ohm at 1 MHz. Four attempts at the rows in doc/attempts.md (the fourth, a gate line
+       of its own for the first section, not kept: thd -40 dBc).
      - ``sine`` and ``ac`` at typical; the ladder-only study (design notes, "Stored charge and
        the vg drive").
      - CI's whole run at 8f734de (the gate drive added as a third attempt): THD -59.6 dBc
@@ -123,7 +124,10 @@ figures. "Not covered yet" is written where no run covers a finding.
      - An integrator sets vg; a start-up helper keyed on the filtered error.
      - ``stab`` at fast_hot 20 uA and slow_cold 0.2 uA; ``func`` start-up at slow_cold.
      - pm_regulator at least 67.4 deg at every corner (CI at 8f734de); the start-up ends within
-       the func bench's first 100 us at every corner and crossing (t_start_us).
+       the func bench's first 100 us at every corner and crossing (t_start_us). At the
+       crossing of fast transistors, 85 C and 1.08 V the regulator leaves regulation at 20 uA
+       (``make crossings`` at 8f734de; pending). A thin-oxide regulator that held it there was
+       not kept: its dc mismatch runs stopped in CI at d34eaee (the regulator's notes).
    * - R12 drivers off vg
      - A buffered driver rail offsets every on gate: 1 mV gives DNL 0.19 LSB.
      - medium

@@ -754,9 +754,9 @@ doc/plots/model_inl_dnl.png from the extracted card's records.
 ## Planted faults
 
 Four [[fault]] entries, each a patch that `signoff run` applies to a copy (its first lines say
-that it is a deliberate test bug). CI's whole run at c87f904 caught the first three (faults
-check: 2 of 2 in hacladderweight, 1 of 1 in hlw_ladder); the fourth came in at the commit that
-adds it, with the single-bench runs below, and CI's next whole run judges it:
+that it is a deliberate test bug). CI's whole run at b14ebf6 caught all four (faults check: 3 of
+3 in hacladderweight, 1 of 1 in hlw_ladder); the fourth's own figures are the single-bench runs
+below:
 - **switch_rows_swapped** (`signoff/hlw_ladder.toml`): the layout script gives every leg's
   switch to xo the gate line of the switch to xb; LVS catches it.
 - **bias_branch_width** (`signoff/hacladderweight.toml`): in the bias block the lower device of
