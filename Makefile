@@ -13,7 +13,8 @@
 #                 build/signoff/hacladderweight (after make check), and the mismatch model's against area
 #   make datasheet-plots    the datasheet's PNGs (doc/plots/) from those records
 #   make crossings  the shortest benches at the crossings of the ranges (outside CI; recorded):
-#                 func (every block at work, start-up), stab (both loops), driver_leak (the driver)
+#                 func (every block at work, start-up), stab (both loops), driver_leak (the driver),
+#                 sine (THD at code 200 and the 1 MHz amplitude, whose gate drive follows the corner)
 #   make model    build/model/hlw_cell.osdi from model/hlw_cell.va (OpenVAF)
 #   make two-tone / model-linearity / combiner   the model's records (outside CI; the Verilog-A
 #                 model with the card of model/params_typ.sp; doc/runs/<record>.txt)
@@ -75,13 +76,19 @@ ratio-mc:
 	signoff sim $(CONFIG) ratio --corner typ --samples 30 --out build/signoff/ratio-mc | tee -a doc/runs/ratio_mc.txt
 
 CROSS   := signoff/crossings/hacladderweight-crossings.toml
-XCORNERS := x_ss_cold_hiv x_ff_hot_lov x_ss_hot_lov x_ff_cold_hiv x_ss_cold_rbcs x_ff_hot_rwcs
+XCORNERS := x_ss_cold_hiv x_ff_hot_lov x_ss_hot_lov x_ff_cold_hiv x_ss_cold_rbcs x_ff_hot_rwcs \
+            x_ss_hot_hiv x_ff_cold_lov x_tt_cold_lov x_tt_cold_hiv x_tt_hot_lov x_tt_hot_hiv
+XBENCHES := func stab driver_leak sine
+# runs side by side (each signoff sim may start a run per input current)
+CROSS_JOBS ?= 3
 crossings: layout
-	@mkdir -p doc/runs; echo "# make crossings at commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- ip benches hlw signoff || echo " with uncommitted changes")" > doc/runs/crossings.txt; \
-	for c in $(XCORNERS); do for b in func stab driver_leak; do \
-	  echo "== $$b at $$c" | tee -a doc/runs/crossings.txt; \
-	  signoff sim $(CROSS) $$b --corner $$c --samples 0 --out build/signoff/crossings-$$b-$$c 2>&1 | tee -a doc/runs/crossings.txt; \
-	done; done
+	@mkdir -p doc/runs build/signoff; rm -rf build/signoff/crossings-logs; mkdir -p build/signoff/crossings-logs; \
+	for c in $(XCORNERS); do for b in $(XBENCHES); do echo "$$b $$c"; done; done | \
+	  xargs -P $(CROSS_JOBS) -L 1 sh -c 'signoff sim $(CROSS) $$0 --corner $$1 --samples 0 --out build/signoff/crossings-$$0-$$1 > build/signoff/crossings-logs/$$0-$$1.log 2>&1; true'; \
+	echo "# make crossings at commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- ip benches hlw signoff || echo " with uncommitted changes")" > doc/runs/crossings.txt; \
+	for c in $(XCORNERS); do for b in $(XBENCHES); do \
+	  echo "== $$b at $$c"; cat build/signoff/crossings-logs/$$b-$$c.log; \
+	done; done >> doc/runs/crossings.txt; cat doc/runs/crossings.txt
 
 # the model bench at each corner; each card gets its command and commit on its first line
 MODEL_CORNERS := typ slow_cold fast_hot

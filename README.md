@@ -125,7 +125,7 @@ run, schematic).
     make layout     # build/gds/hlw_ladder.gds from layout/hlw_ladder.py
     make model      # build/model/hlw_cell.osdi from model/hlw_cell.va (OpenVAF); make and make check build it
     make model-params  # model/params_<corner>.sp: the model bench's cards at typ, slow_cold, fast_hot (outside CI)
-    make crossings  # func, stab and driver_leak at six crossings of the ranges (outside CI; doc/runs/crossings.txt)
+    make crossings  # func, stab, driver_leak and sine at twelve crossings of the ranges (outside CI; doc/runs/crossings.txt)
     make ratio-mc   # the ratio bench on the 30 mismatch samples (outside CI; doc/runs/ratio_mc.txt)
     make two-tone   # the model's two-tone IM3 and IM2 at code 200 (outside CI; doc/runs/two_tone.txt)
     make model-linearity  # the model's 256 codes at 0.2 to 20 uA (outside CI; doc/runs/model_linearity.txt)
