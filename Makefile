@@ -12,6 +12,8 @@
 #   make datasheet-records  the datasheet's curves (doc/runs/datasheet/) from the last whole run in
 #                 build/signoff/hacladderweight (after make check), and the mismatch model's against area
 #   make datasheet-plots    the datasheet's PNGs (doc/plots/) from those records
+#   make datasheet-figures  the datasheet's user figures (settle, compliance, two_tone, idd, func at
+#                 typ, slow_cold, fast_hot; outside CI) into doc/runs/datasheet_figures.txt
 #   make crossings  the shortest benches at the crossings of the ranges (outside CI; recorded):
 #                 func (every block at work, start-up), stab (both loops), driver_leak (the driver),
 #                 sine (THD at code 200 and the 1 MHz amplitude, whose gate drive follows the corner)
@@ -27,7 +29,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 GDS     := build/gds/hlw_ladder.gds
 OSDI    := build/model/hlw_cell.osdi
 
-.PHONY: all setup typ test layout model rules check ratio-mc crossings model-params two-tone model-linearity combiner model-plots datasheet-records datasheet-plots clean
+.PHONY: all setup typ test layout model rules check ratio-mc crossings datasheet-figures model-params two-tone model-linearity combiner model-plots datasheet-records datasheet-plots clean
 
 all: setup typ
 
@@ -89,6 +91,24 @@ crossings: layout
 	for c in $(XCORNERS); do for b in $(XBENCHES); do \
 	  echo "== $$b at $$c"; cat build/signoff/crossings-logs/$$b-$$c.log; \
 	done; done >> doc/runs/crossings.txt; cat doc/runs/crossings.txt
+
+# the datasheet's user figures (settling, glitch, compliance, two-tone IM3, supply current against
+# Iin, start-up): the benches side by side, then doc/runs/datasheet_figures.txt, whose '#' lines
+# (the definitions) are kept and whose figure lines hlw.runs_record writes again
+DS_CORNERS := typ slow_cold fast_hot
+DS_JOBS ?= 6
+DS      := build/signoff/ds
+datasheet-figures: layout
+	@rm -rf $(DS); mkdir -p $(DS); \
+	for c in $(DS_CORNERS); do \
+	  for b in settle compliance two_tone; do echo "$$b-$$c $$b --corner $$c"; done; \
+	  echo "idd-$$c idd --corner $$c --at iin=2e-7,1e-6,5e-6,1e-5,2e-5"; \
+	  if [ $$c = typ ]; then echo "func-$$c func --corner $$c"; else echo "func-$$c func --corner $$c --at iin=1e-5"; fi; \
+	done > $(DS).jobs; \
+	xargs -P $(DS_JOBS) -L 1 sh -c 'o=$$0; shift; cmd="signoff sim $(CONFIG) $$* --samples 0 -j 1 --out $(DS)/$$o"; echo "$$cmd" > $(DS)/$$o.cmd; $$cmd > $(DS)/$$o.log 2>&1; true' < $(DS).jobs; \
+	grep '^#' doc/runs/datasheet_figures.txt > $(DS)/record.txt; \
+	$(PYTHON) -m hlw.runs_record "$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- ip benches hlw signoff || echo " with uncommitted changes")" $$(cut -d' ' -f1 $(DS).jobs | sed 's|^|$(DS)/|') >> $(DS)/record.txt && \
+	  mv $(DS)/record.txt doc/runs/datasheet_figures.txt && echo "doc/runs/datasheet_figures.txt written"
 
 # the model bench at each corner; each card gets its command and commit on its first line
 MODEL_CORNERS := typ slow_cold fast_hot

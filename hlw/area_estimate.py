@@ -9,7 +9,7 @@ drawn; its area comes from signoff (CELL.area_um2) and is not estimated here.
   MOS (sg13_lv_ and sg13_hv_ nmos/pmos, W, L, ng):  (W/ng + 0.6) * (ng * (L + 0.6) + 0.6)   um^2
       (Activ of each finger plus source/drain strips of about 0.6 um, a 0.3 um margin)
   MIM (cap_cmim, w, l):               (w + 1.2) * (l + 1.2)
-  rhigh (w, l):                        (w + 0.8) * (l + 1.0)   (a long resistor is folded, same area)
+  rhigh, rppd, rsil (w, l):            (w + 0.8) * (l + 1.0)   (a long resistor is folded, same area)
   pnpMPA:                              PNP_UM2 each (emitter in its base and collector rings)
 """
 import re
@@ -41,7 +41,7 @@ def _param(line, name, default=None):
 def device_area(line):
     """Footprint (um^2) of one device line, or None for a subcircuit instance."""
     words = line.split()
-    kind = next((w for w in words[1:] if w.startswith(("sg13_lv_", "sg13_hv_", "cap_cmim", "rhigh", "pnpMPA"))), None)
+    kind = next((w for w in words[1:] if w.startswith(("sg13_lv_", "sg13_hv_", "cap_cmim", "rhigh", "rppd", "rsil", "pnpMPA"))), None)
     if kind is None:
         return None
     if kind.startswith(("sg13_lv_", "sg13_hv_")):
@@ -50,7 +50,7 @@ def device_area(line):
         return (w / ng + 0.6) * (ng * (l + 0.6) + 0.6)
     if kind == "cap_cmim":
         return (_param(line, "w") + 1.2) * (_param(line, "l") + 1.2)
-    if kind == "rhigh":
+    if kind in ("rhigh", "rppd", "rsil"):
         return (_param(line, "w") + 0.8) * (_param(line, "l") + 1.0)
     return PNP_UM2
 

@@ -24,5 +24,5 @@ XPA  ita pb vdd vdd sg13_lv_pmos w=2u l=32u $ replica-source amplifier tail, abo
 XPFA ifa pb vdd vdd sg13_lv_pmos w=2u l=8u  $ conveyor A floor, 1 uA (one unit)
 XPFB ifb pb vdd vdd sg13_lv_pmos w=2u l=8u  $ conveyor B floor, 1 uA (one unit)
 XPK  ick pb vdd vdd sg13_lv_pmos w=2u l=8u  $ clamp reference, 1 uA: the vg sensor takes it in triode until vg nears the onset
-XPG  igd pb vdd vdd sg13_lv_pmos w=2u l=8u  $ gate drive's bias, 1 uA (one unit); the gate drive copies it eight times for its follower
+XPG  igd pb vdd vdd sg13_lv_pmos w=2u l=8u  $ gate drive's bias, 1 uA (one unit); the gate drive copies it sixteen times for its NMOS follower
 .ends hlw_bias
