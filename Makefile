@@ -105,7 +105,7 @@ datasheet-figures: layout
 	  echo "idd-$$c idd --corner $$c --at iin=2e-7,1e-6,5e-6,1e-5,2e-5"; \
 	  if [ $$c = typ ]; then echo "func-$$c func --corner $$c"; else echo "func-$$c func --corner $$c --at iin=1e-5"; fi; \
 	done > $(DS).jobs; \
-	xargs -P $(DS_JOBS) -L 1 sh -c 'o=$$0; shift; cmd="signoff sim $(CONFIG) $$* --samples 0 -j 1 --out $(DS)/$$o"; echo "$$cmd" > $(DS)/$$o.cmd; $$cmd > $(DS)/$$o.log 2>&1; true' < $(DS).jobs; \
+	xargs -P $(DS_JOBS) -L 1 sh -c 'o=$$0; cmd="signoff sim $(CONFIG) $$* --samples 0 -j 1 --out $(DS)/$$o"; echo "$$cmd" > $(DS)/$$o.cmd; $$cmd > $(DS)/$$o.log 2>&1; true' < $(DS).jobs; \
 	grep '^#' doc/runs/datasheet_figures.txt > $(DS)/record.txt; \
 	$(PYTHON) -m hlw.runs_record "$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- ip benches hlw signoff || echo " with uncommitted changes")" $$(cut -d' ' -f1 $(DS).jobs | sed 's|^|$(DS)/|') >> $(DS)/record.txt && \
 	  mv $(DS)/record.txt doc/runs/datasheet_figures.txt && echo "doc/runs/datasheet_figures.txt written"

@@ -23,7 +23,7 @@ figures. "Not covered yet" is written where no run covers a finding.
        amplitude 1 to 2 % low, bandwidth 3 to 5.6 MHz, H2 near -37 dBc at code 200.
      - critical
      - vg driven from a high-impedance output (regulator: integrator and a 0.26 uS follower),
-       moved at 1 MHz by the gate drive (about 0.28 of n0's swing); conveyors hold the lines to
+       moved at 1 MHz by the gate drive (about 0.28 of n0's swing at 27 C, less when hot); conveyors hold the lines to
        141 Ohm at 1 MHz. Four attempts at the rows in doc/attempts.md (the fourth, a gate line
        of its own for the first section, not kept: thd -40 dBc).
      - ``sine`` and ``ac`` at typical; the ladder-only study (design notes, "Stored charge and
@@ -152,3 +152,9 @@ figures. "Not covered yet" is written where no run covers a finding.
      - ``dc`` at 0.2 and 20 uA with samples; ``func`` at 0.2 and 20 uA.
      - CI at 8f734de: inl_range 1.67, dnl_range 3.12 LSB worst (0.2 uA); function_range 2.05
        LSB worst (fast_hot, 0.2 uA). Missed at 0.2 uA, pending; at 20 uA the dc rows are met.
+   * - Own case: THD at the crossings
+     - Fixed MIM share: -48.1 dBc at fast, wcs, 85 C, 1.32 V.
+     - high
+     - Share falls with temperature (rsil / rppd divider).
+     - ``make crossings`` (sine at twelve crossings).
+     - 66ec245: met everywhere, worst -52.4 dBc.

@@ -15,9 +15,9 @@ XGK4 fd igd vss vss sg13_lv_nmos w=8u l=8u    $ unit 4 of 4
 * ---- follower of n0 and the divider, which is also the follower's source current ----
 XF fs n0 vss fs sg13_lv_pmos w=40u l=0.5u ng=4  $ follower of n0, well at source (gain ~1); W/L 80, moderate inversion at the divider's 10 to 17 uA
 XR1 fs mid vss rsil w=0.5u l=947u               $ 13 kOhm, TC +3100 ppm/K: the divider's share falls as the temperature rises
-XR2 mid vdd vss rppd w=1u l=129u                $ 34 kOhm, TC +170 ppm/K; share 0.72 at 27 C; 9.4 kOhm at mid, so the drive lags by under a degree
+XR2 mid vdd vss rppd w=1u l=129u                $ 34 kOhm, TC +170 ppm/K; share 0.72 at 27 C; 9.4 kOhm at mid keeps the drive's phase
 * ---- NMOS follower of mid and the capacitors ----
-XN vdd mid fd vss sg13_lv_nmos w=10u l=0.5u ng=2  $ follower of mid (bulk at vss, gain ~0.8); W/L 20 at 16 uA: about 3 kOhm at fd, a tenth of Ca's impedance at 1 MHz
+XN vdd mid fd vss sg13_lv_nmos w=10u l=0.5u ng=2  $ follower of mid (bulk at vss, gain ~0.8); W/L 20 at 16 uA: about 3 kOhm at fd, a fifth of Ca's 14 kOhm at 1 MHz
 XCA vg fd cap_cmim w=87.48u l=87.48u          $ Ca, 11.5 pF, top plate on vg: the code-200 THD null across the corners
 XCB1 vg vss cap_cmim w=51.36u l=51.36u        $ Cb, 7.9 pF, 1 of 2: Ca + Cb as before (19.4 pF), so vg's load on the regulator is unchanged
 XCB2 vg vss cap_cmim w=51.36u l=51.36u        $ Cb, 2 of 2

@@ -7,8 +7,9 @@ thick-oxide sg13_hv devices, an open item in `signoff/pending`). It is the tap m
 combiner. An all-MOSFET M-2M ladder of 34 identical NMOS units (6.4u/12.8u) divides the current;
 its switches are ladder units whose gates go to vg or to ground. Two regulated-cascode conveyors
 hold the ladder's lines at one potential vx; an input node regulator holds the input node at vin
-by moving vg; a gate drive moves vg with a fixed share of the input node's swing at the signal
-frequency; a bias generator takes a 10 uA reference. The ladder is sized from an
+by moving vg; a gate drive moves vg with a share of the input node's swing at the signal
+frequency that falls as the temperature rises, as the ladder's distortion null does; a bias
+generator takes a 10 uA reference. The ladder is sized from an
 inversion-level mismatch model fitted to the kit (`doc/design-notes.md`, "Mismatch model and the
 ladder's operating point"; the bound in `doc/notes-ladderpoint.md`). The datasheet, with every
 figure's source and run, the area and the curves, is `doc/datasheet.md`; a Verilog-A model of the

@@ -17,7 +17,8 @@ its commit. Figures are typical unless a corner is named.
 | 3b | ladder unit 5.76u/12.8u, on the mismatch model's bound | 1.90 / 3.58 / 5.86 | -38.7 | 6.29 | doc/attempts-ladder.md (commit ae6614b) |
 | 3b+2 | 3b and 2 together (commit c00681e; not kept) | 0.58 / 2.50 / 10.10 (slow_cold 1.09 / 2.98 / 4.50, fast_hot 0.26 / 2.54 / 12.64) | -60.3 (slow_cold -52.8, fast_hot -51.7) | 8.75 | runs m2_sine_{typ,slow_cold,fast_hot}, m2_ac_typ; CI's whole run at 2c9108a: dnl 0.786 LSB at fast_hot (sample 11), over its 0.75 limit |
 | 4 | the first section's own gate line: XV0 and XM0 on vga, driven from the follower through 60 kOhm and 4.4 pF against 1.0 pF (vga at 0.72 of n0's swing, lagging about 8 deg), DC from vg through 1 MOhm; vg floating (the drive's MIMs off vg); schematic ladder (not kept) | 0.81 / 0.20 / 1.54 (slow_cold 0.98 / 0.32 / 0.09, fast_hot 0.73 / 0.24 / 2.13) | -40.0 (slow_cold -38.2, fast_hot -43.1) | 6.12 (slow_cold 5.49, fast_hot 6.47) | section "Attempt 4" below; doc/attempts/sectioned_gate.patch; runs ampsec_3 to ampsec_8 |
-| now | 2 on the 6.4u/12.8u unit (commit bd2bd8e) | 1.01 / 3.01 / 9.29 (slow_cold 1.47 / 3.49 / 2.53, fast_hot 0.69 / 3.10 / 12.25) | **-59.6** (slow_cold -51.3, fast_hot -51.2) | see CI | runs m3_sine_{typ,slow_cold,fast_hot} |
+| 5 | 2 with a share that follows the temperature: the follower of n0 feeds an rsil / rppd divider to vdd (0.72 at 27 C, falling about 0.08 %/K), an NMOS follower of the tap drives Ca 11.5 pF against Cb 7.9 pF (commit 24e0622) | 0.94 / 3.08 / 10.57 (slow_cold 1.45 / 3.57 / 4.29, fast_hot 0.60 / 3.16 / 13.24) | **-58.8** (slow_cold -61.4, fast_hot -52.0; every crossing, worst -52.4) | 8.32 (slow_cold 6.37, fast_hot 8.85) | section "thd at the crossings" below; runs gd/C-sine, gd/C-ac at 24e0622 |
+| now | 5 (commit 24e0622) | as 5 | as 5 | as 5 | CI (README) |
 
 ### Attempt 4: the first section's own gate line (not kept)
 
@@ -151,6 +152,51 @@ error between codes (a common drive nulls code 200's distortion and over-drives 
 codes 32 and 128 hardly move), so it does not close the amplitude row either. The source's
 10 MOhm and 0.5 pF take 0.4 LSB at code 255 through the pin's 164 mVpp swing (design review
 R10).
+
+## thd at the crossings (<= -50 dBc at code 200 at every crossing of the ranges)
+
+The specification's "every corner" takes in each crossing of 1.08 to 1.32 V and -40 to 85 C with
+typical, slow and fast transistors (passives with the transistors, and once each against them).
+`make crossings` at b5efa2a (doc/runs/crossings.txt of that commit) ran sine at twelve crossings
+with attempt 2's drive: thd missed at six, -48.11 dBc worst (fast, wcs passives, 85 C, 1.32 V).
+
+**Study** (doc/attempts/gatedrive_share/: gd.py runs the whole-cell sine deck of a typical run
+folder at commit b5efa2a at another corner with another gate drive, code 200 only; mkgd.py,
+mkp.py and mkd.py write the variants; fit.py finds each corner's H2 null from three values of Ca;
+nodes.py reads vg's 1 MHz phasor; run from build/study as gd.py's docstring says). Corners: the
+three sign-off corners and the twelve crossings (names as in signoff/crossings, without x_).
+
+| variant | what | thd c200 (dBc) | finding |
+|---|---|---|---|
+| fixed share, Ca 5.2 to 7.6 pF (Cb 13.1) | attempt 2's drive, Ca swept | best Ca: 7.2 to 7.6 at -40 C (tt_cold_lov -61.0, ff_cold_lov -62.4 at 7.6), 6.4 typ (-60.0), 5.2 to 5.8 at 85 C (ss_hot_lov -57.5 at 5.2, fast_hot -52.8 at 5.8) | the -50 dBc windows at -40 C (6.4 pF up) and 85 C (6.0 pF down) do not overlap; vg/n0 at the best Ca 0.33 to 0.34 cold, 0.24 to 0.25 hot |
+| P1 | followers of n0 and of vin (port added), rsil 5 kOhm / rhigh 12 kOhm between them, the tap drives Ca 6.6 to 9.8 pF | typ -41.3 to -48.7 | the tap's 5 kOhm lags: vg at -1.6 deg where the null has +0.3; an ideal zero-impedance tap at the same share gave -48.6 (vg at +3.9 deg): the null needs vg's phase as well as its share |
+| D1 to D3 | the follower loaded by rsil / rhigh to vdd (share 0.6, then 0.69), an NMOS follower of the tap drives Ca | D1 typ -58.4, tt_hot_lov -52.4, tt_cold_lov -50.7 | the share now follows temperature, at 0.6 too far (vg/n0 0.358 cold where 0.33 nulls) |
+| D4 | share 0.78 (rsil 12 kOhm, rhigh 43 kOhm), Ca 10.6 pF | fifteen corners, worst -50.3 (ss_cold_hiv), -51.0 (ff_hot_rwcs) | the null's Ca against the corner (fit over ten corners): +3.6 % per 100 K, -1.7 % per 0.12 V, -6.1 % at wcs passives against typical, +1.1 % for slow transistors |
+| D5 | D4's ratio at four times the resistance, a 14 uA source for the follower (no supply dependence) | best typ -56.0, tt_cold -54 | the tap lags 2.6 deg and the deep nulls are gone |
+| **D6 (kept)** | rsil 13 kOhm / rppd 34 kOhm (share 0.72), Ca 11.5 pF | fifteen corners, worst -52.4 (fast_hot, ff_hot_lov); typ -57.9 | the null's Ca at 11.1 to 12.0 pF over the corners (fit.py) |
+| D6 variants | NMOS follower at 24 uA; at 24 uA and 15u wide; at 10 uA | fast_hot -51.5, -50.9, -51.9 | the floor at fast transistors and 85 C is the cell's (H2 and H3 near -56 dBc), not the follower's |
+
+**Kept netlist** (commit 24e0622: as D6 with four 8u/8u sink copies in place of sixteen 2u/8u),
+`signoff sim signoff/hacladderweight.toml BENCH --corner C --samples 0 --out build/signoff/gd/C-BENCH`
+(or signoff/crossings/hacladderweight-crossings.toml for the crossings):
+
+| figure | typ | slow_cold | fast_hot | before (CI's whole run at e830712, the same netlists as b5efa2a) |
+|---|---|---|---|---|
+| thd (dBc) | -58.78 | -61.45 | -52.02 | -59.60 / -51.32 / -51.22 |
+| amplitude c32 / c128 / c255 (LSB) | 0.94 / 3.08 / 10.57 | 1.45 / 3.57 / 4.29 | 0.60 / 3.16 / 13.24 | 1.01 / 3.01 / 9.29; 1.47 / 3.49 / 2.53; 0.69 / 3.10 / 12.25 |
+| bandwidth (MHz) | 8.32 | 6.37 | 8.85 | 7.93 / 5.88 / 8.88; fast, -40 C: 5.14 (1.08 V), 5.22 (1.32 V) |
+| pm_conveyor / pm_regulator (deg), worst of 0.2 and 20 uA | 70.55 / 79.29 | 69.32 / 67.35 | 62.47 / 85.35 | 70.66 / 79.30; 62.47 / 67.44 (worst over the corners) |
+| function 10 uA (LSB) | 0.340 | (CI) | (CI) | 0.342 / 0.148 / 0.611 |
+| supply current (uA) | 73.89 | | | 55.43 |
+
+At fast transistors and -40 C the bandwidth is now 5.53 MHz at 1.08 V and 5.75 at 1.32 V (ac at
+x_ff_cold_lov, x_ff_cold_hiv). `make crossings` at 66ec245 (the netlists of 24e0622;
+doc/runs/crossings.txt): thd met at all twelve crossings, worst -52.36 dBc (x_ff_hot_lov),
+-53.31 at x_ff_hot_rwcs (from -48.11); function 0.138 to 0.760 LSB (met, as before);
+pm_conveyor at least 65.39 deg and pm_regulator at least 66.30 deg wherever the regulator
+holds (as before; at x_ff_hot_lov, 20 uA, it still leaves regulation); function_range 1.11 to
+2.17 LSB at 0.2 uA (missed, as before: 1.06 to 2.08). The dnl row does not see the drive at DC;
+its figures before and after are CI's (README).
 
 ## gain_flatness (<= 1.5 %)
 

@@ -9,7 +9,8 @@ interference-cancelling combiner, in which each tap's signed weight is Iout − 
 all-MOSFET M-2M ladder of 34 identical NMOS units divides the current; two regulated-cascode
 conveyors hold its output lines at one potential; an input node regulator holds the input pin at
 vin by moving the ladder's gate; a gate drive moves that gate with a share of the input pin's
-swing at the signal frequency; a bias generator takes a 10 uA reference.
+swing at the signal frequency, a share that falls as the temperature rises; a bias generator
+takes a 10 uA reference.
 
 Every figure below says where it comes from:
 - **extracted**: the drawn ladder alone, extracted with its capacitance (`signoff run

@@ -869,3 +869,24 @@ regulator's notes, "Start-up at 85 C and the code-255 plateau"). Failures met (c
   either cut's regulator (block bench). The second cut's 1.02 and 1.08 came with n0 16 to 29 mV
   below vin (out of regulation at 1.08 V, still settling at 1.32 V).
 
+
+## Gate drive's share over temperature (sixth round)
+
+The change, its study and runs are in doc/attempts.md ("thd at the crossings"); the block's
+notes say what it is now. Failure met (cause, fix):
+- **THD at code 200 missed -50 dBc at six crossings** (make crossings at b5efa2a: -48.1 dBc at
+  fast transistors, wcs passives, 85 C, 1.32 V; -48.5 and -48.6 at slow, 85 C; -49.5 and -49.6 at
+  fast, -40 C; -49.6 at slow with bcs passives, -40 C). Cause: the gate drive put a fixed MIM
+  share of n0's swing onto vg, and the share that nulls the ladder's code-200 H2 falls as the
+  temperature rises (vg/n0 at the null 0.33 to 0.34 at -40 C, 0.24 to 0.25 at 85 C); the windows
+  of Ca that met the row cold and hot did not overlap. Fix: the follower of n0 feeds an rsil /
+  rppd divider to vdd whose ratio falls about 0.08 %/K, and an NMOS follower of its tap drives
+  Ca (11.5 pF) against Cb (7.9 pF). make crossings at 66ec245: met at all twelve crossings,
+  worst -52.36 dBc (fast, 85 C, 1.08 V).
+- On the way: a divider that drove Ca directly (between followers of n0 and of vin) lagged and
+  reached no null (best -48.7 dBc at typical), since the null needs vg's phase within about a
+  degree as well as its share, so the tap is buffered; with rhigh for the divider's lower
+  resistor the null's Ca moved 12 % between the wcs and bcs passives, so it is rppd; a divider
+  four times larger on a supply-independent current lagged 2.6 deg at the tap and lost the deep
+  nulls, so the divider's current still follows vdd (the null's Ca moves 3 to 4 % over the
+  supply range).

@@ -8,28 +8,39 @@ attempts record.
 
 With vg floating above the regulator's crossover, the gates ride at about 0.22 of n0's swing
 (regulator notes, "Figures"), and the ladder's channels still take their charge from the
-signal: at main, 6.36 LSB at code 255 and -38.0 dBc at code 200 (typical). An ideal stand-in
-that drove vg at beta of n0's swing showed the code-255 error crossing zero near beta 0.26 and a
-sharp THD null at code 200 near 0.24, with codes 32 and 128 wanting other betas (design review,
-second round, R1's lever). This block is that drive on transistors:
+signal: without a drive, 6.36 LSB at code 255 and -38.0 dBc at code 200 (typical). An ideal
+stand-in that drove vg at beta of n0's swing showed the code-255 error crossing zero near beta
+0.26 and a sharp THD null at code 200 near 0.24, with codes 32 and 128 wanting other betas
+(design review, second round, R1's lever). This block is that drive on transistors, with a
+share that follows the temperature as the null does:
 
 - **Follower** XF, a PMOS source follower of n0 (gate only on n0, no DC load on the input node;
-  well tied to its source, so the gain is near 1) at 16 uA from eight 2 uA PMOS sources. Its
-  output fs sits one VSG above n0, with about 3 kOhm of output resistance, a tenth of Ca's
-  impedance at 1 MHz.
-- **Ca** (6.33 pF, fs to vg) and **Cb** (13.1 pF, vg to vss): vg = (Ca a vfs + ladder's own
-  coupling) / (Ca + Cb + Cg). Measured vg/n0 at 1 MHz: about 0.28 at typical, 0.31 slow_cold,
-  0.26 fast_hot (code 255).
+  well tied to its source, so the gain is near 1). Its source current is the divider's: 10 to
+  17 uA over the supply range.
+- **Divider** XR1 (rsil, 13 kOhm, TC +3100 ppm/K) from fs to mid and XR2 (rppd, 34 kOhm, TC
+  +170 ppm/K) from mid to vdd: mid takes R2/(R1 + R2) = 0.72 of fs's swing at 27 C, falling by
+  about 0.08 %/K (0.77 at -40 C, 0.69 at 85 C, from the kit's coefficients). The divider also
+  lifts mid's DC level to about 0.7 V, where an NMOS follower has room.
+- **NMOS follower** XN of mid, 16 uA from four copies of the bias block's 1 uA, about 3 kOhm at
+  fd (a fifth of Ca's 14 kOhm at 1 MHz), gain about 0.8 (bulk at vss).
+- **Ca** (11.5 pF, fd to vg) and **Cb** (7.9 pF, vg to vss), 19.4 pF on vg as before.
 - **The regulator is untouched.** Below about 1 kHz the regulator's 0.26 uS follower sets vg and
   Ca, Cb are only load on vg (19.4 pF beside the ladder's 6 to 45 pF). The drive's own loop (n0,
-  follower, vg, ladder, n0) is positive feedback of |T| at most 0.245, inside the stab bench's
-  break at vgr (the capacitors are on the regulator's side of it).
+  followers, vg, ladder, n0) is positive feedback of |T| at most 0.27 from 2 kHz up, inside the
+  stab bench's break at vgr (the capacitors are on the regulator's side of it).
 
-Sizes: Ca was chosen from a sweep (4.1 to 8.3 pF) at the centre of the code-200 THD window over
-the three corners; Cb keeps the ratio on the MIMs rather than on the ladder's nonlinear gate
-charge. Cost: 18 uA of supply (idd 37.4 to 55.4 uA at typical, limit 140), about 12,900 um^2 of
-MIM (Ca 4,212, Cb 8,712 um^2; the regulator already holds about 12,300 um^2), some 330 um^2 of
-gate.
+Why the share must move: with a fixed MIM share (the block's first form, Ca 6.33 pF from a
+follower of n0 against Cb 13.1 pF), the code-200 null needed Ca near 7.2 to 7.6 pF at -40 C and
+5.2 to 5.8 pF at 85 C (vg/n0 at the null 0.33 to 0.34 cold, 0.24 to 0.25 hot, 0.28 at 27 C), and
+no one Ca met -50 dBc at every crossing (design notes, "Gate drive's share over temperature";
+the study in the attempts record).
+
+Sizes: the divider's ratio and Ca were set from the study's sweeps over fifteen corners and
+crossings: the ratio so that the null's Ca stays put over temperature, rppd rather than rhigh
+for R2 so that the ratio falls a little (not rises) at the wcs resistor corner, and R1 + R2 so
+that mid's 9.4 kOhm against XN's gate keeps the drive's phase (the null needs vg's phase within
+about a degree, not only its share). Cost: about 32 uA of supply (idd 55.4 to 73.9 uA at
+typical, limit 140), 19.4 pF of MIM as before, about 1,500 um^2 of resistor.
 
 ## Design failures met (cause, fix)
 
@@ -52,10 +63,10 @@ gate.
 4. **The THD null moves with the corner.** At 6.19 pF: -58.2 (typ), -50.2 (slow_cold), -51.9 dBc
    (fast_hot) (G3, G9, G11). The required ratio moves opposite to what the fixed MIM ratio does:
    the code-255 null sits at vg/n0 of about 0.30 at slow_cold and below 0.25 at fast_hot, while
-   the drive gives 0.31 and 0.26. Fix: Ca 6.33 pF, which balances the two ends (-51.3 and
-   -51.2 dBc, G17, G18); the margin is about 1.2 dB, so mismatch and the crossings may take it.
-   A stiffer drive (larger Ca and Cb) would fix vg/n0 at the MIM ratio and so follow the corner
-   less, not more.
+   the drive gives 0.31 and 0.26. First fix: Ca 6.33 pF, which balanced the two ends (-51.3 and
+   -51.2 dBc, G17, G18) with about 1.2 dB; at the crossings it missed (-48.1 dBc worst). Fix
+   now: the divider's share falls with temperature (design notes, "Gate drive's share over
+   temperature").
 5. **Start-up at 0.2 uA slower: function_range 1.71 LSB against 1.22 on main** (G26, M1, code
    128). n0 creeps from 0.147 V at 50 us to 0.157 V at 99 us, and is still 9 to 10 mV above vin
    at the end of the code-128 plateau (main: 0.7 mV); through the source's 10 MOhm that is about
@@ -77,25 +88,31 @@ gate.
 
 - Amplitude row (failure 3): needs a correction that is not common to every unit, or a ladder
   with less stored charge (the ladder's bound in the architecture).
-- Start-up at 0.2 uA (failure 5), and the THD margin at the corners (failure 4) under mismatch
-  and at the crossings (not run).
-- The follower's 16 uA were not reduced; a smaller current raises fs's output resistance, which
-  moves the drive's phase and the null, and was not tried.
+- Start-up at 0.2 uA (failure 5), and the THD margin under mismatch (not run).
+- At fast transistors and 85 C the code-200 THD has a floor near -52.5 dBc at its best share
+  (H2 and H3 both near -56 dBc), with the fixed share as with the divider; the drive's phase
+  and XN's current did not move it (study, attempts record).
 
 ## Sizes: detail from the netlist
 
 The netlist keeps one short line of reason beside each device; the figures behind them are
-these (moved from the comments).
+these.
 
-- **Block**: at signal frequencies vg rides at about 0.27 of n0's swing (the floating gate's own
-  ratio is about 0.22). Below about 1 kHz Ca and Cb are only load on vg; the drive's own loop
-  (n0, follower, vg, ladder, n0) lies inside the regulator's loop break at vgr.
-- **XGP** (2u/8u): its copies stay saturated with fs up to about 0.8 V at vdd = 1.08 V.
-- **XGS1..XGS8** (16 uA): the drive current into Ca is about 3.5 uA peak at 1 MHz.
-- **XF** (40u/0.5u, four 10 um fingers): gate only on n0; no body effect. Its 3 kOhm is a tenth
-  of Ca's 26 kOhm at 1 MHz, so the drive lags by a few degrees only.
-- **XCA** (Ca, 6.3 pF): bottom plate on the follower's low-impedance output. The code-200 THD
-  null lies near 6.2 to 6.5 pF at typical, above 6.9 at slow_cold and below 5.7 at fast_hot (Ca
-  swept with Cb 13.1 pF); 6.3 pF gives both ends about equal margin. Ca/(Ca+Cb) = 0.33.
-- **XCB1, XCB2** (Cb, 13.1 pF): with Ca, about half the ladder's gate capacitance at 10 uA.
-  Without Cb, at the same code-255 error, THD at code 200 was 2 dB worse.
+- **Block**: below about 1 kHz Ca and Cb are only load on vg; the drive's own loop (n0,
+  followers, vg, ladder, n0) lies inside the regulator's loop break at vgr.
+- **XGN, XGK1..XGK4** (2u/8u diode, four 8u/8u copies): 16 uA into XN; the drive current into Ca
+  is a few uA peak at 1 MHz. fd sits near 0.37 V at typical, so the copies stay saturated.
+- **XF** (40u/0.5u, four 10 um fingers): gate only on n0; no body effect. Its source current is
+  the divider's (vdd - fs)/(R1 + R2), so it follows the supply: the null's Ca falls 3 to 4 %
+  from 1.08 to 1.32 V (study).
+- **XR1** (rsil 0.5u/947u, 13 kOhm) and **XR2** (rppd 1u/129u, 34 kOhm): ratio 0.72 at 27 C; the
+  ratio's TC sets how far the share falls from -40 to 85 C (with rhigh for R2, ratio 0.78, the
+  null's Ca still rose by about 4 % per 100 K and fell 6 % at the wcs passives). The Thevenin
+  9.4 kOhm at mid with XN's gate puts the mid pole far above 1 MHz; four times the resistance
+  (a vdd-independent current) lagged mid by 2.6 deg and lost the deep nulls (study).
+- **XN** (10u/0.5u, two fingers): 16 uA; about 3 kOhm at fd, a fifth of Ca's 14 kOhm at
+  1 MHz. More current (24 uA) or width did not move the hot floor.
+- **XCA** (Ca, 11.5 pF): the code-200 H2 null lies at 11.1 to 12.0 pF over the fifteen corners
+  of the study (rppd divider); 11.5 pF puts each within its -50 dBc window.
+- **XCB1, XCB2** (Cb, 7.9 pF): Ca + Cb stays 19.4 pF, so the regulator's load on vg and the
+  start-up at 0.2 uA are as with the first form.
