@@ -22,14 +22,14 @@ Every figure below says where it comes from:
   extracts from schematic runs at the same corner.
 - **estimate**: worked out from the devices, not simulated or drawn.
 
-Runs named below: **CI 70e1cea** and **CI c87f904** are CI's whole runs (`.ci/run`, `signoff run`
-of both configurations) at those commits, with the same figures for every row that both hold; **sht_N at baa672d** are `signoff sim
-signoff/hacladderweight.toml BENCH --corner C --samples 0 --out build/signoff/sht_N` at commit
-baa672d, listed line by line with their commands in `doc/runs/datasheet_figures.txt`; **mdl_N at
-d81e62f** are the model bench's runs (`signoff sim ... model --corner C --samples 0`); the model
-records (`make two-tone model-linearity combiner`) are in `doc/runs/two_tone.txt`,
-`doc/runs/model_linearity.txt` and `doc/runs/combiner.txt`. The design between these commits is the
-same: later commits change benches outside the rows, the model, scripts and documents.
+Runs named below: **CI CIRUN** is CI's whole run (`.ci/run` on a clean clone, `signoff run` of
+both configurations) at that commit; **ds at c10f992** are the runs of `make datasheet-figures`
+at commit c10f992 (settle, compliance, two_tone, idd and func at typ, slow_cold and fast_hot:
+`signoff sim signoff/hacladderweight.toml BENCH --corner C --samples 0`), listed line by line with
+their commands in `doc/runs/datasheet_figures.txt`; the model cards are `make model-params` at
+f8cd079 (`model/params_<corner>.sp`); the model records (`make two-tone model-linearity combiner`
+at c10f992) are in `doc/runs/two_tone.txt`, `doc/runs/model_linearity.txt` and
+`doc/runs/combiner.txt`. The netlists are the same from commit 24e0622 on, but for comments.
 
 ## Pins
 
@@ -96,22 +96,20 @@ missed at fast_hot.
 
 | figure | typ | slow_cold | fast_hot | conditions | source, run |
 |---|---|---|---|---|---|
-| input pin potential vin | 0.141 V | 0.142 V | 0.135 V | 10 uA, code 255 | schematic, sht_8/9/10 |
+| input pin potential vin | 0.141 V | 0.142 V | 0.135 V | 10 uA, code 255 | schematic, ds at c10f992 (compliance) |
 | input pin at 20 uA | 0.072 V (the clamp lowers it from about 10 uA on) | | | code 128 | schematic, CI 70e1cea (vin_err_mv 67.8) |
-| input resistance at DC (up to 10 uA) | 39 Ohm | 5.7 Ohm | 763 Ohm | code 255 | model fit, mdl_5..7 |
+| input resistance at DC (up to 10 uA) | 39 Ohm | 5.8 Ohm | 763 Ohm | code 255 | model fit, `make model-params` at f8cd079 |
 | pin swing at 1 MHz, 10 uA peak to peak | 160 mVpp | 150 mVpp | 170 mVpp | code 128 | schematic, CI 70e1cea (sine) |
-| output compliance, Iout within 0.5 LSB | 0.35 to 1.10 V | 0.34 to 1.02 V | 0.34 to 1.15 V or more | pin potential; code 255, 10 uA | schematic, sht_8/9/10 |
-| output compliance, Ioutb within 0.5 LSB | 0.23 to 1.10 V | 0.15 (sweep end) to 1.02 V | 0.31 to 1.15 V or more | pin potential; code 0, 10 uA | schematic, sht_8/9/10 |
-| supply current at Iin 0.2 / 1 / 5 / 10 / 20 uA | 30.8 / 32.4 / 41.3 / 55.4 / 84.7 uA | 28.5 / 29.8 / — / 47.7 / 71.2 uA | 33.5 / 35.3 / 45.5 / 62.4 / 97.4 uA | code 128, reference and signal excluded | schematic, sht_11/19/20 |
-| start-up: input node within 1 mV of its value at the first code step | 94 us | 100 us | 90 us | supply ramp 10 us, 10 uA | schematic, sht_12/18/21 |
-| code-change settling to 1/2 LSB, worst step | 6.7 us (128 → 127) | 4.3 us | 23.7 us (0 → 255) | 10 uA, into the fixture's load | schematic, sht_5/6/7 |
-| glitch charge at the major carry, first 1 us | 532 fC (127 → 128) | 224 fC | 819 fC | 10 uA; 1 LSB·1 us = 39 fC | schematic, sht_5/6/7 |
-| two-tone IM3 / IM2, code 200 | −70.7 / −62.5 dBc | −79.3 / −51.1 dBc | −63.8 / −57.0 dBc | 0.9 and 1.1 MHz, 2.5 uA peak each on 10 uA | schematic, sht_17/13/14 |
-| two-tone IM3 / IM2, code 200 | −101.8 / −99.7 dBc | | | 0.95 and 1.05 MHz, 2.5 uA each | model, `make two-tone` at 6949897 |
+| output compliance, Iout within 0.5 LSB | 0.35 to 1.10 V | 0.34 to 1.02 V | 0.34 to 1.15 V or more | pin potential; code 255, 10 uA | schematic, ds at c10f992 (compliance) |
+| output compliance, Ioutb within 0.5 LSB | 0.23 to 1.10 V | 0.15 (sweep end) to 1.02 V | 0.31 to 1.15 V or more | pin potential; code 0, 10 uA | schematic, ds at c10f992 (compliance) |
+| supply current at Iin 0.2 / 1 / 5 / 10 / 20 uA | 49.3 / 50.9 / 59.8 / 73.9 / 104.4 uA | 44.8 / 46.1 / 53.2 / 63.9 / 88.4 uA | 55.8 / 57.6 / 67.9 / 84.8 / 121.0 uA | code 128, reference and signal excluded | schematic, ds at c10f992 (idd) |
+| start-up: input node within 1 mV of its value at the first code step | 94 us | 100 us | 90 us | supply ramp 10 us, 10 uA | schematic, ds at c10f992 (func) |
+| code-change settling to 1/2 LSB, worst step | 6.7 us (128 → 127) | 4.5 us (0 → 255) | 23.7 us (0 → 255) | 10 uA, into the fixture's load | schematic, ds at c10f992 (settle) |
+| glitch charge at the major carry, first 1 us | 541 fC (127 → 128) | 228 fC | 837 fC | 10 uA; 1 LSB·1 us = 39 fC | schematic, ds at c10f992 (settle) |
+| two-tone IM3 / IM2, code 200 | −68.9 / −61.7 dBc | −91.3 / −62.7 dBc | −63.7 / −56.6 dBc | 0.9 and 1.1 MHz, 2.5 uA peak each on 10 uA | schematic, ds at c10f992 (two_tone) |
+| two-tone IM3 / IM2, code 200 | −101.8 / −99.7 dBc | | | 0.95 and 1.05 MHz, 2.5 uA each | model, `make two-tone` at c10f992 |
 
 Notes on these figures:
-- The supply current at slow_cold and 5 uA has no figure: ngspice's operating point failed at
-  that point (sht_19); it is not measured.
 - Start-up: the func bench's figure is the last time before its first code step (100 us) that
   the input node is 1 mV or more from its value at that step. At 100 us the node is still 1 mV
   (slow_cold) to 29 mV (fast_hot) from its final value and moves 3 to 13 mV more by 220 us, so
@@ -135,13 +133,13 @@ Notes on these figures:
 | ladder with its switches and end dummies, 162.68 × 37.10 um | 6,035 um² | extracted (signoff's CELL.area_um2), CI 70e1cea |
 | two conveyors | 55,300 um² | estimate |
 | input node regulator (with vin, vx and the bandgap) | 45,600 um² | estimate |
-| gate drive (19.4 pF of MIM) | 27,700 um² | estimate |
+| gate drive (19.4 pF of MIM) | 30,500 um² | estimate |
 | bias generator | 1,400 um² | estimate |
 | eight bit drivers | 1,400 um² | estimate |
 | whole cell | about 0.14 mm² | estimate |
 
 The estimate (`python3 -m hlw.area_estimate`) sums each device's footprint (a MOS by its fingers,
-a MIM capacitor and a high-resistance poly resistor by their sizes with margins, a PNP as 64 um²)
+a MIM capacitor and a poly resistor by their sizes with margins, a PNP as 64 um²)
 and doubles the sum for spacing, wells and wiring; the blocks other than the ladder are not drawn.
 The MIM capacitors take most of it: 10 pF on each conveyor's slow path, 19.4 pF in the gate drive,
 about 18 pF in the regulator.
@@ -156,7 +154,8 @@ about 18 pF in the regulator.
 The command bench `model` (row model_dc) fits every parameter from schematic runs at the corner it
 runs at, and compares the model with the transistors over the 256 codes. The cards at each corner
 are in `model/params_<corner>.sp` (`make model-params`). What it leaves out: the input clamp above
-about 10 uA, the gate drive's peaking (|Iout/Iin| at code 255 reaches 1.06 at 1.9 MHz, typical),
+about 10 uA, the gate drive's peaking (|Iout/Iin| at code 255 reaches 1.06 at 1.9 MHz, typical;
+the ac bench at 24e0622),
 the regulator loop's 0.5 % ripple below 100 kHz, the dynamic distortion, and the change of
 linearity with Iin (its INL is the same at every Iin). The design notes ("Verilog-A model and
 its agreement", "Model records") hold its figures and limits.
