@@ -29,7 +29,8 @@ RHIGH_K_UM = 3.235     # rhigh w = 0.5 um, kOhm/um (220 kOhm from 68 um)
 
 def gatedrive(CaA=4.4, CbA=1.0, RA=60, CaB=0.0, CbB=0.0, RB=0, Rdc=1000, NF=8):
     side = lambda c: math.sqrt(c * 1e3 / MIM_FF_UM2)
-    text = (ROOT / "ip" / "hlw_gatedrive.sp").read_text()
+    # the gate drive of commit ac0a087, on which attempt 4 was made (the product's has changed since)
+    text = subprocess.run(["git", "-C", str(ROOT), "show", "ac0a087:ip/hlw_gatedrive.sp"], capture_output=True, text=True, check=True).stdout
     head = re.search(r"(?ms)^\.subckt hlw_gatedrive.*?(?=^XGS1 )", text).group(0)
     head = re.sub(r"^\.subckt hlw_gatedrive .*$", ".subckt hlw_gatedrive n0 vg vga igd vdd vss", head, count=1, flags=re.M)
     s = head + "".join(f"XGS{k} fs gp vdd vdd sg13_lv_pmos w=4u l=8u\n" for k in range(1, int(NF) + 1))

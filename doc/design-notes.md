@@ -475,11 +475,13 @@ committed). Mended in the fourth round ("ratio bench: one dc sweep").
 
 ## Crossings (third round)
 
-`make crossings` at 8f734de (doc/runs/crossings.txt): func, stab and driver_leak at six
-crossings of the ranges (slow and cold at 1.32 V; fast and hot at 1.08 V; slow and hot at
-1.08 V; fast and cold at 1.32 V; slow transistors with fast passives, cold; fast transistors
-with slow passives, hot). Every block works at five of them: function (10 uA) at most 0.76 LSB,
-pm_conveyor at least 65.4 deg, pm_regulator at least 66.4 deg, the on gap at most 0.017 mV;
+`make crossings` (doc/runs/crossings.txt, at 66ec245): func, stab, driver_leak and sine at
+twelve crossings of the ranges (slow and cold at 1.32 V; fast and hot at 1.08 V; slow and hot at
+both supplies; fast and cold at both supplies; typical transistors at -40 and 85 C at both
+supplies; slow transistors with fast passives, cold; fast transistors with slow passives, hot).
+thd holds at all twelve (worst -52.36 dBc, fast and hot at 1.08 V; section "Gate drive's share
+over temperature"). Every block works at eleven of them: function (10 uA) at most 0.76 LSB,
+pm_conveyor at least 65.4 deg, pm_regulator at least 66.3 deg, the on gap at most 0.017 mV;
 function_range is missed at 0.2 uA at each, as at the sign-off corners. At fast transistors,
 85 C and 1.08 V the regulator leaves regulation at 20 uA: its loop gain is 0.80 at 0.1 Hz (no
 crossover to judge) and func reads 1.02 LSB there. vg would have to rise past what the
