@@ -54,6 +54,10 @@ at c10f992) are in `doc/runs/two_tone.txt`, `doc/runs/model_linearity.txt` and
 | bit drivers | 0 / vdd levels behind 2 kOhm | as a driving gate presents them |
 | reference | 10 uA into iref | |
 
+With the source's resistance returned to ground, a plain operating point can converge without an
+error to a false state, with the input pin below ground and vg near 0 V. A .nodeset of the input
+pin at vin (0.14 V) avoids it.
+
 ## Figures against the specification
 
 Status against the locked limits; where a row is missed its best figure and the reason stand in
@@ -104,7 +108,7 @@ missed at fast_hot.
 | output compliance, Ioutb within 0.5 LSB | 0.23 to 1.10 V | 0.15 (sweep end) to 1.02 V | 0.31 to 1.15 V or more | pin potential; code 0, 10 uA | schematic, ds at c10f992 (compliance) |
 | supply current at Iin 0.2 / 1 / 5 / 10 / 20 uA | 49.3 / 50.9 / 59.8 / 73.9 / 104.4 uA | 44.8 / 46.1 / 53.2 / 63.9 / 88.4 uA | 55.8 / 57.6 / 67.9 / 84.8 / 121.0 uA | code 128, reference and signal excluded | schematic, ds at c10f992 (idd) |
 | start-up: input node within 1 mV of its value at the first code step | 94 us | 100 us | 90 us | supply ramp 10 us, 10 uA | schematic, ds at c10f992 (func) |
-| code-change settling to 1/2 LSB, worst step | 6.7 us (128 → 127) | 4.5 us (0 → 255) | 23.7 us (0 → 255) | 10 uA, into the fixture's load | schematic, ds at c10f992 (settle) |
+| code-change settling to 1/2 LSB, worst step | 6.7 us (128 → 127) | 4.5 us (0 → 255) | 23.7 us (0 → 255) | 10 uA, into the fixture's load, each step 150 us after the previous one | schematic, ds at c10f992 (settle) |
 | glitch charge at the major carry, first 1 us | 541 fC (127 → 128) | 228 fC | 837 fC | 10 uA; 1 LSB·1 us = 39 fC | schematic, ds at c10f992 (settle) |
 | two-tone IM3 / IM2, code 200 | −68.9 / −61.7 dBc | −91.3 / −62.7 dBc | −63.7 / −56.6 dBc | 0.9 and 1.1 MHz, 2.5 uA peak each on 10 uA | schematic, ds at c10f992 (two_tone) |
 | two-tone IM3 / IM2, code 200 | −101.8 / −99.7 dBc | | | 0.95 and 1.05 MHz, 2.5 uA each | model, `make two-tone` at c10f992 |
@@ -115,7 +119,8 @@ Notes on these figures:
   (slow_cold) to 29 mV (fast_hot) from its final value and moves 3 to 13 mV more by 220 us, so
   the time to the DC operating point is longer than the table says; no longer run was made.
 - Settling at fast_hot is slow (22 to 24 us): the regulator's loop takes the step in vg that the
-  code change asks for. The peak excursion right after a change is 150 to 450 LSB for well under
+  code change asks for. A step that follows a major-carry change sooner settles more slowly,
+  because vg is still recovering from the carry. The peak excursion right after a change is 150 to 450 LSB for well under
   1 us (the bits' charge through the switches).
 - The model's IM3 comes from its static second- and third-order terms (fitted on a dc sweep of
   Iin), so it is the static part only; the transistors' IM3 at 1 MHz is 30 dB higher, from the
