@@ -28,9 +28,9 @@ figures. "Not covered yet" is written where no run covers a finding.
        of its own for the first section, not kept: thd -40 dBc).
      - ``sine`` and ``ac`` at typical; the ladder-only study (design notes, "Stored charge and
        the vg drive").
-     - CI's whole run at 8f734de (the gate drive added as a third attempt): THD -59.6 dBc
-       typical, -51.2 worst (fast_hot), met; bandwidth 7.93 MHz typical, 5.88 worst
-       (slow_cold), met; amplitude 9.29 LSB typical, 12.25 worst (code 255, fast_hot):
+     - CI's whole run at d7d5626 (the gate drive, its share following the temperature): THD
+       -58.8 dBc typical, -52.0 worst (fast_hot), met; bandwidth 8.32 MHz typical, 6.37 worst
+       (slow_cold), met; amplitude 10.57 LSB typical, 13.24 worst (code 255, fast_hot):
        missed, pending.
    * - R2 line-offset INL
      - An offset between xo and xb drives a circulating current through every closed switch;

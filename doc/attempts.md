@@ -178,7 +178,8 @@ three sign-off corners and the twelve crossings (names as in signoff/crossings, 
 
 **Kept netlist** (commit 24e0622: as D6 with four 8u/8u sink copies in place of sixteen 2u/8u),
 `signoff sim signoff/hacladderweight.toml BENCH --corner C --samples 0 --out build/signoff/gd/C-BENCH`
-(or signoff/crossings/hacladderweight-crossings.toml for the crossings):
+(or signoff/crossings/hacladderweight-crossings.toml for the crossings); function at slow_cold and
+fast_hot and dnl from CI's whole run at d7d5626:
 
 | figure | typ | slow_cold | fast_hot | before (CI's whole run at e830712, the same netlists as b5efa2a) |
 |---|---|---|---|---|
@@ -186,8 +187,9 @@ three sign-off corners and the twelve crossings (names as in signoff/crossings, 
 | amplitude c32 / c128 / c255 (LSB) | 0.94 / 3.08 / 10.57 | 1.45 / 3.57 / 4.29 | 0.60 / 3.16 / 13.24 | 1.01 / 3.01 / 9.29; 1.47 / 3.49 / 2.53; 0.69 / 3.10 / 12.25 |
 | bandwidth (MHz) | 8.32 | 6.37 | 8.85 | 7.93 / 5.88 / 8.88; fast, -40 C: 5.14 (1.08 V), 5.22 (1.32 V) |
 | pm_conveyor / pm_regulator (deg), worst of 0.2 and 20 uA | 70.55 / 79.29 | 69.32 / 67.35 | 62.47 / 85.35 | 70.66 / 79.30; 62.47 / 67.44 (worst over the corners) |
-| function 10 uA (LSB) | 0.340 | (CI) | (CI) | 0.342 / 0.148 / 0.611 |
+| function 10 uA (LSB) | 0.340 | 0.151 | 0.611 | 0.342 / 0.148 / 0.611 |
 | supply current (uA) | 73.89 | | | 55.43 |
+| dnl, worst of 30 samples (LSB) | 0.481 | 0.898 (sample 23) | 0.807 (sample 5) | 0.481 / 0.898 / 0.807, the same samples |
 
 At fast transistors and -40 C the bandwidth is now 5.53 MHz at 1.08 V and 5.75 at 1.32 V (ac at
 x_ff_cold_lov, x_ff_cold_hiv). `make crossings` at 66ec245 (the netlists of 24e0622;
@@ -195,8 +197,9 @@ doc/runs/crossings.txt): thd met at all twelve crossings, worst -52.36 dBc (x_ff
 -53.31 at x_ff_hot_rwcs (from -48.11); function 0.138 to 0.760 LSB (met, as before);
 pm_conveyor at least 65.39 deg and pm_regulator at least 66.30 deg wherever the regulator
 holds (as before; at x_ff_hot_lov, 20 uA, it still leaves regulation); function_range 1.11 to
-2.17 LSB at 0.2 uA (missed, as before: 1.06 to 2.08). The dnl row does not see the drive at DC;
-its figures before and after are CI's (README).
+2.17 LSB at 0.2 uA (missed, as before: 1.06 to 2.08). CI's whole run at d7d5626 gives every
+figure of the table's first three columns again (README), and dnl as the table says: the drive
+draws no DC current from the cell's nodes, and the dc bench's staircase reads the same.
 
 ## gain_flatness (<= 1.5 %)
 

@@ -22,7 +22,7 @@ Every figure below says where it comes from:
   extracts from schematic runs at the same corner.
 - **estimate**: worked out from the devices, not simulated or drawn.
 
-Runs named below: **CI CIRUN** is CI's whole run (`.ci/run` on a clean clone, `signoff run` of
+Runs named below: **CI d7d5626** is CI's whole run (`.ci/run` on a clean clone, `signoff run` of
 both configurations) at that commit; **ds at c10f992** are the runs of `make datasheet-figures`
 at commit c10f992 (settle, compliance, two_tone, idd and func at typ, slow_cold and fast_hot:
 `signoff sim signoff/hacladderweight.toml BENCH --corner C --samples 0`), listed line by line with
@@ -66,23 +66,23 @@ fast_hot, and over the 30 fixed-seed mismatch samples where the row has them.
 
 | row | limit | typical | worst (where) | status | source, run |
 |---|---|---|---|---|---|
-| INL (end point, 256 codes, 10 uA) | ≤ 1 LSB | 0.588 | 0.761 (fast_hot, sample 11) | met | schematic, CI 70e1cea |
-| DNL | ≤ 0.75 LSB | 0.481 | 0.898 (slow_cold, sample 23) | **unmet** (2 of 90 samples over) | schematic, CI 70e1cea |
-| gain flatness, code 128, 0.2 to 20 uA | ≤ 1.5 % | 1.01 | 1.37 (slow_cold) | met | schematic, CI 70e1cea |
-| THD, code 200, 1 MHz, 5 uA peak | ≤ −50 dBc | −59.6 | −51.2 (fast_hot) | met | schematic, CI 70e1cea |
-| amplitude at 1 MHz, codes 32, 128, 255 | ≤ 1 LSB | 9.29 | 12.25 (fast_hot, code 255) | **unmet** | schematic, CI 70e1cea |
-| bandwidth, code 255 | ≥ 5 MHz | 7.93 | 5.88 (slow_cold) | met | schematic, CI 70e1cea |
-| phase margin, conveyors | ≥ 55 deg | 70.7 | 62.5 (fast_hot, 0.2 uA) | met | schematic, CI 70e1cea |
-| phase margin, regulator | ≥ 55 deg | 79.3 | 67.4 (slow_cold, 20 uA) | met | schematic, CI 70e1cea |
-| supply current, typical | ≤ 140 uA | 55.4 | | met | schematic, CI 70e1cea |
-| function after a supply ramp, 10 uA | ≤ 1 LSB | 0.34 | 0.61 (fast_hot) | met | schematic, CI 70e1cea |
-| model against transistors, code by code at DC | ≤ 0.2 LSB | 0.0047 | 0.019 (fast_hot) | met | model, CI c87f904 |
-| INL of the drawn ladder alone, 30 samples | ≤ 1 LSB | 0.240 | 0.460 (slow_cold, sample 23) | met | extracted, CI 70e1cea |
+| INL (end point, 256 codes, 10 uA) | ≤ 1 LSB | 0.588 | 0.761 (fast_hot, sample 11) | met | schematic, CI d7d5626 |
+| DNL | ≤ 0.75 LSB | 0.481 | 0.898 (slow_cold, sample 23) | **unmet** (2 of 90 samples over) | schematic, CI d7d5626 |
+| gain flatness, code 128, 0.2 to 20 uA | ≤ 1.5 % | 1.01 | 1.37 (slow_cold) | met | schematic, CI d7d5626 |
+| THD, code 200, 1 MHz, 5 uA peak | ≤ −50 dBc | −58.8 | −52.0 (fast_hot); −52.4 at the crossings (fast, 85 C, 1.08 V) | met | schematic, CI d7d5626; crossings, `make crossings` at 66ec245 |
+| amplitude at 1 MHz, codes 32, 128, 255 | ≤ 1 LSB | 10.57 | 13.24 (fast_hot, code 255) | **unmet** | schematic, CI d7d5626 |
+| bandwidth, code 255 | ≥ 5 MHz | 8.32 | 6.37 (slow_cold) | met | schematic, CI d7d5626 |
+| phase margin, conveyors | ≥ 55 deg | 70.6 | 62.5 (fast_hot, 0.2 uA) | met | schematic, CI d7d5626 |
+| phase margin, regulator | ≥ 55 deg | 79.3 | 67.4 (slow_cold, 20 uA) | met | schematic, CI d7d5626 |
+| supply current, typical | ≤ 140 uA | 73.9 | | met | schematic, CI d7d5626 |
+| function after a supply ramp, 10 uA | ≤ 1 LSB | 0.34 | 0.61 (fast_hot) | met | schematic, CI d7d5626 |
+| model against transistors, code by code at DC | ≤ 0.2 LSB | 0.0047 | 0.019 (fast_hot) | met | model, CI d7d5626 |
+| INL of the drawn ladder alone, 30 samples | ≤ 1 LSB | 0.240 | 0.460 (slow_cold, sample 23) | met | extracted, CI d7d5626 |
 
 The project's own rows over the input range (`signoff/hacladderweight.toml`): INL at 0.2 and 20 uA
 1.67 LSB worst (**unmet** at 0.2 uA; 0.36 at 20 uA), DNL 3.12 LSB (**unmet** at 0.2 uA), function
-2.05 LSB at 0.2 uA, fast_hot (**unmet**); the bit drivers' on gap 0.017 mV (limit 0.1, met). All CI
-70e1cea, schematic. Stretch goals: INL 0.761 against 0.5 LSB and THD −51.2 against −60 dBc, both
+2.29 LSB at 0.2 uA, fast_hot (**unmet**); the bit drivers' on gap 0.017 mV (limit 0.1, met). All CI
+d7d5626, schematic. Stretch goals: INL 0.761 against 0.5 LSB and THD −52.0 against −60 dBc, both
 missed at fast_hot.
 
 **Unmet, with the reasons in short** (`signoff/pending`, `doc/attempts.md`):
@@ -90,7 +90,7 @@ missed at fast_hot.
   90th percentile of the worst of 30 at slow_cold 0.72 LSB) and, at fast_hot, 0.42 LSB from the
   units' gate tunnelling, which enters each leg whatever its weight. Three attempts recorded.
 - **Amplitude at 1 MHz**: the ladder's stored channel charge; the gate drive that puts THD within
-  its row over-drives code 255. Three attempts recorded; the bound in `doc/notes-ladderpoint.md`.
+  its row over-drives code 255. Four attempts recorded; the bound in `doc/notes-ladderpoint.md`.
 - **INL, DNL and function at 0.2 uA**: the kit's channel-length modulation below threshold on
   the line-side switches, and the mismatch of a ladder in weak inversion.
 - **At fast transistors, 85 C and 1.08 V** (a crossing outside the sign-off corners) the
@@ -101,9 +101,9 @@ missed at fast_hot.
 | figure | typ | slow_cold | fast_hot | conditions | source, run |
 |---|---|---|---|---|---|
 | input pin potential vin | 0.141 V | 0.142 V | 0.135 V | 10 uA, code 255 | schematic, ds at c10f992 (compliance) |
-| input pin at 20 uA | 0.072 V (the clamp lowers it from about 10 uA on) | | | code 128 | schematic, CI 70e1cea (vin_err_mv 67.8) |
+| input pin at 20 uA | 0.072 V (the clamp lowers it from about 10 uA on) | | | code 128 | schematic, CI d7d5626 (vin_err_mv 67.8) |
 | input resistance at DC (up to 10 uA) | 39 Ohm | 5.8 Ohm | 763 Ohm | code 255 | model fit, `make model-params` at f8cd079 |
-| pin swing at 1 MHz, 10 uA peak to peak | 160 mVpp | 150 mVpp | 170 mVpp | code 128 | schematic, CI 70e1cea (sine) |
+| pin swing at 1 MHz, 10 uA peak to peak | 161 mVpp | 153 mVpp | 170 mVpp | code 128 | schematic, CI d7d5626 (sine) |
 | output compliance, Iout within 0.5 LSB | 0.35 to 1.10 V | 0.34 to 1.02 V | 0.34 to 1.15 V or more | pin potential; code 255, 10 uA | schematic, ds at c10f992 (compliance) |
 | output compliance, Ioutb within 0.5 LSB | 0.23 to 1.10 V | 0.15 (sweep end) to 1.02 V | 0.31 to 1.15 V or more | pin potential; code 0, 10 uA | schematic, ds at c10f992 (compliance) |
 | supply current at Iin 0.2 / 1 / 5 / 10 / 20 uA | 49.3 / 50.9 / 59.8 / 73.9 / 104.4 uA | 44.8 / 46.1 / 53.2 / 63.9 / 88.4 uA | 55.8 / 57.6 / 67.9 / 84.8 / 121.0 uA | code 128, reference and signal excluded | schematic, ds at c10f992 (idd) |
@@ -135,7 +135,7 @@ Notes on these figures:
 
 | part | area | source |
 |---|---|---|
-| ladder with its switches and end dummies, 162.68 × 37.10 um | 6,035 um² | extracted (signoff's CELL.area_um2), CI 70e1cea |
+| ladder with its switches and end dummies, 162.68 × 37.10 um | 6,035 um² | extracted (signoff's CELL.area_um2), CI d7d5626 |
 | two conveyors | 55,300 um² | estimate |
 | input node regulator (with vin, vx and the bandgap) | 45,600 um² | estimate |
 | gate drive (19.4 pF of MIM) | 30,500 um² | estimate |
@@ -171,10 +171,10 @@ Each is made by a committed script from a committed record; the records name the
 
 | plot | what | made by, from |
 |---|---|---|
-| ![INL and DNL](plots/inl_dnl.png) | INL and DNL against code, 30 mismatch samples, typical, 10 uA | `make datasheet-plots` from `doc/runs/datasheet/inl_dnl_typ.csv` (CI 70e1cea) |
-| ![ratio](plots/ratio_vs_iin.png) | Iout/Iin at code 128 against Iin, each corner | same, `ratio.csv` (CI 70e1cea) |
-| ![spectrum](plots/spectrum_200.png) | Iout spectrum at code 200, 1 MHz, typical | same, `spectrum_200.csv` (CI 70e1cea) |
-| ![Bode](plots/bode_255.png) | Iin to Iout at code 255, each corner | same, `bode_255.csv` (CI 70e1cea) |
+| ![INL and DNL](plots/inl_dnl.png) | INL and DNL against code, 30 mismatch samples, typical, 10 uA | `make datasheet-plots` from `doc/runs/datasheet/inl_dnl_typ.csv` (CI d7d5626) |
+| ![ratio](plots/ratio_vs_iin.png) | Iout/Iin at code 128 against Iin, each corner | same, `ratio.csv` (CI d7d5626) |
+| ![spectrum](plots/spectrum_200.png) | Iout spectrum at code 200, 1 MHz, typical | same, `spectrum_200.csv` (CI d7d5626) |
+| ![Bode](plots/bode_255.png) | Iin to Iout at code 255, each corner | same, `bode_255.csv` (CI d7d5626) |
 | ![mismatch](plots/mismatch_vs_area.png) | the mismatch model's INL and DNL against unit area | same, `mismatch_vs_area.csv` (`hlw.mismatch`) |
 | ![two-tone](plots/model_two_tone.png) | the model's two-tone spectrum at code 200 | `make model-plots` (model records at 6949897) |
 | ![layout](plots/hlw_ladder_layout.png) | the drawn ladder | `layout/plot.py` on the GDS of `make layout` |
