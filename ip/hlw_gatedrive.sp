@@ -19,6 +19,6 @@ XR2 mid vdd vss rppd w=1u l=129u                $ 34 kOhm, TC +170 ppm/K; share 
 * ---- NMOS follower of mid and the capacitors ----
 XN vdd mid fd vss sg13_lv_nmos w=10u l=0.5u ng=2  $ follower of mid (bulk at vss, gain ~0.8); W/L 20 at 16 uA: about 3 kOhm at fd, a fifth of Ca's 14 kOhm at 1 MHz
 XCA vg fd cap_cmim w=87.48u l=87.48u          $ Ca, 11.5 pF, top plate on vg: the code-200 THD null across the corners
-XCB1 vg vss cap_cmim w=51.36u l=51.36u        $ Cb, 7.9 pF, 1 of 2: Ca + Cb as before (19.4 pF), so vg's load on the regulator is unchanged
+XCB1 vg vss cap_cmim w=51.36u l=51.36u        $ Cb, 7.9 pF, 1 of 2: Ca + Cb = 19.4 pF, the load on vg that the regulator's loop is set for
 XCB2 vg vss cap_cmim w=51.36u l=51.36u        $ Cb, 2 of 2
 .ends hlw_gatedrive
