@@ -77,6 +77,9 @@ ratio-mc:
 	@echo "# make ratio-mc at commit $$(git rev-parse --short HEAD)" > doc/runs/ratio_mc.txt
 	signoff sim $(CONFIG) ratio --corner typ --samples 30 --out build/signoff/ratio-mc | tee -a doc/runs/ratio_mc.txt
 
+# the commit that a simulation record names, and whether the netlists, benches, posts or
+# configurations differed from it; read when the runs start and again when they end
+RUNREV   = $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- ip benches hlw signoff || echo " with uncommitted changes")
 CROSS   := signoff/crossings/hacladderweight-crossings.toml
 XCORNERS := x_ss_cold_hiv x_ff_hot_lov x_ss_hot_lov x_ff_cold_hiv x_ss_cold_rbcs x_ff_hot_rwcs \
             x_ss_hot_hiv x_ff_cold_lov x_tt_cold_lov x_tt_cold_hiv x_tt_hot_lov x_tt_hot_hiv
@@ -85,9 +88,10 @@ XBENCHES := func stab driver_leak sine
 CROSS_JOBS ?= 3
 crossings: layout
 	@mkdir -p doc/runs build/signoff; rm -rf build/signoff/crossings-logs; mkdir -p build/signoff/crossings-logs; \
+	rev0="$(RUNREV)"; \
 	for c in $(XCORNERS); do for b in $(XBENCHES); do echo "$$b $$c"; done; done | \
 	  xargs -P $(CROSS_JOBS) -L 1 sh -c 'signoff sim $(CROSS) $$0 --corner $$1 --samples 0 --out build/signoff/crossings-$$0-$$1 > build/signoff/crossings-logs/$$0-$$1.log 2>&1; true'; \
-	echo "# make crossings at commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- ip benches hlw signoff || echo " with uncommitted changes")" > doc/runs/crossings.txt; \
+	rev1="$(RUNREV)"; echo "# make crossings at commit $$rev0$$( [ "$$rev1" = "$$rev0" ] || echo " (at its end: $$rev1)")" > doc/runs/crossings.txt; \
 	for c in $(XCORNERS); do for b in $(XBENCHES); do \
 	  echo "== $$b at $$c"; cat build/signoff/crossings-logs/$$b-$$c.log; \
 	done; done >> doc/runs/crossings.txt; cat doc/runs/crossings.txt
@@ -99,7 +103,7 @@ DS_CORNERS := typ slow_cold fast_hot
 DS_JOBS ?= 6
 DS      := build/signoff/ds
 datasheet-figures: layout
-	@rm -rf $(DS); mkdir -p $(DS); \
+	@rm -rf $(DS); mkdir -p $(DS); rev0="$(RUNREV)"; \
 	for c in $(DS_CORNERS); do \
 	  for b in settle compliance two_tone; do echo "$$b-$$c $$b --corner $$c"; done; \
 	  echo "idd-$$c idd --corner $$c --at iin=2e-7,1e-6,5e-6,1e-5,2e-5"; \
@@ -107,7 +111,7 @@ datasheet-figures: layout
 	done > $(DS).jobs; \
 	xargs -P $(DS_JOBS) -L 1 sh -c 'o=$$0; cmd="signoff sim $(CONFIG) $$* --samples 0 -j 1 --out $(DS)/$$o"; echo "$$cmd" > $(DS)/$$o.cmd; $$cmd > $(DS)/$$o.log 2>&1; true' < $(DS).jobs; \
 	grep '^#' doc/runs/datasheet_figures.txt > $(DS)/record.txt; \
-	$(PYTHON) -m hlw.runs_record "$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- ip benches hlw signoff || echo " with uncommitted changes")" $$(cut -d' ' -f1 $(DS).jobs | sed 's|^|$(DS)/|') >> $(DS)/record.txt && \
+	rev1="$(RUNREV)"; $(PYTHON) -m hlw.runs_record "$$rev0$$( [ "$$rev1" = "$$rev0" ] || echo " (at its end: $$rev1)")" $$(cut -d' ' -f1 $(DS).jobs | sed 's|^|$(DS)/|') >> $(DS)/record.txt && \
 	  mv $(DS)/record.txt doc/runs/datasheet_figures.txt && echo "doc/runs/datasheet_figures.txt written"
 
 # the model bench at each corner; each card gets its command and commit on its first line
