@@ -24,8 +24,9 @@ figures. "Not covered yet" is written where no run covers a finding.
      - critical
      - vg driven from a high-impedance output (regulator: integrator and a 0.26 uS follower),
        moved at 1 MHz by the gate drive (about 0.28 of n0's swing at 27 C, less when hot); conveyors hold the lines to
-       141 Ohm at 1 MHz. Four attempts at the rows in doc/attempts.md (the fourth, a gate line
-       of its own for the first section, not kept: thd -40 dBc).
+       141 Ohm at 1 MHz. Five attempts at the rows in doc/attempts.md (the fourth, a gate line
+       of its own for the first section, not kept: thd -40 dBc; the fifth, the drive's share
+       following the temperature, kept).
      - ``sine`` and ``ac`` at typical; the ladder-only study (design notes, "Stored charge and
        the vg drive").
      - CI's whole run at d7d5626 (the gate drive, its share following the temperature): THD

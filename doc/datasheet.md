@@ -115,15 +115,17 @@ missed at fast_hot.
 
 Notes on these figures:
 - Start-up: the func bench's figure is the last time before its first code step (100 us) that
-  the input node is 1 mV or more from its value at that step. At 100 us the node is still 1 mV
-  (slow_cold) to 29 mV (fast_hot) from its final value and moves 3 to 13 mV more by 220 us, so
-  the time to the DC operating point is longer than the table says; no longer run was made.
+  the input node is 1 mV or more from its value at that step. At 100 us the node is still 2 mV
+  (slow_cold) to 29 mV (fast_hot) from its DC operating point (20 mV at typical; the compliance
+  bench's vin) and moves 3 to 16 mV more by 220 us (ds at c10f992, func and compliance), so the
+  time to the DC operating point is longer than the table says; no longer run was made.
 - Settling at fast_hot is slow (22 to 24 us): the regulator's loop takes the step in vg that the
   code change asks for. A step that follows a major-carry change sooner settles more slowly,
-  because vg is still recovering from the carry. The peak excursion right after a change is 150 to 450 LSB for well under
-  1 us (the bits' charge through the switches).
+  because vg is still recovering from the carry. The peak excursion right after a change is 140
+  to 650 LSB (ds at c10f992, settle), for well under 1 us (the bits' charge through the
+  switches).
 - The model's IM3 comes from its static second- and third-order terms (fitted on a dc sweep of
-  Iin), so it is the static part only; the transistors' IM3 at 1 MHz is 30 dB higher, from the
+  Iin), so it is the static part only; the transistors' IM3 at 1 MHz is 33 dB higher at typical, from the
   ladder's stored charge and the gate drive. Use the transistor figure for the combiner's budget
   at 1 MHz.
 - The cancellation of an interferer by four taps with signed weights on one shared load (model,

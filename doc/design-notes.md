@@ -892,3 +892,7 @@ notes say what it is now. Failure met (cause, fix):
   four times larger on a supply-independent current lagged 2.6 deg at the tap and lost the deep
   nulls, so the divider's current still follows vdd (the null's Ca moves 3 to 4 % over the
   supply range).
+- **make datasheet-figures ran no bench at first** (script slip): its job runner shifted the
+  first argument away, so every `signoff sim` got no bench name and the record step found no
+  post.log and stopped (the record was left as it was). Fix: the runner keeps the arguments
+  (commit c10f992).

@@ -26,8 +26,10 @@ share that follows the temperature as the null does:
 - **Ca** (11.5 pF, fd to vg) and **Cb** (7.9 pF, vg to vss), 19.4 pF on vg as before.
 - **The regulator is untouched.** Below about 1 kHz the regulator's 0.26 uS follower sets vg and
   Ca, Cb are only load on vg (19.4 pF beside the ladder's 6 to 45 pF). The drive's own loop (n0,
-  followers, vg, ladder, n0) is positive feedback of |T| at most 0.27 from 2 kHz up, inside the
-  stab bench's break at vgr (the capacitors are on the regulator's side of it).
+  followers, vg, ladder, n0) is positive feedback of |T| at most 0.27 from 2 kHz up (the
+  regulator loop's records of stab at typ, slow_cold and fast_hot, 0.2 and 20 uA, commit 24e0622,
+  read with hlw.loopgain), inside the stab bench's break at vgr (the capacitors are on the
+  regulator's side of it).
 
 Why the share must move: with a fixed MIM share (the block's first form, Ca 6.33 pF from a
 follower of n0 against Cb 13.1 pF), the code-200 null needed Ca near 7.2 to 7.6 pF at -40 C and
@@ -40,7 +42,7 @@ crossings: the ratio so that the null's Ca stays put over temperature, rppd rath
 for R2 so that the ratio falls a little (not rises) at the wcs resistor corner, and R1 + R2 so
 that mid's 9.4 kOhm against XN's gate keeps the drive's phase (the null needs vg's phase within
 about a degree, not only its share). Cost: about 32 uA of supply (idd 55.4 to 73.9 uA at
-typical, limit 140), 19.4 pF of MIM as before, about 1,500 um^2 of resistor.
+typical, limit 140; CI's whole runs at e830712 and d7d5626), 19.4 pF of MIM as before, about 1,500 um^2 of resistor.
 
 ## Design failures met (cause, fix)
 
@@ -101,7 +103,8 @@ these.
 - **Block**: below about 1 kHz Ca and Cb are only load on vg; the drive's own loop (n0,
   followers, vg, ladder, n0) lies inside the regulator's loop break at vgr.
 - **XGN, XGK1..XGK4** (2u/8u diode, four 8u/8u copies): 16 uA into XN; the drive current into Ca
-  is a few uA peak at 1 MHz. fd sits near 0.37 V at typical, so the copies stay saturated.
+  is a few uA peak at 1 MHz. fd sits near 0.37 V at typical (the idd bench's operating
+  point at 24e0622), so the copies stay saturated.
 - **XF** (40u/0.5u, four 10 um fingers): gate only on n0; no body effect. Its source current is
   the divider's (vdd - fs)/(R1 + R2), so it follows the supply: the null's Ca falls 3 to 4 %
   from 1.08 to 1.32 V (study).
