@@ -120,8 +120,8 @@ run, schematic).
 
     make            # set up, then the whole-cell benches at the typical corner side by side, nominal
                     # (signoff sim; the mismatch fit with its row's 2 samples); prints every bench's
-                    # figures, a missed row printed, not fatal; 5 min 2 s on 8 cores (`time make`,
-                    # e830712 with the side-by-side Makefile of the commit after it)
+                    # figures, a missed row printed, not fatal; 2 min 37 s on 8 cores (`time make`
+                    # at abeae36, nothing else running)
     make check      # the tests, the layout and its rule script, then `signoff run` on each configuration
     make layout     # build/gds/hlw_ladder.gds from layout/hlw_ladder.py
     make model      # build/model/hlw_cell.osdi from model/hlw_cell.va (OpenVAF); make and make check build it
